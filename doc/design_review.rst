@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan (architecture and budgets) was reviewed before design work by readers who had no part
+in it; the findings, their fixes and the tests or runs that cover them are below. F1 was found
+while drafting the plan; F2-F11 came from that review. R1-R3 are the cases of a second review
+of the plan, taken with the first transistor cut. "Row" means a row of ``signoff/los.toml``
+(a project row unless it is one of the specification's locked rows); "pending" means it is in
+``signoff/pending`` with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - F1
+     - A steady signal held 100 us: a series coupling capacitor with a bias resistor blocks
+       the rectified mean, the filtered output decays and LOS asserts with the signal present.
+     - fatal
+     - Each FCS gate's cap_cmim sits across an rppd level-shift resistor that carries a fixed
+       DC current (los_rect): the DC path keeps the mean.
+     - Project row ``steady_signal`` (bench steady: 2x threshold at 10 MHz held 20 us after
+       deassert, LOS stays low). Not built yet: pending.
+   * - F2
+     - Iq sized from its deficit (0.25 uA): the input node slews at each crossing, -4 to -7 dB
+       at 500 MHz.
+     - fatal
+     - Iq from the crossing was still -4 dB with the 40 fF source and route (doc/failures.md,
+       item 1); the plan's fallback, an active (boosted) diode, carries the crossing, and Iq
+       was cut to 3 uA, which also cut the class-AB deficit to ~5.5 uA. The threshold DAC's
+       base is set from the measured mean (per-code map).
+     - Locked row ``flatness_500``; bench flat prints the rectified mean and its ratio to
+       the ideal at codes 0, 5, 15 and 10, 50, 500 MHz at each corner it runs;
+       rows ``threshold_40_80`` and ``threshold_20``.
+   * - F3
+     - A 50 kohm bench source takes part of the input current: assert +12 % to +17 %.
+     - fatal
+     - Pin condition: IIN from >= 1 Mohm || 20 fF; every deck uses it (benches/include/rig.sp).
+     - Rows ``threshold_40_80`` and ``offset_residual`` under that source. The 200 kohm
+       sensitivity run (a make target) is not built yet.
+   * - F4
+     - EN rises on a live link: the search ends at a rail, threshold +47 %.
+     - fatal
+     - During CAL the input is steered into a dummy rectifier; R1, R2 see no input.
+       (Changed with R1: the diodes now stay on R1 and R2 during CAL.)
+     - Project row ``cal_with_signal`` (160 uA at 50 MHz during calibration, code within
+       1 LSB of the code found without it). Not built yet: pending.
+   * - F5
+     - ff_hot at 1.32 V with fixed level shifts: the shared FCS drains have no window.
+     - fatal
+     - Planned: level shifts from replicas that track VDD - Vtn - abs(Vtp). This first cut has
+       fixed shifts sized at tt; the case holds: at ff_hot the NMOS pair is in triode
+       (doc/failures.md, item 6).
+     - Project row ``headroom`` (bench flat, head_min_mv >= 50 mV) at tt: met; at ss_cold
+       and ff_hot: not met, pending. The crossings run is not done.
+   * - F6
+     - IREF from 1 Mohm against a 0.5 V input: every DAC current 4.5-6 % low.
+     - serious
+     - Pin condition >= 20 Mohm || 50 fF. The input is now a cascoded diode at 0.44-0.75 V
+       (the plain low-voltage diode left PB 13 % high, doc/failures.md item 7): 0.2-0.4 %.
+     - Rows ``threshold_40_80`` at every corner; project row ``dac_ratio`` (bench dac,
+       worst threshold-DAC error against the bias unit).
+   * - F7
+     - Code 15 at ss_cold: the pairs' cubic term moves the crossing +4.5-9 % and hysteresis
+       to ~5 dB.
+     - serious
+     - Split tails with a 15 kohm rppd between the sources of each pair.
+     - Rows ``threshold_40_80`` and ``hysteresis`` at code 15, every corner.
+   * - F8
+     - CAL, THR_EN and RDY released on one clock: LOS falls for ~50 ns with no input.
+     - serious
+     - The RTL releases CAL, THR_EN and HYST_EN, waits 10 cycles, then raises RDY.
+     - ``top.works`` needs LOS high from EN to the burst; the Icarus bench
+       (tests/rtl/tb_los_cal.sv) checks LOS stays 1 through the release.
+   * - F9
+     - The threshold split summed to 8.5 %; R1 against R1' at 1 um width gives 1.5 % sigma.
+     - serious
+     - Split re-added to 6 %; R1, R1', R2, R2' 4 um wide.
+     - Locked rows ``threshold_40_80_mismatch`` and ``threshold_5pct_mismatch`` (8 samples).
+   * - F10
+     - Level-shift mismatch makes a 3-sigma offset of ~16 uA against a 12.8 uA trim range.
+     - serious
+     - Level-shift sinks >= 25 um2 (24u x 4u), Rls >= 3 um wide.
+     - Locked rows ``offset_before_trim`` and ``offset_residual_mismatch`` (8 samples).
+   * - F11
+     - Decks long enough for a lag-free ramp overrun a 30-minute CI.
+     - serious
+     - Decks <= 25 us simulated; the thr deck reads the filter's lag from a ruler copy of
+       los_filt in the same run and corrects for it.
+     - .ci/run prints the whole run's time; the README lists each bench's CPU time at tt.
+   * - R1
+     - CAL disconnected the diodes, so their quiescent-current error was never nulled (a
+       15 mV mismatch moves Iq 24 %: 2.6 uA of offset).
+     - serious
+     - During CAL the input pin is switched to a dummy rectifier and Dp, Dn stay on R1, R2 at
+       rest; the offset bench measures with CAL = 0 and no input.
+     - Locked rows ``offset_residual`` and ``offset_residual_mismatch`` (bench offset, CAL = 0).
+   * - R2
+     - The comparator's own hysteresis stays on during the search and can cost 2 LSB.
+     - serious
+     - los_comp has a HYON input, driven by HYST_EN, which is 0 through the whole search;
+       with HYON = 0 its hysteresis is 0.2 mV (comparator block bench).
+     - Locked rows ``calibration_transistors`` (bench cal) at every corner.
+   * - R3
+     - Adding 41 % of the reduced DAC current gives 1.9 dB at code 0 (limit 2 dB).
+     - serious
+     - The hysteresis segment is its own base and per-code step in los_tdac, set to the
+       rectifier's mean at 1.41x threshold minus its mean at threshold (not 0.41 of the
+       reduced threshold current).
+     - Row ``hysteresis`` at codes 5 and 15; project row ``hysteresis_code0`` (bench thr at
+       code 0).

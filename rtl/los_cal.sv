@@ -1,0 +1,140 @@
+// los_cal: offset calibration and release sequence of the LOS detector.
+//
+// EN low resets everything at once (asynchronous) to the calibration start state:
+// CAL = 1, THR_EN = HYST_EN = 0, TRIM = 32 (no trim), RDY = 0, LOS = 1.
+// EN rising is synchronised by two flops, then:
+//   settle N0 cycles -> binary search of TRIM, MSB first, Nk + 3 cycles a bit
+//   -> release CAL, THR_EN, HYST_EN together -> 10 cycles -> RDY = 1 and freeze.
+// Clock edges from EN rising to RDY rising: 2 (sync) + 40 + (90 + 18) + 10 = 160
+// (161 when EN lands in the first flop's setup window). Limit 200, plan 165.
+// LOS = 1 until RDY, then !SIG through one NAND (SIG unsynchronised: no added lag).
+`timescale 1ns / 1ps
+module los_cal (
+    input  logic       clk,      // 20 MHz
+    input  logic       en,       // asynchronous to clk; low = reset and bias off
+    input  logic       sig,      // comparator: 1 = mean rectified input above threshold
+    output logic       cal,      // 1 = rectifier input shorted, offset is being nulled
+    output logic       thr_en,   // threshold DAC on
+    output logic       hyst_en,  // hysteresis segment allowed
+    output logic       los,      // loss of signal
+    output logic       rdy,      // calibration done
+    output logic [5:0] trim      // offset-binary trim, 32 = none
+);
+
+  // Cycle counts (20 MHz). N0 lets bias, rectifier and the 200 ns filter settle from
+  // power-up; Nk shrinks with the bit weight, since a smaller step settles to 1/2 LSB
+  // in fewer filter time constants: (k + 1) ln2 tau, tau = 4 cycles, is 17 cycles for
+  // bit 5 and 3 for bit 0, so Nk = 24..8 leaves margin for the comparator.
+  localparam int unsigned N_SETTLE  = 40;
+  localparam int unsigned N_SAMPLE  = 3;   // SIG through the two-flop synchroniser, then decide
+  localparam int unsigned N_RELEASE = 10;  // outputs settle after the release before RDY (F8)
+  localparam logic [5:0]  TRIM_MID  = 6'd32;
+  localparam logic [2:0]  MSB       = 3'd5;
+
+  // Settle wait for trim bit k, before the N_SAMPLE cycles.
+  function automatic logic [5:0] bit_wait(input logic [2:0] k);
+    case (k)
+      3'd5:    bit_wait = 6'd24;
+      3'd4:    bit_wait = 6'd20;
+      3'd3:    bit_wait = 6'd16;
+      3'd2:    bit_wait = 6'd12;
+      3'd1:    bit_wait = 6'd10;
+      default: bit_wait = 6'd8;
+    endcase
+  endfunction
+
+  typedef enum logic [1:0] {
+    ST_SETTLE,   // N0 cycles with TRIM = 32
+    ST_SEARCH,   // one trim bit: settle, sample, decide
+    ST_RELEASE,  // CAL released, waiting before RDY
+    ST_DONE      // RDY = 1, registers frozen
+  } state_t;
+
+  state_t     state;
+  logic [5:0] count;     // cycles left in this step, minus one
+  logic [2:0] bit_k;     // trim bit under test
+  logic       en_meta, en_sync;
+  logic       sig_meta, sig_sync;
+
+  // Freeze after RDY: every register below is enabled by run. Written as an enable; the
+  // flow replaces it by the kit's clock gate (sg13g2_lgcp_1), so the clock stops (F8).
+  // Only EN low (asynchronous) leaves the frozen state.
+  logic run;
+  assign run = ~rdy;
+
+  // EN release synchroniser: assert asynchronous, release on the second clock edge.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      en_meta <= 1'b0;
+      en_sync <= 1'b0;
+    end else if (run) begin
+      en_meta <= 1'b1;
+      en_sync <= en_meta;
+    end
+  end
+
+  // SIG synchroniser: the comparator is asynchronous to clk.
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      sig_meta <= 1'b0;
+      sig_sync <= 1'b0;
+    end else if (run) begin
+      sig_meta <= sig;
+      sig_sync <= sig_meta;
+    end
+  end
+
+  // Bit k as a mask: keeps the search free of variable part-selects.
+  logic [5:0] bit_mask;
+  assign bit_mask = 6'b000001 << bit_k;
+
+  always_ff @(posedge clk or negedge en) begin
+    if (!en) begin
+      state   <= ST_SETTLE;
+      count   <= 6'(N_SETTLE - 1);
+      bit_k   <= MSB;
+      trim    <= TRIM_MID;
+      cal     <= 1'b1;
+      thr_en  <= 1'b0;
+      hyst_en <= 1'b0;
+      rdy     <= 1'b0;
+    end else if (en_sync && run) begin
+      if (count != 6'd0) begin
+        count <= count - 6'd1;
+      end else begin
+        case (state)
+          ST_SETTLE: begin
+            // Bit 5 is already set by TRIM = 32.
+            state <= ST_SEARCH;
+            count <= bit_wait(MSB) + 6'(N_SAMPLE - 1);
+          end
+          ST_SEARCH: begin
+            // SIG = 1: offset still positive, the bit stays (more reference current
+            // pushes SIG to 0). SIG = 0: too much, clear it. Then set the next bit.
+            trim <= (sig_sync ? trim : (trim & ~bit_mask)) | (bit_mask >> 1);
+            if (bit_k != 3'd0) begin
+              bit_k <= bit_k - 3'd1;
+              count <= bit_wait(bit_k - 3'd1) + 6'(N_SAMPLE - 1);
+            end else begin
+              // Last bit decided: release everything together, RDY follows later (F8).
+              state   <= ST_RELEASE;
+              count   <= 6'(N_RELEASE - 1);
+              cal     <= 1'b0;
+              thr_en  <= 1'b1;
+              hyst_en <= 1'b1;
+            end
+          end
+          ST_RELEASE: begin
+            state <= ST_DONE;
+            rdy   <= 1'b1;
+          end
+          default: ;  // ST_DONE: frozen by run = 0
+        endcase
+      end
+    end
+  end
+
+  // The one gate between SIG and LOS.
+  assign los = ~(rdy & sig);
+
+endmodule

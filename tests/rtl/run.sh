@@ -1,0 +1,16 @@
+#!/bin/sh
+# Compile and run the self-checking bench of los_cal with Icarus.
+# Fails when iverilog or vvp is missing, when either fails, or when a case fails.
+set -eu
+root=$(cd "$(dirname "$0")/../.." && pwd)
+build="$root/build"
+
+for tool in iverilog vvp; do
+    command -v "$tool" >/dev/null 2>&1 || { echo "run.sh: $tool not found" >&2; exit 2; }
+done
+
+mkdir -p "$build"
+iverilog -g2012 -Wall -s tb_los_cal -o "$build/tb_los_cal.vvp" \
+    "$root/rtl/los_cal.sv" "$root/tests/rtl/tb_los_cal.sv"
+# -n: no interactive prompt. The bench exits non-zero when a check fails.
+vvp -n "$build/tb_los_cal.vvp"

@@ -1,0 +1,102 @@
+"""Tests of benches/post/null.py, the offset and cal benches' figures.
+
+Each case is a run log written out here (tests/cases/null_*.log) with a known answer."""
+
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import null  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def log(final, points):
+    lines = ["some ngspice output", f"final_code = {final}"]
+    for code, dv, sig in points:
+        lines += [f"sweep_code = {code}", f"sweep_dv = {dv!r}", f"sweep_sig = {sig!r}"]
+    return "\n".join(lines) + "\n"
+
+
+def linear(null_at, codes, slope=-0.004):
+    """dv falls by 4 mV a code and crosses zero at null_at; SIG is 1 while dv > 0."""
+    return [(c, slope * (c - null_at), 1.0 if slope * (c - null_at) > 0 else 0.0) for c in codes]
+
+
+def test_offset_known_null_both_signs():
+    # null at 29.25, RTL ended on 29: residual +0.1 uA, before trim 0.4 x (29.25 - 32) = -1.1 uA
+    got = null.figures("offset", log(29, linear(29.25, range(25, 34))))
+    assert got["residual_ua"] == pytest.approx(0.1, abs=1e-9)
+    assert got["before_ua"] == pytest.approx(-1.1, abs=1e-9)
+    # the other sign: null at 40.6, RTL on 41: residual -0.16 uA, before +3.44 uA
+    got = null.figures("offset", log(41, linear(40.6, range(37, 46))))
+    assert got["residual_ua"] == pytest.approx(-0.16, abs=1e-9)
+    assert got["before_ua"] == pytest.approx(3.44, abs=1e-9)
+
+
+def test_offset_slope_sign_does_not_matter():
+    # a rising dv gives the same crossing: the figure may not depend on the preamplifier's sign
+    up = null.figures("offset", log(29, linear(29.25, range(25, 34), slope=+0.004)))
+    assert up["residual_ua"] == pytest.approx(0.1, abs=1e-9)
+
+
+def test_offset_scale_catches_factor_two():
+    # a factor of 2 in the LSB or a swapped sign would move this well past the tolerance
+    got = null.figures("offset", log(30, linear(31.5, range(26, 35))))
+    assert got["residual_ua"] == pytest.approx(0.6, abs=1e-9)
+    assert got["before_ua"] == pytest.approx(-0.2, abs=1e-9)
+
+
+def test_cal_best_code_is_last_high():
+    got = null.figures("cal", log(44, linear(44.7, range(64))))
+    assert got["best_code"] == 44
+    assert got["code_err_lsb"] == 0
+    got = null.figures("cal", log(43, linear(44.7, range(64))))
+    assert got["code_err_lsb"] == -1
+    got = null.figures("cal", log(47, linear(44.7, range(64))))
+    assert got["code_err_lsb"] == 3
+
+
+def test_cal_ends_of_range():
+    assert null.figures("cal", log(0, linear(-5, range(64))))["best_code"] == 0
+    assert null.figures("cal", log(63, linear(80, range(64))))["best_code"] == 63
+
+
+@pytest.mark.parametrize("text, why", [
+    ("", "final_code"),
+    ("final_code = 30\n", "no sweep points"),
+    (log(30, linear(30.5, range(26, 35))).replace("sweep_dv = ", "sweep_dv = nan", 1), "not a number"),
+    (log(30, linear(30.5, range(26, 35))).rsplit("sweep_sig", 1)[0], "incomplete"),
+    (log(30, linear(60, range(26, 35))), "does not cross"),
+    (log(30, list(reversed(linear(30.5, range(26, 35))))), "rising"),
+    (log(30, linear(30.5, range(26, 35))) + "final_code = 31\n", "final_code"),
+])
+def test_garbled_input_fails(text, why):
+    with pytest.raises(null.Garbled, match=why):
+        null.figures("offset", text)
+
+
+def test_cal_needs_the_whole_sweep():
+    with pytest.raises(null.Garbled, match="every code"):
+        null.figures("cal", log(30, linear(30.5, range(10, 50))))
+
+
+def test_command_line_fails_on_missing_file(tmp_path):
+    done = subprocess.run([sys.executable, str(ROOT / "benches/post/null.py"), "offset", str(tmp_path / "none.log")],
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and done.stdout == ""
+
+
+@pytest.mark.parametrize("name", sorted(p.name for p in CASES.glob("null_*.log")))
+def test_cases_on_disk(name):
+    """tests/cases/null_*.log: logs with their expected figures in a first comment line."""
+    text = (CASES / name).read_text()
+    kind, *expected = text.splitlines()[0].lstrip("# ").split()
+    got = null.figures(kind, text)
+    for pair in expected:
+        key, value = pair.split("=")
+        assert got[key] == pytest.approx(float(value), abs=1e-6)

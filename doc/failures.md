@@ -1,0 +1,82 @@
+# Design failures
+
+Each entry: what failed, where it was seen (the run), the cause, and the fix. Runs named
+"probe" were hand runs of one block at one corner during design; they are not in CI.
+
+## Rectifier (los_rect)
+
+1. **500 MHz flatness, -4.0 dB with the plan's passive class-AB diodes.** Probe at tt, 40 uA
+   peak from the 1 Mohm || 40 fF source: rectified mean 14.9 uA at 10 MHz, 9.4 uA at 500 MHz.
+   Without the external 40 fF the loss was -1.4 dB, and the input switch cost 0.6 dB of it.
+   Cause: with Iq of 6-7 uA the input node's impedance at the crossing (~3 kohm) against 60 fF
+   loses a third of each half-cycle's charge at 500 MHz (the review's F2 case, still there at
+   the planned Iq). Doubling Iq only recovered 1.1 dB. Fix: the plan's fallback, an active
+   diode, built as an AC-coupled inverting booster that drives both diode gates against the
+   input's swing above ~1 MHz while the replica keeps the DC point. Flat bench, tt: -0.30 dB.
+2. **Booster peaking.** The first booster sizes gave +2.9 dB (inverter 1/2 um, C1 64 fF) and
+   +1.9 dB (2/4 um) at 500 MHz: the loop's second pole sat near the crossover and the diodes'
+   currents were pumped up on both half-waves. Fix: a smaller inverter (0.5/1 um at L 0.3 um)
+   and C1 swept for the loop gain at 500 MHz (96-150 fF at Iq = 3 uA; 150 fF chosen).
+3. **Class-AB deficit of 40 % at code 5.** Probe at tt, Iq 6-7 uA: mean 15.2 uA against the
+   ideal 25.5 uA at 40 uA peak, and 4.9 against 12.7 uA at 20 uA peak: the per-code map would
+   have had to cancel a large, law-dependent error. Cause: the quiescent current lost by the
+   idle diode on each half-wave (the "-4 I_B" error of "Improved Class AB Full-Wave
+   Rectifier", section 2.2). Fix: with the booster carrying the crossing, Iq was cut to 3 uA:
+   the deficit fell to about 5.5 uA and became nearly the same at 20, 40 and 80 uA, so a
+   linear map (base and step) takes it off.
+4. **PMOS pair out of saturation at tt.** First op: Vds - Vdsat = -12 mV with a 8/0.5 um pair
+   and a 0.2 V shift. Fix: 24/0.5 um pair (lower Vsg and Vdsat) and 15 uA of level shift
+   (0.3 V).
+5. **Output common mode 0.64 V from a 4 uA tail imbalance.** Cause: PB read 13 % high (item 7),
+   so the PMOS tails outran the NMOS tails into the filter's 25 kohm common-mode resistance.
+   Fix: PB cascoded; the filter's divider is back at VDD/2; NMOS shift 12 uA. tt op: every
+   pair and tail device has at least 120 mV of Vds - Vdsat.
+6. **ff_hot and ss_cold windows (design review F5), open.** tt-sized fixed level shifts leave
+   the NMOS pair in triode at ff_hot (Vds - Vdsat = -149 mV) and the PMOS tails and the
+   replica sink with under 20 mV at ss_cold. Cause: the shifts are fixed currents in fixed
+   resistors and do not track VDD - Vtn - |Vtp| as the plan asks. Not fixed in this first
+   cut (work at tt only); listed in signoff/pending.
+
+## Bias (los_bias)
+
+7. **PB 13 % high at tt, 19 % at ff_hot.** Found by the DAC block's bench. Cause: the NMOS copy
+   that feeds the PB diode ran 0.3-0.6 V above the reference's drain, and long-L NMOS in weak
+   inversion move about 0.4 % per 10 mV of drain voltage here. Fix: a cascoded input (IREF into
+   a cascode diode over the reference diode) holds the copy at the reference's drain voltage:
+   +1.5 % (tt), +1.0 % (ss_cold), +2.0 % (ff_hot) at 0.9 V across the copy. The IREF pin now
+   sits at 0.44-0.75 V instead of the plan's 0.25 V: a 20 Mohm source loses 0.2-0.4 %.
+8. **Width scaling.** A 1 uA unit of w=2u copied from a w=20u ng=4 diode gave 0.81 uA. Cause:
+   finger width changes the current density at these currents. Fix: every mirror is a count
+   of identical 2 um fingers.
+
+## Benches
+
+9. **Parameter expressions in a control block.** `tran 0.5n {tend}` in .control stopped
+   ngspice (TSTOP invalid). Fix: .tran and .meas cards, which take parameters.
+10. **A measure's level from another measure.** `.meas ... when v(x)='rul_0 + ...'` is not
+    evaluated. Fix: the filter ruler's time constant from two fixed-time samples.
+11. **Operating points after a transient saw EN low.** The sweep's ops gave zero preamp output
+    and gmin stepping: an op reads a PWL source's value at time 0. Fix: a series source on EN
+    that the sweep sets to vdd.
+12. **The preamplifier's zero is not the comparator's trip.** Offset bench, tt: SIG flipped
+    between trim codes 30 and 31 while the preamp's differential output crossed zero near 33
+    (the second stage's own offset, 6.6 mV). Fix: the sweep interpolates the second stage's
+    output against its switching level instead.
+
+## Logic and its bridge (from the logic block's report)
+
+13. Icarus `$isunknown` on a concatenation returned 1 for known values (Icarus 12 and 13);
+    the bench tests with a reduction XOR against x instead.
+14. EN declared with an initial 0 gave no negedge, so the asynchronous-reset flops stayed
+    unknown until the first clock; the bench starts EN unknown and drives it low.
+15. Two Icarus installs (12 in /usr/bin, 13 on PATH); ngspice's libvvp is 13, so the vvp must
+    be compiled by 13 (the Makefile uses PATH's).
+16. For about 0.2 ns after time 0 the d_cosim outputs are 0 V, before Icarus runs its reset:
+    the top bench's LOS window starts 10 ns after EN.
+
+## DACs (from the DAC block's report)
+
+17. A 20 um single-finger reference against 2 um units was off by 2.2x, a 2.546 um finger by
+    +5 %: ratios are finger counts (7/22 for 1/pi, 2/5 for 0.4 uA).
+18. NMOS cascodes at l = 2 um left +1.85 % at ff_hot; l = 4 um brought it to +1.46 % (inside
+    the DAC's 2 % corner target, not fully fixed).
