@@ -1,70 +1,17 @@
-* cal: the RTL's trim search on transistors, against the best code of a code sweep in the same
-* run. The RTL calibrates through d_cosim with no input; the bench mux then holds the logic
-* aside and an operating point is solved at every trim code 0..63 in the calibration state
-* (CAL = 1, threshold DAC and all hysteresis off), reading SIG. The best code a search can
-* reach is the largest code with SIG = 1 (benches/post/null.py). Prints:
-*   cycles        20 MHz clock cycles from EN rising to RDY rising
-*   code_err_lsb  final code minus best code (post script)
+* cal: the RTL's trim search on transistors against the best code of a code sweep in the same
+* run. The RTL calibrates through d_cosim with no input; then the bench takes over the logic's
+* outputs (include/force.sp) in the calibration state (CAL = 1, threshold DAC and all
+* hysteresis off) and steps the trim code through the final code +/- 4, reading SIG. The best
+* code a search can reach is the largest code with SIG = 1 whose next code has SIG = 0
+* (benches/post/null.py). Prints cycles (20 MHz cycles from EN rising to RDY rising) and
+* code_err_lsb (final code less best code).
 
 .include include/cells.sp
 .param vdd=1.2
 .param code=0
 .param ten=0.3e-6
+.param fcal=1
 .include include/rig.sp
 .include include/force.sp
 * no input: the Norton source's impedance alone
-
-.save v(EN) v(RDY) v(SIG) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(vs) v(xana.xcomp.o2) v(xana.xcomp.d3)
-.control
-tran 0.5n 8.8u 0 2n
-meas tran t_en when v(EN)=0.5 rise=1
-meas tran t_rdy when v(RDY)=0.5 rise=1
-let cycles = (t_rdy - t_en)/50e-9
-echo cycles = $&cycles
-let vddv = v(vs)[0]
-let cf = (v(TRIM0)+2*v(TRIM1)+4*v(TRIM2)+8*v(TRIM3)+16*v(TRIM4)+32*v(TRIM5))/vddv
-let cfin = floor(cf[length(cf)-1] + 0.5)
-echo final_code = $&cfin
-set vdds = "$&vddv"
-set cfs = "$&cfin"
-setplot const
-let k = 0
-* hold the logic aside: calibration state, no threshold, no hysteresis
-alter vforce dc = $vdds
-alter ven0 dc = $vdds
-alter vfcal dc = $vdds
-alter vfthr dc = 0
-alter vfhys dc = 0
-while k <= 63
-  if k >= 0 & k <= 63
-    let b0 = k - 2*floor(k/2)
-    let b1 = floor(k/2) - 2*floor(k/4)
-    let b2 = floor(k/4) - 2*floor(k/8)
-    let b3 = floor(k/8) - 2*floor(k/16)
-    let b4 = floor(k/16) - 2*floor(k/32)
-    let b5 = floor(k/32)
-    let v0 = b0*$vdds
-    let v1 = b1*$vdds
-    let v2 = b2*$vdds
-    let v3 = b3*$vdds
-    let v4 = b4*$vdds
-    let v5 = b5*$vdds
-    alter vftr0 dc = $&v0
-    alter vftr1 dc = $&v1
-    alter vftr2 dc = $&v2
-    alter vftr3 dc = $&v3
-    alter vftr4 dc = $&v4
-    alter vftr5 dc = $&v5
-    set ks = "$&k"
-    op
-    let dv = v(xana.xcomp.o2) - v(xana.xcomp.d3)
-    let sg = v(sig)/$vdds
-    echo sweep_code = $ks
-    echo sweep_dv = $&dv
-    echo sweep_sig = $&sg
-    setplot const
-  end
-  let k = k + 1
-end
-.endc
 .end

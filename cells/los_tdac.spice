@@ -1,7 +1,7 @@
 * los_tdac: threshold current DAC with hysteresis segment, IHP SG13G2 (sg13_lv MOS, rppd).
 *
 * Function (per side; the P side sources into RPR, the N side sinks from RNR):
-*   threshold  I_T/2 = u (11 + 4c),  c = THR[3:0], u = 0.318 uA: the rectifier's mean at the
+*   threshold  I_T/2 = u (12 + 4c), less one finger for codes 8-15,  c = THR[3:0], u = 0.318 uA: the rectifier's mean at the
 *              threshold (20 + 4c uA peak), not the ideal (1/pi)(20 + 4c) (map below)
 *   hysteresis H/2   = u (5 + 1.65c), added while HYS = 1
 *   THR_EN = 0 steers every threshold and hysteresis current to the dump.
@@ -14,7 +14,7 @@
 * (ideal 1/pi = 0.31831 uA, -0.04 %). One code step (1.273 uA a side) is 4 fingers.
 *
 * Weights, in fingers of u (edit the finger count and w together, w = 2u x fingers):
-*   threshold  base 11, bits 4 / 8 / 16 / 32
+*   threshold  base 12, bits 4 / 8 / 16 / 31
 *   hysteresis base  5, bits 2 / 3 / 7 / 13
 * The map is the rectifier's, not the ideal (2/pi) x peak (design review F2 and the second
 * review's case 3). With M(A) the mean rectified current that the pairs see at a sine of peak
@@ -23,9 +23,12 @@
 * referred to that mean (10.9 mV at 5.96 mV/uA):
 *   assert     I_T(c) = M(20 + 4c) + h,                   per side I_T/2 = u x fingers
 *   deassert   I_T(c) + H(c) = M(1.414 (20 + 4c)) - h
-* I_T needs 12.9 / 31.5 / 70.9 fingers at codes 0 / 5 / 15: a step of 4 fingers a code
-* (bits 4/8/16/32) and a base of 11 fit codes 5 and 15 within half a finger (0.3 %).
-* H needs about 4.8 / 13.5 / 30 fingers: a step of 1.65 a code (bits 2/3/7/13) and a base of 5.
+* I_T needs about 12.9 / 31.5 / 70.9 fingers at codes 0 / 5 / 15, and H about 4.8 / 13.5 / 30.
+* Tuned on the thr bench at tt (50 MHz, after calibration): base 11 with bits 4/8/16/32 gave
+* assert errors of -16.1 / -3.05 / -0.29 % at codes 0 / 5 / 15; one finger is about 7 / 2.9 /
+* 1.3 % there, so base 12 and a 31-finger MSB (codes 8-15 one finger lower) centre codes 5
+* and 15. The MSB still exceeds the lower bits' sum (31 > 28): monotonic. Hysteresis with
+* base 5 and bits 2/3/7/13: 3.54 / 3.07 / 2.89 dB at codes 0 / 5 / 15 (thr bench, tt).
 * (The first cut had the ideal map, base 20 and 8: the deassert level was out of reach of a
 * 1.7x ramp at code 5; doc/failures.md.)
 
@@ -116,9 +119,9 @@ XDH3I en_h3 enb_h3 VDD VSS sg13g2_inv_1
 * P side: sources into RPR. Per weight: mirror (gate PBT), cascode (gate VCPT), PMOS switch
 * to RPR (on when enb = 0) and PMOS switch to the VSS dump (on when en = 0).
 * Switch width: 1u up to 4 fingers, 2u up to 16, 4u above (keeps the switch node <= 0.6 V).
-* threshold base: 11 fingers (the rectifier's measured mean at 20 uA, see the map above)
-XPMTB sp_tb pbt VDD VDD sg13_lv_pmos w=22u l=2u ng=11 as=7.48p ad=7.48p ps=44.68u pd=44.68u
-XPCTB xp_tb vcpt sp_tb VDD sg13_lv_pmos w=22u l=2u ng=11 as=7.48p ad=7.48p ps=44.68u pd=44.68u
+* threshold base: 12 fingers (the rectifier's measured mean at 20 uA, see the map above)
+XPMTB sp_tb pbt VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XPCTB xp_tb vcpt sp_tb VDD sg13_lv_pmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XPOTB RPR enb_tb xp_tb VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPDTB VSS en_tb xp_tb VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * threshold bit 0: 4 fingers
@@ -136,9 +139,9 @@ XPMT2 sp_t2 pbt VDD VDD sg13_lv_pmos w=32u l=2u ng=16 as=10.88p ad=10.88p ps=64.
 XPCT2 xp_t2 vcpt sp_t2 VDD sg13_lv_pmos w=32u l=2u ng=16 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XPOT2 RPR enb_t2 xp_t2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPDT2 VSS en_t2 xp_t2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* threshold bit 3: 32 fingers
-XPMT3 sp_t3 pbt VDD VDD sg13_lv_pmos w=64u l=2u ng=32 as=21.76p ad=21.76p ps=128.7u pd=128.7u
-XPCT3 xp_t3 vcpt sp_t3 VDD sg13_lv_pmos w=64u l=2u ng=32 as=21.76p ad=21.76p ps=128.7u pd=128.7u
+* threshold bit 3: 31 fingers (the map's slope over codes 8-15, see above)
+XPMT3 sp_t3 pbt VDD VDD sg13_lv_pmos w=62u l=2u ng=31 as=21.08p ad=21.08p ps=124.7u pd=124.7u
+XPCT3 xp_t3 vcpt sp_t3 VDD sg13_lv_pmos w=62u l=2u ng=31 as=21.08p ad=21.08p ps=124.7u pd=124.7u
 XPOT3 RPR enb_t3 xp_t3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPDT3 VSS en_t3 xp_t3 VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * hysteresis base: 5 fingers
@@ -170,9 +173,9 @@ XPDH3 VSS en_h3 xp_h3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 *---------------------------------------------------------------------------------------------
 * N side: sinks from RNR. Per weight: mirror (gate NBT), cascode (gate VCNT), NMOS switch to
 * RNR (on when en = 1) and NMOS switch to the VDD dump (on when enb = 1). Same finger counts.
-* threshold base: 11 fingers (the rectifier's measured mean at 20 uA, see the map above)
-XNMTB sn_tb nbt VSS VSS sg13_lv_nmos w=22u l=4u ng=11 as=7.48p ad=7.48p ps=44.68u pd=44.68u
-XNCTB yn_tb vcnt sn_tb VSS sg13_lv_nmos w=22u l=4u ng=11 as=7.48p ad=7.48p ps=44.68u pd=44.68u
+* threshold base: 12 fingers (the rectifier's measured mean at 20 uA, see the map above)
+XNMTB sn_tb nbt VSS VSS sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XNCTB yn_tb vcnt sn_tb VSS sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
 XNOTB RNR en_tb yn_tb VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNDTB VDD enb_tb yn_tb VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * threshold bit 0: 4 fingers
@@ -190,9 +193,9 @@ XNMT2 sn_t2 nbt VSS VSS sg13_lv_nmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=64.
 XNCT2 yn_t2 vcnt sn_t2 VSS sg13_lv_nmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XNOT2 RNR en_t2 yn_t2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDT2 VDD enb_t2 yn_t2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* threshold bit 3: 32 fingers
-XNMT3 sn_t3 nbt VSS VSS sg13_lv_nmos w=64u l=4u ng=32 as=21.76p ad=21.76p ps=128.7u pd=128.7u
-XNCT3 yn_t3 vcnt sn_t3 VSS sg13_lv_nmos w=64u l=4u ng=32 as=21.76p ad=21.76p ps=128.7u pd=128.7u
+* threshold bit 3: 31 fingers (the map's slope over codes 8-15, see above)
+XNMT3 sn_t3 nbt VSS VSS sg13_lv_nmos w=62u l=4u ng=31 as=21.08p ad=21.08p ps=124.7u pd=124.7u
+XNCT3 yn_t3 vcnt sn_t3 VSS sg13_lv_nmos w=62u l=4u ng=31 as=21.08p ad=21.08p ps=124.7u pd=124.7u
 XNOT3 RNR en_t3 yn_t3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNDT3 VDD enb_t3 yn_t3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * hysteresis base: 5 fingers

@@ -16,9 +16,11 @@ CASES = ROOT / "tests" / "cases"
 
 
 def log(final, points):
-    lines = ["some ngspice output", f"final_code = {final}"]
-    for code, dv, sig in points:
-        lines += [f"sweep_code = {code}", f"sweep_dv = {dv!r}", f"sweep_sig = {sig!r}"]
+    """A run log as ngspice prints the decks' measures (name = value, padded)."""
+    lines = ["some ngspice output", f"final_code          =  {float(final):e}"]
+    for n, (code, dv, sig) in enumerate(points):
+        lines += [f"sweep_code_{n}        =  {float(code):e}", f"o2_{n} = 0.5",
+                  f"sweep_dv_{n}          =  {dv!r}", f"sweep_sig_{n}         =  {sig!r}"]
     return "\n".join(lines) + "\n"
 
 
@@ -52,37 +54,47 @@ def test_offset_scale_catches_factor_two():
 
 
 def test_cal_best_code_is_last_high():
-    got = null.figures("cal", log(44, linear(44.7, range(64))))
+    got = null.figures("cal", log(44, linear(44.7, range(40, 49))))
     assert got["best_code"] == 44
     assert got["code_err_lsb"] == 0
-    got = null.figures("cal", log(43, linear(44.7, range(64))))
+    got = null.figures("cal", log(43, linear(44.7, range(39, 48))))
     assert got["code_err_lsb"] == -1
-    got = null.figures("cal", log(47, linear(44.7, range(64))))
+    got = null.figures("cal", log(47, linear(44.7, range(43, 52))))
     assert got["code_err_lsb"] == 3
 
 
-def test_cal_ends_of_range():
-    assert null.figures("cal", log(0, linear(-5, range(64))))["best_code"] == 0
-    assert null.figures("cal", log(63, linear(80, range(64))))["best_code"] == 63
+def test_cal_ends_of_range_with_clamped_codes():
+    # the deck clamps the swept code to 0..63, so codes repeat at the ends
+    low = [max(0, c) for c in range(-3, 6)]
+    assert null.figures("cal", log(0, linear(-5, low)))["best_code"] == 0
+    high = [min(63, c) for c in range(59, 68)]
+    assert null.figures("cal", log(63, linear(80, high)))["best_code"] == 63
+
+
+def test_cal_needs_a_bracket_and_monotonic_sig():
+    with pytest.raises(null.Garbled, match="bracket"):
+        null.figures("cal", log(30, linear(50, range(26, 35))))
+    points = linear(30.5, range(26, 35))
+    points[6] = (points[6][0], points[6][1], 1.0)
+    with pytest.raises(null.Garbled, match="monotonic"):
+        null.figures("cal", log(30, points))
 
 
 @pytest.mark.parametrize("text, why", [
     ("", "final_code"),
     ("final_code = 30\n", "no sweep points"),
-    (log(30, linear(30.5, range(26, 35))).replace("sweep_dv = ", "sweep_dv = nan", 1), "not a number"),
-    (log(30, linear(30.5, range(26, 35))).rsplit("sweep_sig", 1)[0], "incomplete"),
+    ("final_code = failed\n", "final_code"),
+    (log(30, linear(30.5, range(26, 35))).replace("sweep_dv_3          =  ", "sweep_dv_3 = failed #", 1), "not a number"),
+    (log(30, linear(30.5, range(26, 35))).rsplit("sweep_sig_8", 1)[0], "incomplete"),
+    (log(30, linear(30.5, range(26, 35))).replace("sweep_code_4 ", "sweep_code_14 ", 1), "0..N"),
     (log(30, linear(60, range(26, 35))), "does not cross"),
     (log(30, list(reversed(linear(30.5, range(26, 35))))), "rising"),
     (log(30, linear(30.5, range(26, 35))) + "final_code = 31\n", "final_code"),
+    (log(30, linear(30.5, range(26, 35))) + "sweep_sig_2 = 1\n", "twice"),
 ])
 def test_garbled_input_fails(text, why):
     with pytest.raises(null.Garbled, match=why):
         null.figures("offset", text)
-
-
-def test_cal_needs_the_whole_sweep():
-    with pytest.raises(null.Garbled, match="every code"):
-        null.figures("cal", log(30, linear(30.5, range(10, 50))))
 
 
 def test_command_line_fails_on_missing_file(tmp_path):

@@ -18,10 +18,7 @@ rsrc IIN 0 1meg
 csrc IIN 0 40f
 
 vclk clks 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
-ven ens ens0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
-* a second source in series, 0 V in transients: sweeps after a calibration set it to vdd so
-* that operating points (which see the PWL's value at time 0) have EN high
-ven0 ens0 0 0
+ven ens 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
 vt0 t0s 0 {vdd*(code-2*floor(code/2))}
 vt1 t1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt2 t2s 0 {vdd*(floor(code/4)-2*floor(code/8))}

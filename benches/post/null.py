@@ -1,15 +1,17 @@
-"""Figures of the offset and cal benches, from the lines that their decks echo.
+"""Figures of the offset and cal benches, from the measures that their decks print.
 
-The decks sweep the trim code after a calibration by the RTL and echo, for each code,
-`sweep_code = K`, `sweep_dv = V` (the comparator's decision node o2 less its mirror node d3) and
-`sweep_sig = S` (SIG over vdd), and once `final_code = C` (the code the RTL ended on).
+After a calibration by the RTL the decks step the trim code through the final code +/- 4 and
+print, for each step N, `sweep_code_N = K`, `sweep_dv_N = V` (the comparator's decision node
+o2 less its mirror node d3: it decides where they are equal) and `sweep_sig_N = S` (SIG over
+vdd), and once `final_code = C` (the code the RTL ended on).
 
   offset: the exact null c0 is where dv crosses zero, by linear interpolation between the two
           codes around the crossing; residual_ua = 0.4 (c0 - C), before_ua = 0.4 (c0 - 32).
-  cal:    the best code a search can reach is the largest code whose SIG is 1 (SIG falls as
-          the code rises), or 0 where SIG is 0 at every code; code_err_lsb = C - best.
+  cal:    the best code a search can reach is the code whose SIG is 1 while the next code's is
+          0 (SIG falls as the code rises); 63 where SIG is 1 up to code 63, 0 where SIG is 0
+          down to code 0. code_err_lsb = C - best.
 
-Anything missing, garbled or out of order is an error (exit 2), never a zero.
+Anything missing, failed, garbled or ambiguous is an error (exit 2), never a zero.
 """
 
 import re
@@ -25,32 +27,33 @@ class Garbled(Exception):
 
 
 def read(text):
-    """(final code, [(code, dv, sig), ...]) from a run log."""
-    final = re.findall(rf"(?m)^final_code = ({NUMBER})\s*$", text)
-    if len(final) != 1:
-        raise Garbled(f"expected one final_code line, found {len(final)}")
-    rows, current = [], {}
-    for line in text.splitlines():
-        match = re.match(r"^(sweep_code|sweep_dv|sweep_sig) = (.*?)\s*$", line)
-        if not match:
-            continue
-        key, value = match[1], match[2]
+    """(final code, [(code, dv, sig), ...] in step order) from a run log."""
+    final = re.findall(r"(?m)^final_code\s*=\s*(\S+)", text)
+    if len(final) != 1 or not re.fullmatch(NUMBER, final[0]):
+        raise Garbled(f"expected one numeric final_code, found {final}")
+    found = {}
+    for key, step, value in re.findall(r"(?m)^sweep_(code|dv|sig)_(\d+)\s*=\s*(\S+)", text):
         if not re.fullmatch(NUMBER, value):
-            raise Garbled(f"{key} is not a number: {value!r}")
-        if (key == "sweep_code") != (not current):
-            raise Garbled(f"{key} out of order")
-        current[key] = float(value)
-        if len(current) == 3:
-            rows.append((current["sweep_code"], current["sweep_dv"], current["sweep_sig"]))
-            current = {}
-    if current:
-        raise Garbled("the last sweep point is incomplete")
-    if not rows:
+            raise Garbled(f"sweep_{key}_{step} is not a number: {value!r}")
+        if (key, int(step)) in found:
+            raise Garbled(f"sweep_{key}_{step} printed twice")
+        found[key, int(step)] = float(value)
+    steps = sorted({step for _, step in found})
+    if not steps:
         raise Garbled("no sweep points")
+    if steps != list(range(len(steps))):
+        raise Garbled(f"sweep steps are not 0..N: {steps}")
+    rows = []
+    for step in steps:
+        if any((key, step) not in found for key in ("code", "dv", "sig")):
+            raise Garbled(f"sweep step {step} is incomplete")
+        rows.append((round(found["code", step], 6), found["dv", step], found["sig", step]))
     codes = [row[0] for row in rows]
-    if codes != sorted(codes) or len(set(codes)) != len(codes) or any(c != int(c) for c in codes):
-        raise Garbled("sweep codes are not whole, rising and distinct")
-    return float(final[0]), rows
+    if any(c != int(c) for c in codes) or codes != sorted(codes):
+        raise Garbled(f"sweep codes are not whole and rising: {codes}")
+    # clamping at 0 or 63 repeats a code; keep its first point
+    kept = [row for i, row in enumerate(rows) if i == 0 or row[0] != rows[i - 1][0]]
+    return round(float(final[0])), kept
 
 
 def null_code(rows):
@@ -70,12 +73,19 @@ def null_code(rows):
 
 
 def best_code(rows):
-    """The largest code with SIG = 1; the sweep must cover 0..63 for this to be the search's."""
-    codes = [row[0] for row in rows]
-    if codes != list(range(64)):
-        raise Garbled("the cal sweep must hold every code 0..63")
-    high = [code for code, _, sig in rows if sig > 0.5]
-    return max(high) if high else 0.0
+    """The code whose SIG is 1 while the next code's is 0; the sweep must bracket it."""
+    high = [sig > 0.5 for _, _, sig in rows]
+    falls = [rows[i][0] for i in range(len(rows) - 1) if high[i] and not high[i + 1]]
+    rises = [rows[i][0] for i in range(len(rows) - 1) if not high[i] and high[i + 1]]
+    if rises or len(falls) > 1:
+        raise Garbled("SIG is not monotonic over the sweep")
+    if falls:
+        return falls[0]
+    if all(high) and rows[-1][0] == 63:
+        return 63.0
+    if not any(high) and rows[0][0] == 0:
+        return 0.0
+    raise Garbled("the sweep does not bracket the best code")
 
 
 def figures(kind, text):

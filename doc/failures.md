@@ -55,28 +55,64 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
    ngspice (TSTOP invalid). Fix: .tran and .meas cards, which take parameters.
 10. **A measure's level from another measure.** `.meas ... when v(x)='rul_0 + ...'` is not
     evaluated. Fix: the filter ruler's time constant from two fixed-time samples.
-11. **Operating points after a transient saw EN low.** The sweep's ops gave zero preamp output
-    and gmin stepping: an op reads a PWL source's value at time 0. Fix: a series source on EN
-    that the sweep sets to vdd.
-12. **The preamplifier's zero is not the comparator's trip.** Offset bench, tt: SIG flipped
-    between trim codes 30 and 31 while the preamp's differential output crossed zero near 33
-    (the second stage's own offset, 6.6 mV). Fix: the sweep interpolates the second stage's
-    output against its switching level instead.
+11. **Operating points after a transient.** The first offset and cal decks solved an op at each
+    trim code after the calibration transient. The ops first saw EN low (an op reads a PWL
+    source at time 0), and once that was mended, every op re-initialised the d_cosim instance
+    ("This VVP simulation has already run", "mismatched co-simulator counts"), which voids the
+    run. Fix: the sweep is part of the one transient (benches/include/force.sp): after RDY a
+    bench mux hands CAL, THR_EN, HYST_EN and TRIM to behavioural sources that step the code
+    through the final code +/- 4, 0.6 us (3 filter time constants) a step.
+12. **The preamplifier's zero is not the comparator's trip.** First offset deck, tt: SIG flipped
+    between trim codes 30 and 31 while the preamplifier's differential output crossed zero
+    near 33 (6.6 mV of systematic offset in the first comparator's second stage). Fix: the
+    reworked comparator decides with a copy of its mirror diode, and the sweep interpolates its
+    decision node against that mirror node (o2 - d3).
+13. **A jumping behavioural source.** The sweep's code source followed the logic's outputs from
+    time 0, and the floor() of their edges stopped the transient at 0.1 ns (timestep too
+    small on that node). Fix: the code sources are held at 0 until 50 ns before the sweep.
+14. **Measures that take other measures.** `from='t_up+1e-6'` and `when v(x)='rul_0 + ...'`
+    are not evaluated by ngspice; differential `v(a,b)` of saved nodes was not found. Fix:
+    fixed windows, two fixed-time samples for the ruler's time constant, one measure a node.
+
+## Threshold map (los_tdac)
+
+15. **Deassert out of reach with the ideal map.** thr bench, tt, code 5: with the ideal map
+    (I_T = (2/pi) x peak, hysteresis 0.41 I_T), LOS never fell on a ramp to 1.7 x 40 uA. Cause:
+    the rectified mean is the ideal less the class-AB deficit (5.4-6.8 uA), so the threshold
+    sat near 50 uA. Fix: the map is the rectifier's measured mean plus the comparator's own
+    half-hysteresis (base 11, step 4 fingers; hysteresis base 5, step 1.65). Then thr, tt:
+    assert -16.1 / -3.05 / -0.29 % and hysteresis 3.54 / 3.07 / 2.89 dB at codes 0 / 5 / 15;
+    retuned to base 12 and a 31-finger MSB to centre codes 5 and 15.
 
 ## Logic and its bridge (from the logic block's report)
 
-13. Icarus `$isunknown` on a concatenation returned 1 for known values (Icarus 12 and 13);
+16. Icarus `$isunknown` on a concatenation returned 1 for known values (Icarus 12 and 13);
     the bench tests with a reduction XOR against x instead.
-14. EN declared with an initial 0 gave no negedge, so the asynchronous-reset flops stayed
+17. EN declared with an initial 0 gave no negedge, so the asynchronous-reset flops stayed
     unknown until the first clock; the bench starts EN unknown and drives it low.
-15. Two Icarus installs (12 in /usr/bin, 13 on PATH); ngspice's libvvp is 13, so the vvp must
+18. Two Icarus installs (12 in /usr/bin, 13 on PATH); ngspice's libvvp is 13, so the vvp must
     be compiled by 13 (the Makefile uses PATH's).
-16. For about 0.2 ns after time 0 the d_cosim outputs are 0 V, before Icarus runs its reset:
+19. For about 0.2 ns after time 0 the d_cosim outputs are 0 V, before Icarus runs its reset:
     the top bench's LOS window starts 10 ns after EN.
 
 ## DACs (from the DAC block's report)
 
-17. A 20 um single-finger reference against 2 um units was off by 2.2x, a 2.546 um finger by
+20. A 20 um single-finger reference against 2 um units was off by 2.2x, a 2.546 um finger by
     +5 %: ratios are finger counts (7/22 for 1/pi, 2/5 for 0.4 uA).
-18. NMOS cascodes at l = 2 um left +1.85 % at ff_hot; l = 4 um brought it to +1.46 % (inside
+21. NMOS cascodes at l = 2 um left +1.85 % at ff_hot; l = 4 um brought it to +1.46 % (inside
     the DAC's 2 % corner target, not fully fixed).
+
+## Comparator (from the comparator block's report; its bench is benches/comp.sp)
+
+22. Systematic offset of 6.4 mV in the first version: a logic threshold at the output node and
+    mirror Vds mismatch. Fix: a decision device that copies the mirror diode (trips at the
+    mirror's balance): offset under 1.8 mV over 30 corner and crossing runs.
+23. Hysteresis 17 % above Ih x Rs: the steering gates follow the source nodes (body effect).
+    Fix: Rs cut from 10.9 to 8.8 kohm.
+24. Output node pole near 1 MHz, fall delay 42-46 ns. Fix: a 1 um2 decision device and a clamp
+    about 0.3 V above the mirror node: delays 14-19 ns.
+25. With HYON = 0 a regenerative loop remained through the steering gates and stopped the
+    solver at ss_cold. Fix: the steering gates are NORed with HYON.
+26. Timestep too small on the supply node behind the bench's 1 ohm with almost no capacitance
+    (ss, 1.32 V, -20 C). Fix in that bench: 10 pF of decoupling. The whole-circuit decks have
+    the same 1 ohm feed and ran at tt without it; not yet tried at the crossings.
