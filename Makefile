@@ -35,3 +35,11 @@ unit:
 
 signoff: all
 	signoff run signoff/los.toml
+
+# ---- design review F3: the threshold's sensitivity to the IIN source's resistance. The thr
+# bench at code 5, tt, with a 200 kohm source in place of the 1 Mohm pin condition; compare
+# its assert_err_pct with the sign-off's code-5 row. A recorded run for the datasheet, not a
+# gate (the pin condition is >= 1 Mohm).
+.PHONY: sens200k
+sens200k: all
+	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at rsrc=2e5 -j 1 --out $(BUILD)/sens200k

@@ -1,7 +1,7 @@
 * los_tdac: threshold current DAC with hysteresis segment, IHP SG13G2 (sg13_lv MOS, rppd).
 *
 * Function (per side; the P side sources into RPR, the N side sinks from RNR):
-*   threshold  I_T/2 = u (12 + 4c), less one finger for codes 8-15,  c = THR[3:0], u = 0.318 uA: the rectifier's mean at the
+*   threshold  I_T/2 = u (13 + 4c), less one finger for each of THR2 and THR3,  c = THR[3:0], u = 0.318 uA: the rectifier's mean at the
 *              threshold (20 + 4c uA peak), not the ideal (1/pi)(20 + 4c) (map below)
 *   hysteresis H/2   = u (5 + 1.65c), added while HYS = 1
 *   THR_EN = 0 steers every threshold and hysteresis current to the dump.
@@ -14,7 +14,7 @@
 * (ideal 1/pi = 0.31831 uA, -0.04 %). One code step (1.273 uA a side) is 4 fingers.
 *
 * Weights, in fingers of u (edit the finger count and w together, w = 2u x fingers):
-*   threshold  base 12, bits 4 / 8 / 16 / 31
+*   threshold  base 13, bits 4 / 8 / 15 / 31
 *   hysteresis base  5, bits 2 / 3 / 7 / 13
 * The map is the rectifier's, not the ideal (2/pi) x peak (design review F2 and the second
 * review's case 3). With M(A) the mean rectified current that the pairs see at a sine of peak
@@ -26,8 +26,12 @@
 * I_T needs about 12.9 / 31.5 / 70.9 fingers at codes 0 / 5 / 15, and H about 4.8 / 13.5 / 30.
 * Tuned on the thr bench at tt (50 MHz, after calibration): base 11 with bits 4/8/16/32 gave
 * assert errors of -16.1 / -3.05 / -0.29 % at codes 0 / 5 / 15; one finger is about 7 / 2.9 /
-* 1.3 % there, so base 12 and a 31-finger MSB (codes 8-15 one finger lower) centre codes 5
-* and 15. The MSB still exceeds the lower bits' sum (31 > 28): monotonic. Hysteresis with
+* 1.3 % there, so base 12 and a 31-finger MSB (codes 8-15 one finger lower) centred codes 5
+* and 15: -0.44 / -0.29 %, but code 0 stayed at -10.07 % (limit 10 %). Base 13 with a
+* 15-finger bit 2 keeps the finger sums of codes 4-7 and 12-15 (5 and 15 among them) and lifts
+* codes 0-3 and 8-11 by one finger, nearer the fingers that M needs (about 3.7 a code below
+* code 5, 3.9 above). Every bit still exceeds the sum of the bits below it (15 > 12,
+* 31 > 27): monotonic. Hysteresis with
 * base 5 and bits 2/3/7/13: 3.54 / 3.07 / 2.89 dB at codes 0 / 5 / 15 (thr bench, tt).
 * (The first cut had the ideal map, base 20 and 8: the deassert level was out of reach of a
 * 1.7x ramp at code 5; doc/failures.md.)
@@ -119,9 +123,9 @@ XDH3I en_h3 enb_h3 VDD VSS sg13g2_inv_1
 * P side: sources into RPR. Per weight: mirror (gate PBT), cascode (gate VCPT), PMOS switch
 * to RPR (on when enb = 0) and PMOS switch to the VSS dump (on when en = 0).
 * Switch width: 1u up to 4 fingers, 2u up to 16, 4u above (keeps the switch node <= 0.6 V).
-* threshold base: 12 fingers (the rectifier's measured mean at 20 uA, see the map above)
-XPMTB sp_tb pbt VDD VDD sg13_lv_pmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XPCTB xp_tb vcpt sp_tb VDD sg13_lv_pmos w=24u l=2u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* threshold base: 13 fingers (the rectifier's measured mean at 20 uA, see the map above)
+XPMTB sp_tb pbt VDD VDD sg13_lv_pmos w=26u l=2u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
+XPCTB xp_tb vcpt sp_tb VDD sg13_lv_pmos w=26u l=2u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
 XPOTB RPR enb_tb xp_tb VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XPDTB VSS en_tb xp_tb VDD sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * threshold bit 0: 4 fingers
@@ -134,9 +138,9 @@ XPMT1 sp_t1 pbt VDD VDD sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u
 XPCT1 xp_t1 vcpt sp_t1 VDD sg13_lv_pmos w=16u l=2u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XPOT1 RPR enb_t1 xp_t1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPDT1 VSS en_t1 xp_t1 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* threshold bit 2: 16 fingers
-XPMT2 sp_t2 pbt VDD VDD sg13_lv_pmos w=32u l=2u ng=16 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XPCT2 xp_t2 vcpt sp_t2 VDD sg13_lv_pmos w=32u l=2u ng=16 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* threshold bit 2: 15 fingers
+XPMT2 sp_t2 pbt VDD VDD sg13_lv_pmos w=30u l=2u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+XPCT2 xp_t2 vcpt sp_t2 VDD sg13_lv_pmos w=30u l=2u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 XPOT2 RPR enb_t2 xp_t2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XPDT2 VSS en_t2 xp_t2 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * threshold bit 3: 31 fingers (the map's slope over codes 8-15, see above)
@@ -173,9 +177,9 @@ XPDH3 VSS en_h3 xp_h3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 *---------------------------------------------------------------------------------------------
 * N side: sinks from RNR. Per weight: mirror (gate NBT), cascode (gate VCNT), NMOS switch to
 * RNR (on when en = 1) and NMOS switch to the VDD dump (on when enb = 1). Same finger counts.
-* threshold base: 12 fingers (the rectifier's measured mean at 20 uA, see the map above)
-XNMTB sn_tb nbt VSS VSS sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XNCTB yn_tb vcnt sn_tb VSS sg13_lv_nmos w=24u l=4u ng=12 as=8.16p ad=8.16p ps=48.68u pd=48.68u
+* threshold base: 13 fingers (the rectifier's measured mean at 20 uA, see the map above)
+XNMTB sn_tb nbt VSS VSS sg13_lv_nmos w=26u l=4u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
+XNCTB yn_tb vcnt sn_tb VSS sg13_lv_nmos w=26u l=4u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
 XNOTB RNR en_tb yn_tb VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNDTB VDD enb_tb yn_tb VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * threshold bit 0: 4 fingers
@@ -188,9 +192,9 @@ XNMT1 sn_t1 nbt VSS VSS sg13_lv_nmos w=16u l=4u ng=8 as=5.44p ad=5.44p ps=32.68u
 XNCT1 yn_t1 vcnt sn_t1 VSS sg13_lv_nmos w=16u l=4u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XNOT1 RNR en_t1 yn_t1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDT1 VDD enb_t1 yn_t1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* threshold bit 2: 16 fingers
-XNMT2 sn_t2 nbt VSS VSS sg13_lv_nmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XNCT2 yn_t2 vcnt sn_t2 VSS sg13_lv_nmos w=32u l=4u ng=16 as=10.88p ad=10.88p ps=64.68u pd=64.68u
+* threshold bit 2: 15 fingers
+XNMT2 sn_t2 nbt VSS VSS sg13_lv_nmos w=30u l=4u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+XNCT2 yn_t2 vcnt sn_t2 VSS sg13_lv_nmos w=30u l=4u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 XNOT2 RNR en_t2 yn_t2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDT2 VDD enb_t2 yn_t2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * threshold bit 3: 31 fingers (the map's slope over codes 8-15, see above)

@@ -1,7 +1,9 @@
 * rig: the whole LOS detector with the datasheet's pin conditions, for the whole-circuit decks
 * (top, thr, offset, cal). The including deck sets .param vdd, code and ten (EN rising, s),
 * includes the kit's models and cells, and drives IIN with its own ideal current source.
-*   IIN: the Norton source's 1 Mohm || 20 fF plus 20 fF of route.
+*   IIN: the Norton source's 1 Mohm || 20 fF plus 20 fF of route. The source resistance is
+*        .param rsrc (1 Mohm, the pin condition); the sensitivity run (design review F3,
+*        `make sens200k`) sets it to 200 kohm.
 *   IREF: 10 uA from 20 Mohm || 50 fF.  VDD through 1 ohm from {vdd}.
 *   CLK 20 MHz, EN and THR[3:0] from 200 ps edges through kit buffers (the chip's drivers).
 *   LOS and RDY each load one kit gate and 20 fF.
@@ -14,7 +16,8 @@ iref 0 IREF 10u
 rirf IREF 0 20meg
 cirf IREF 0 50f
 
-rsrc IIN 0 1meg
+.param rsrc=1e6
+rsrc IIN 0 {rsrc}
 csrc IIN 0 40f
 
 vclk clks 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
