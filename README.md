@@ -71,6 +71,19 @@ not met yet and every part not built yet, with its reason.
 | LOS | out | 1 = loss of signal (1 until RDY); loads up to one kit gate and 20 fF |
 | RDY | out | 1 = calibrated; same load |
 
+## Block ports changed from the plan
+
+- los_filt has no VCM port: the output common mode is set inside the block by 100 kohm to each
+  rail on each output (a 50 kohm Thevenin load at VDD/2), with no amplifier, so there is no
+  common-mode level to bring in or out (cells/los_filt.spice gives the window this holds).
+- los_comp has a HYON input: its own hysteresis must be off during the trim search (second
+  review, case 2); los_analog drives it from HYST_EN.
+- los_odac has no RN, RNR ports: the trim acts on the PMOS pair's references only (x * 0.4 uA
+  into RPR against a fixed 12.8 uA into RP). Both pairs sum into the shared drains, so one side
+  moves the null by the whole trim range; the NMOS side's references carry only the threshold
+  and replica currents.
+- los_tdac and los_odac take NB and PB by name (the plan's "bias").
+
 ## Repository
 
 cells/ (one hand-written SPICE subcircuit a block), rtl/ (SystemVerilog), benches/ (plain
