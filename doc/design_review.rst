@@ -24,7 +24,7 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - Each FCS gate's cap_cmim sits across an rppd level-shift resistor that carries a fixed
        DC current (los_rect): the DC path keeps the mean.
      - Project row ``steady_signal`` (bench steady: 2x threshold at 10 MHz held 20 us after
-       deassert, LOS stays low). Not built yet: pending.
+       deassert, SIG stays high, so LOS stays low), at tt.
    * - F2
      - Iq sized from its deficit (0.25 uA): the input node slews at each crossing, -4 to -7 dB
        at 500 MHz.
@@ -40,15 +40,17 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - A 50 kohm bench source takes part of the input current: assert +12 % to +17 %.
      - fatal
      - Pin condition: IIN from >= 1 Mohm || 20 fF; every deck uses it (benches/include/rig.sp).
-     - Rows ``threshold_40_80`` and ``offset_residual`` under that source. The 200 kohm
-       sensitivity run (a make target) is not built yet.
+     - Rows ``threshold_40_80`` and ``offset_residual`` under that source. ``make sens200k``
+       runs the thr bench at code 5, tt, with a 200 kohm source: assert -0.07 % against
+       -0.44 % with 1 Mohm (commit c3c2e59), so the built rectifier's low input impedance
+       leaves a 5x weaker source 0.4 % of threshold; a recorded run, not a gate.
    * - F4
      - EN rises on a live link: the search ends at a rail, threshold +47 %.
      - fatal
      - During CAL the input is steered into a dummy rectifier; R1, R2 see no input.
        (Changed with R1: the diodes now stay on R1 and R2 during CAL.)
-     - Project row ``cal_with_signal`` (160 uA at 50 MHz during calibration, code within
-       1 LSB of the code found without it). Not built yet: pending.
+     - Project row ``cal_with_signal`` (bench calsig: 160 uA at 50 MHz during calibration,
+       code within 1 LSB of the best code found without it), at tt.
    * - F5
      - ff_hot at 1.32 V with fixed level shifts: the shared FCS drains have no window.
      - fatal
@@ -112,4 +114,4 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
        rectifier's mean at 1.41x threshold minus its mean at threshold (not 0.41 of the
        reduced threshold current).
      - Row ``hysteresis`` at codes 5 and 15; project row ``hysteresis_code0`` (bench thr at
-       code 0).
+       code 0): 3.10 dB at tt (the review estimated 1.9 dB for the plan's 41 % segment).

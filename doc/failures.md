@@ -116,3 +116,29 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
 26. Timestep too small on the supply node behind the bench's 1 ohm with almost no capacitance
     (ss, 1.32 V, -20 C). Fix in that bench: 10 pF of decoupling. The whole-circuit decks have
     the same 1 ohm feed and ran at tt without it; not yet tried at the crossings.
+
+## First whole-circuit runs (tt, then the sign-off run)
+
+27. **Timestep too small at a trim-code step of the bench sweep.** calsig deck, tt (160 uA at
+    50 MHz present): the transient stopped at 11.30 us, at a code step, with the bits ramping
+    over 0.2 ns. With 20 ns code steps the cal deck stopped in turn at 11.32 us, at the
+    31 -> 32 step where all six bits turn, 18 ns into the step, where each bit began its ramp
+    (the last tenth of the step). Cause: the kinks of min() and max() in the bits' behavioural
+    sources fell between the solver's breakpoints. Fix (bench, benches/include/force.sp): each
+    bit ramps over the whole 20 ns step, so every kink falls on a breakpoint of the step's PWL
+    source. Then cal: code_err_lsb -1, 160 cycles; calsig: -1; offset 0.434 uA (signoff sim,
+    tt, commit 9cab303).
+28. **Code 0 assert level at -10.1 %.** thr bench, tt, code 0, with the threshold map of item
+    15 (base 12 fingers): assert_err_pct -10.07 %, outside threshold_20's +/-10 %. Cause: the
+    rectifier's deficit is not quite the same at 20 uA as at 40 and 80 uA, and the base was set
+    for codes 5 and 15. Fix: base 13 fingers with bits of 4, 8, 15 and 31 fingers, which keeps
+    the code-5 and code-15 levels: code 0 -4.13 % and 3.10 dB (signoff sim thr, tt, code 0,
+    commit c3c2e59); codes 5 and 15 in the sign-off run (README, Results).
+29. **The search ends one code below the sweep's best code at tt.** cal deck, tt: final code
+    33, while the static sweep in the same run trips between 34 and 35 (the comparator's
+    decision node is +2.3 mV, about 0.04 LSB, past its trip at code 34). Cause: the search
+    tests code 34 right after code 36; with 10 cycles (2.5 filter time constants) for bit 1 the
+    2-LSB step has not settled to 0.04 LSB, so SIG reads the old side. Within the limit
+    (+/-1 LSB) and left: a search that settles each step to 0.05 LSB needs about 22 more
+    cycles (182 of the 200 allowed) and still has a tie zone; the residual offset it leaves is
+    0.43 uA, inside the 0.5 uA budget.
