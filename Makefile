@@ -6,12 +6,16 @@ RTL      := rtl/los_cal.sv rtl/los_cal_cosim.sv
 
 .PHONY: all rtl-test clean
 
-all: $(BUILD)/los_cal.vvp
+all: $(BUILD)/los_cal.vvp $(BUILD)/los_cal_sweep.vvp
 
 # Icarus image loaded by ngspice's d_cosim (benches/include/los_logic.sp). ngspice's ivlng
 # loads its own libvvp (Icarus 13 here): compile with the iverilog of the same version.
 $(BUILD)/los_cal.vvp: $(RTL) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s los_cal_cosim -o $@ $(RTL)
+
+# The logic inside the bench sweeper of the offset, cal and calsig decks (benches/include/force.sp).
+$(BUILD)/los_cal_sweep.vvp: rtl/los_cal.sv benches/rtl/los_cal_sweep_cosim.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s los_cal_sweep_cosim -o $@ $^
 
 $(BUILD):
 	mkdir -p $@

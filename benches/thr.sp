@@ -1,9 +1,13 @@
 * thr: assert and deassert levels of the whole LOS detector at threshold code {code}, 50 MHz,
 * after a calibration by the RTL (d_cosim), on transistors. Pin conditions as in rig.sp.
-* After RDY the input's amplitude is held at 1.15 x the nominal threshold for 0.7 us (above
-* the assert level, below the deassert level: LOS stays high), ramps to 1.70 x over 3 us
-* (LOS falls: deassert level), is held at 1.25 x for 0.7 us (LOS stays low), and ramps to
-* 0.75 x over 3 us (LOS rises: assert level). A ramp shows the level late by the filter's lag;
+* From 0.2 us after RDY (0.7 us, 3.5 filter time constants, after the release) the input's
+* amplitude is held at 1.15 x the nominal threshold for 0.7 us (above the assert level, below
+* the deassert level: LOS stays high), ramps to 1.70 x over 3 us (LOS falls: deassert level),
+* is held at 1.25 x for 0.7 us (LOS stays low), and ramps toward 0.75 x at 0.5 x in 3 us (LOS
+* rises: assert level); the run ends 2.6 us into that ramp, at 0.817 x, so with the filter's
+* lag of 0.23 us assert levels down to -14 % are seen (limit -10 %); a lower one gives no
+* value, which fails. A ramp shows
+* the level late by the filter's lag;
 * the lag is read in the same run from a copy of los_filt (a ruler fed a 2 uA differential
 * step during calibration: its time constant), plus 30 ns for the comparator, and taken off:
 *   level = A(t_cross - lag). Ramp rate 0.183 A/us, so a 20 % error in that lag is 0.7 %.
@@ -17,12 +21,12 @@
 .param fin=50e6
 .param ten=0.3e-6
 * envelope (in units of anom): times of the holds and ramps
-.param t1=8.9e-6 t2=9.6e-6 t3=12.6e-6 t4=13.3e-6 t5=16.3e-6 tend=16.4e-6
+.param t1=8.5e-6 t2=9.2e-6 t3=12.2e-6 t4=12.9e-6 t5=15.9e-6 tend=15.5e-6
 .param a1=1.15 a2=1.70 a3=1.25 a4=0.75
 .include include/rig.sp
 .include include/logic.sp
 * the input: a 50 MHz sine of amplitude anom x env2
-venv2 env2 0 pwl(0 0 {t1} 0 {t1+1n} {a1} {t2} {a1} {t3} {a2} {t3+1n} {a3} {t4} {a3} {t5} {a4} {tend} {a4})
+venv2 env2 0 pwl(0 0 {t1} 0 {t1+1n} {a1} {t2} {a1} {t3} {a2} {t3+1n} {a3} {t4} {a3} {t5} {a4})
 bthr 0 IIN i={anom*v(env2)*sin(2*pi*fin*time)}
 
 * lag ruler: a copy of the averaging filter fed a 2 uA differential step at 2 us
@@ -57,4 +61,10 @@ cwrul2 RULN 0 5f
 .meas tran assert_ua param='anom*1e6*(a3 + (a4-a3)*(t_rise - lag_ns*1e-9 - t4)/(t5-t4))'
 .meas tran assert_err_pct param='100*(assert_ua/(anom*1e6) - 1)'
 .meas tran hyst_db param='20*log10(deassert_ua/assert_ua)'
+* ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device (the d_cosim
+* bridge) is in it; xtrtol keeps the default of 7 (doc/failures.md: the same figures to 4
+* digits at tt, thr and top, with 30 % fewer solver iterations).
+.control
+set xtrtol=7
+.endc
 .end

@@ -92,7 +92,8 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - Decks long enough for a lag-free ramp overrun a 30-minute CI.
      - serious
      - Decks <= 25 us simulated; the thr deck reads the filter's lag from a ruler copy of
-       los_filt in the same run and corrects for it.
+       los_filt in the same run and corrects for it. The whole-circuit decks keep ngspice's
+       trtol of 7, which XSPICE would lower to 1 (doc/failures.md, item 31).
      - .ci/run prints the whole run's time; the README lists each bench's CPU time at tt.
    * - R1
      - CAL disconnected the diodes, so their quiescent-current error was never nulled (a

@@ -8,7 +8,8 @@
 *   CLK 20 MHz, EN and THR[3:0] from 200 ps edges through kit buffers (the chip's drivers).
 *   LOS and RDY each load one kit gate and 20 fF.
 * The deck adds the logic: include/logic.sp (the logic drives the analog directly, as in the
-* macro) or include/force.sp (with a bench mux on the logic's outputs for code sweeps).
+* macro) or include/force.sp (the logic inside a bench wrapper that sweeps the trim code after
+* the calibration).
 
 vsup vs 0 {vdd}
 rsup vs VDD 1

@@ -14,3 +14,8 @@ iverilog -g2012 -Wall -s tb_los_cal -o "$build/tb_los_cal.vvp" \
     "$root/rtl/los_cal.sv" "$root/tests/rtl/tb_los_cal.sv"
 # -n: no interactive prompt. The bench exits non-zero when a check fails.
 vvp -n "$build/tb_los_cal.vvp"
+
+# The bench sweeper of the offset, cal and calsig decks (bench equipment around los_cal).
+iverilog -g2012 -Wall -s tb_sweep -o "$build/tb_sweep.vvp" \
+    "$root/rtl/los_cal.sv" "$root/benches/rtl/los_cal_sweep_cosim.sv" "$root/tests/rtl/tb_sweep.sv"
+vvp -n "$build/tb_sweep.vvp"

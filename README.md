@@ -87,7 +87,8 @@ not met yet and every part not built yet, with its reason.
 ## Repository
 
 cells/ (one hand-written SPICE subcircuit a block), rtl/ (SystemVerilog), benches/ (plain
-ngspice decks; benches/include/ the shared rig; benches/post/ the one measurement script),
+ngspice decks; benches/include/ the shared rig; benches/post/ the one measurement script;
+benches/rtl/ the Verilog bench wrapper that sweeps the trim code after a calibration),
 signoff/ (configuration, the locked limits copied unchanged, the pending list), tests/ (own
 tests; tests/cases/ inputs written here, tests/faults/ planted faults), doc/ (design review
 table, failures log).

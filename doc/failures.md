@@ -142,3 +142,39 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
     (+/-1 LSB) and left: a search that settles each step to 0.05 LSB needs about 22 more
     cycles (182 of the 200 allowed) and still has a tie zone; the residual offset it leaves is
     0.43 uA, inside the 0.5 uA budget.
+30. **The code sweep after the calibration stopped with 'timestep too small' at some corners
+    and samples.** Sign-off run on commit 05f58f0 (`signoff run signoff/los.toml -j 8`): cal at
+    ss_cold and offset at ff_hot (13.11 us), offset at tt samples 1 (10.71 us) and 4 (13.11 us),
+    each some 9 ns after a code step of the bench sweep, while the same decks passed at the
+    other corners. A rerun of offset at tt with trtol 7 then stopped the same way at 10.71 us.
+    Cause: the bench computed the swept code in behavioural sources (floor arithmetic turned
+    into 20 ns ramps) and fed it to the trim pins through kit muxes; whichever kink or bridge
+    event the solver trips on there, it is the bench's own, since the logic's own search makes
+    the same code steps through the bridge and kit buffers and never stopped. Fix (bench): the
+    sweep moved into a Verilog bench wrapper around the unchanged los_cal
+    (benches/rtl/los_cal_sweep_cosim.sv, with its own Icarus test), so every code step is a
+    digital edge through the same bridge and buffers as the search's. Then cal at ss_cold:
+    code_err_lsb +1 (final 30, best 29); offset at tt 0.433 uA (0.434 before) and at tt sample
+    1 0.225 uA (signoff sim, commit of this entry).
+31. **The sign-off run took 53 minutes on 8 cores (the limit of a CI run is 30).** Same run as
+    item 30: 3204 s for the spec rows. Each thr run took 440-540 s of CPU with 8 runs in
+    parallel, and calsig, listed last, ran alone for its last 10 minutes. Cause: ngspice lowers
+    trtol from 7 to 1 for the whole circuit whenever an XSPICE device is present (it printed
+    "Reducing trtol to 1 for xspice 'A' devices"), which cut the steps of every whole-circuit
+    deck. Fix (benches): `set xtrtol=7` in the whole-circuit decks. The thr deck at tt, code 5:
+    assert_err_pct -0.43797 % (trtol 1) and -0.43792 % (trtol 7), hyst_db 3.0013 and 2.9994
+    dB, 162 k and 117 k solver iterations; top at tt: t_deassert 0.18601 and 0.18595 us, idd
+    the same to 4 digits. The benches are listed longest first in signoff/los.toml. A larger
+    maximum step in thr is not taken: 1 ns moved assert_err_pct to -0.15 % (0.29 % from the
+    0.5 ns figure), and 2 ns stopped with 'timestep too small' at the assert crossing.
+32. **thr stopped with 'timestep too small' at the assert crossing, at ss_cold code 5 and at tt
+    code 15 sample 2.** Sign-off run after item 31's change (`signoff run`, 8 cores, trtol 7):
+    stopped at 15.46 and 15.14 us, where SIG falls and LOS rises, with steps of 6e-22 s. Cause:
+    the logic's output delay in d_cosim was 2 ps. When the logic's output (LOS) comes more than
+    that delay after the input event that caused it (SIG), d_cosim cuts the analog step back to
+    the event plus a third of the delay, and where that breakpoint is refused it creeps forward
+    in steps of a thousandth of the remaining interval (ngspice's d_cosim code model), here far
+    below the solver's least step. Whether a run takes that path depends on where the solver's
+    steps fall, so the same runs had passed with trtol 1. Fix (benches): the logic's output delay is 100 ps,
+    about a kit flop's clock to output. Both runs then passed: ss_cold code 5 -6.43 % (trtol 1:
+    -6.43 %), tt code 15 sample 2 -1.80 % (-1.79 %); tt code 5 -0.440 % (-0.438 % with 2 ps).
