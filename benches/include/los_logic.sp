@@ -8,8 +8,8 @@
 *
 * Bridges: thresholds at vdd/2 and out_high = vdd, so they follow the corner's supply.
 * Their levels are referred to node 0: VSS must be the deck's ground. The input bridge's delay
-* is 2 ps, the logic's output delay 100 ps (about a kit flop's clock to output) and the DAC
-* edges 100 ps, so the kit buffers' transistors make the real edges.
+* is 2 ps, the logic's output delay 2.5 ns (below) and the DAC edges 100 ps, so the kit
+* buffers' transistors make the real edges.
 *
 * d_cosim port order (rtl/los_cal_cosim.sv, first name = highest bit):
 *   in  din[2:0]   = {clk, en, sig}
@@ -26,13 +26,16 @@ xbi_sig sig_b SIG VDD VSS sg13g2_buf_1
 aadc [clk_b en_b sig_b] [clk_d en_d sig_d] los_logic_adc
 .model los_logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 
-* The RTL. delay: output delay of the model (the default is 1 ns). Not less than 100 ps: an
-* output that comes later than `delay` after the input that caused it makes d_cosim cut the
-* analog step back to it, and with 2 ps that cut stopped thr runs with 'timestep too small'
-* at the assert crossing (doc/failures.md, item 32).
+* The RTL. delay: the model's output delay, 2.5 ns, more than the largest maximum step of any
+* deck that includes it (2 ns). d_cosim sends an output at the time of the input that caused
+* it plus delay, less the part of the current analog step already past that input; with a
+* delay shorter than a step, that remainder can come out a rounding error above zero, or the
+* step is cut back to the input, and either stopped runs with 'timestep too small' (2 ps and
+* 100 ps did: doc/failures.md, items 32 and 33). 2.5 ns is 5 % of a clock period; benches that
+* time LOS count it in (thr's lag; top's delays include it).
 adut [clk_d en_d sig_d] [cal_d thr_en_d hyst_en_d trim5_d trim4_d trim3_d trim2_d trim1_d
 + trim0_d los_d rdy_d] los_logic_vvp
-.model los_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/los_cal.vvp"] delay=100p
+.model los_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/los_cal.vvp"] delay=2.5n
 
 adac [cal_d thr_en_d hyst_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d los_d rdy_d]
 + [cal_a thr_en_a hyst_en_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a los_a rdy_a]

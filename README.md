@@ -47,7 +47,8 @@ RESULTS_TABLE
 
 ## Commands
 
-- `make` builds what the benches need (the Icarus image of the logic, build/los_cal.vvp).
+- `make` builds what the benches need: the Icarus images of the logic (build/los_cal.vvp) and
+  of the logic inside the bench's code sweeper (build/los_cal_sweep.vvp).
 - `make test` is the test command (it is what .ci/run calls): the project's own tests (the
   bench scripts with pytest, the logic with Icarus), then `signoff run signoff/los.toml`,
   then the pending list.

@@ -169,12 +169,24 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
     0.5 ns figure), and 2 ns stopped with 'timestep too small' at the assert crossing.
 32. **thr stopped with 'timestep too small' at the assert crossing, at ss_cold code 5 and at tt
     code 15 sample 2.** Sign-off run after item 31's change (`signoff run`, 8 cores, trtol 7):
-    stopped at 15.46 and 15.14 us, where SIG falls and LOS rises, with steps of 6e-22 s. Cause:
-    the logic's output delay in d_cosim was 2 ps. When the logic's output (LOS) comes more than
-    that delay after the input event that caused it (SIG), d_cosim cuts the analog step back to
-    the event plus a third of the delay, and where that breakpoint is refused it creeps forward
-    in steps of a thousandth of the remaining interval (ngspice's d_cosim code model), here far
-    below the solver's least step. Whether a run takes that path depends on where the solver's
-    steps fall, so the same runs had passed with trtol 1. Fix (benches): the logic's output delay is 100 ps,
-    about a kit flop's clock to output. Both runs then passed: ss_cold code 5 -6.43 % (trtol 1:
-    -6.43 %), tt code 15 sample 2 -1.80 % (-1.79 %); tt code 5 -0.440 % (-0.438 % with 2 ps).
+    stopped at 15.46 and 15.14 us, where SIG falls and LOS rises, with steps of 6e-22 s. Cause,
+    as first read (item 33 completes it): the logic's output delay in d_cosim was 2 ps. When
+    the logic's output (LOS) comes more than that delay after the input event that caused it
+    (SIG), d_cosim cuts the analog step back to the event plus a third of the delay, and where
+    that breakpoint is refused it creeps forward in steps of a thousandth of the remaining
+    interval (ngspice's d_cosim code model), here far below the solver's least step. Whether a
+    run takes that path depends on where the solver's steps fall, so the same runs had passed
+    with trtol 1. Fix (benches): the logic's output delay is 100 ps, about a kit flop's clock
+    to output. Both runs then passed: ss_cold code 5 -6.43 % (trtol 1: -6.43 %), tt code 15
+    sample 2 -1.80 % (-1.79 %); tt code 5 -0.440 % (-0.438 % with 2 ps).
+33. **The 100 ps logic delay of item 32 did not end the 'timestep too small' stops.** thr at
+    tt, code 15, mismatch sample 7 stopped at 13.68 us, at the assert crossing, with a step of
+    6e-22 s (sign-off run on commit 936a12c); so had a trial of thr with a 0.7 ns maximum step
+    at the deassert crossing. Cause (read in ngspice's d_cosim code model): an output is sent
+    `delay` after the input that caused it, less the part of the current analog step already
+    past that input. While the delay is shorter than a step, that remainder can be a rounding
+    error above zero, which puts an event 1e-21 s ahead of the solver, or the step is cut back
+    (item 32's reading); either explains both stops, and which one each was is not known. Fix
+    (benches): the logic's output delay is 2.5 ns, longer than the largest maximum step of any
+    deck that runs the logic (2 ns), so every output lands at least 0.5 ns ahead. thr takes the
+    2.5 ns into its lag; top's LOS delays include it.
