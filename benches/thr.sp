@@ -11,8 +11,8 @@
 * levels down to -14 % are seen (limit -10 %); a lower one gives no value, which fails.
 * A ramp shows the level late by the filter's lag;
 * the lag is read in the same run from a copy of los_filt (a ruler fed a 2 uA differential
-* step during calibration: its time constant), plus 30 ns for the comparator and 2.5 ns for
-* the logic's output delay (include/los_logic.sp), and taken off:
+* step during calibration: its time constant), plus 30 ns for the comparator and 3 ns for the
+* logic's output (include/los_logic.sp: 2.5 ns of delay and half its 1 ns edge), and taken off:
 *   level = A(t_cross - lag). Ramp rate 0.183 A/us, so a 20 % error in that lag is 0.7 %.
 * Prints: assert_err_pct = 100 (assert / (20 + 4 code) uA - 1); hyst_db = 20 log(deassert /
 * assert); assert_ua, deassert_ua, lag_ns, trim_code.
@@ -50,7 +50,7 @@ cwrul2 RULN 0 5f
 .meas tran rp_2 find v(RULP) at=2.401e-6
 .meas tran rn_2 find v(RULN) at=2.401e-6
 .meas tran tau_ns param='-200/ln(((rp_2-rn_2) - (rp_0-rn_0))/((rp_1-rn_1) - (rp_0-rn_0)) - 1)'
-.meas tran lag_ns param='tau_ns + 30 + 2.5'
+.meas tran lag_ns param='tau_ns + 30 + 3'
 .meas tran tb0 find v(TRIM0) at='t1'
 .meas tran tb1 find v(TRIM1) at='t1'
 .meas tran tb2 find v(TRIM2) at='t1'

@@ -8,8 +8,9 @@
 *
 * Bridges: thresholds at vdd/2 and out_high = vdd, so they follow the corner's supply.
 * Their levels are referred to node 0: VSS must be the deck's ground. The input bridge's delay
-* is 2 ps, the logic's output delay 2.5 ns (below) and the DAC edges 100 ps, so the kit
-* buffers' transistors make the real edges.
+* is 2 ps, the logic's output delay 2.5 ns (below) and the DAC edges 1 ns: the kit buffers'
+* transistors make the real edges (100 ps DAC edges stopped a top run with 'timestep too
+* small' where LOS fell: doc/failures.md, item 34).
 *
 * d_cosim port order (rtl/los_cal_cosim.sv, first name = highest bit):
 *   in  din[2:0]   = {clk, en, sig}
@@ -42,7 +43,7 @@ adac [cal_d thr_en_d hyst_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d l
 + los_logic_dac
 * input_load: the bridge's own load on the digital net, not an analog capacitor.
 .model los_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise=100p t_fall=100p
++ t_rise=1n t_fall=1n
 
 * Output buffers: the pins are driven by kit transistors, not by the bridge.
 xbo_cal   CAL     cal_a     VDD VSS sg13g2_buf_1

@@ -190,3 +190,13 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
     (benches): the logic's output delay is 2.5 ns, longer than the largest maximum step of any
     deck that runs the logic (2 ns), so every output lands at least 0.5 ns ahead. thr takes the
     2.5 ns into its lag; top's LOS delays include it.
+34. **The 2.5 ns logic delay of item 33 did not end them either.** top at tt stopped at 9.686
+    us, where LOS falls, with a step of 1.25e-21 s (sign-off run on commit 44c17f5, stopped
+    there). The solver had cut its step to the least (1e-11 of the maximum step) and then by 8
+    again: a Newton failure at every step size, not a breakpoint. Trials of that deck, one change
+    each: the DAC bridge's edges at 1 ns (not 100 ps): passed, works = 1; the input bridge with
+    a band (0.35 to 0.65 of vdd): passed, but one clock cycle short (159), and a band makes the
+    bridge send an unknown state that a Verilog posedge counts, so it is not taken; trtol 1:
+    stopped earlier, at 7.83 us, at the release. Fix (benches): the logic's DAC bridges have 1 ns
+    edges into the kit buffers, which make the real edges; thr counts half an edge into its lag.
+    The cause inside ngspice is not known; the evidence is one trial a change.
