@@ -1,18 +1,15 @@
 * thr: assert and deassert levels of the whole LOS detector at threshold code {code}, 50 MHz,
 * after a calibration by the RTL (d_cosim), on transistors. Pin conditions as in rig.sp.
-* From 50 ns after RDY (0.55 us after the release) the input's amplitude is held at 1.15 x
-* the nominal threshold for 0.3 us (above the assert level, below the deassert level: LOS
-* stays high), ramps to 1.70 x over 3 us (LOS falls: deassert level), is held at 1.25 x for
-* 0.3 us (LOS stays low), and ramps toward 0.75 x at 0.5 x in 3 us (LOS rises: assert level).
-* At 3 dB of hysteresis each crossing comes 1.7 us (8.5 filter time constants) after the step
-* before it, so what is left of that step is 2e-4 of it (2.5 dB: 6.4 time constants, 2e-3);
-* the lag of a ramp settles as fast. The run
-* ends 2.6 us into the second ramp, at 0.817 x, so with the filter's lag of 0.23 us assert
-* levels down to -14 % are seen (limit -10 %); a lower one gives no value, which fails.
-* A ramp shows the level late by the filter's lag;
+* From 0.2 us after RDY (0.7 us, 3.5 filter time constants, after the release) the input's
+* amplitude is held at 1.15 x the nominal threshold for 0.7 us (above the assert level, below
+* the deassert level: LOS stays high), ramps to 1.70 x over 3 us (LOS falls: deassert level),
+* is held at 1.25 x for 0.7 us (LOS stays low), and ramps toward 0.75 x at 0.5 x in 3 us (LOS
+* rises: assert level); the run ends 2.6 us into that ramp, at 0.817 x, so with the filter's
+* lag of 0.23 us assert levels down to -14 % are seen (limit -10 %); a lower one gives no
+* value, which fails. A ramp shows
+* the level late by the filter's lag;
 * the lag is read in the same run from a copy of los_filt (a ruler fed a 2 uA differential
-* step during calibration: its time constant), plus 30 ns for the comparator and 3 ns for the
-* logic's output (include/los_logic.sp: 2.5 ns of delay and half its 1 ns edge), and taken off:
+* step during calibration: its time constant), plus 30 ns for the comparator, and taken off:
 *   level = A(t_cross - lag). Ramp rate 0.183 A/us, so a 20 % error in that lag is 0.7 %.
 * Prints: assert_err_pct = 100 (assert / (20 + 4 code) uA - 1); hyst_db = 20 log(deassert /
 * assert); assert_ua, deassert_ua, lag_ns, trim_code.
@@ -24,7 +21,7 @@
 .param fin=50e6
 .param ten=0.3e-6
 * envelope (in units of anom): times of the holds and ramps
-.param t1=8.35e-6 t2=8.65e-6 t3=11.65e-6 t4=11.95e-6 t5=14.95e-6 tend=14.55e-6
+.param t1=8.5e-6 t2=9.2e-6 t3=12.2e-6 t4=12.9e-6 t5=15.9e-6 tend=15.5e-6
 .param a1=1.15 a2=1.70 a3=1.25 a4=0.75
 .include include/rig.sp
 .include include/logic.sp
@@ -50,7 +47,7 @@ cwrul2 RULN 0 5f
 .meas tran rp_2 find v(RULP) at=2.401e-6
 .meas tran rn_2 find v(RULN) at=2.401e-6
 .meas tran tau_ns param='-200/ln(((rp_2-rn_2) - (rp_0-rn_0))/((rp_1-rn_1) - (rp_0-rn_0)) - 1)'
-.meas tran lag_ns param='tau_ns + 30 + 3'
+.meas tran lag_ns param='tau_ns + 30'
 .meas tran tb0 find v(TRIM0) at='t1'
 .meas tran tb1 find v(TRIM1) at='t1'
 .meas tran tb2 find v(TRIM2) at='t1'

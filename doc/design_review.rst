@@ -95,6 +95,8 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
        los_filt in the same run and corrects for it. The whole-circuit decks keep ngspice's
        trtol of 7, which XSPICE would lower to 1 (doc/failures.md, item 31).
      - .ci/run prints the whole run's time; the README lists each bench's CPU time at tt.
+       thr takes 5.2 min with 8 runs sharing 8 cores, over the 4 min set here: open
+       (README, Results).
    * - R1
      - CAL disconnected the diodes, so their quiescent-current error was never nulled (a
        15 mV mismatch moves Iq 24 %: 2.6 uA of offset).

@@ -8,9 +8,8 @@
 *
 * Bridges: thresholds at vdd/2 and out_high = vdd, so they follow the corner's supply.
 * Their levels are referred to node 0: VSS must be the deck's ground. The input bridge's delay
-* is 2 ps, the logic's output delay 2.5 ns (below) and the DAC edges 1 ns: the kit buffers'
-* transistors make the real edges (100 ps DAC edges stopped a top run with 'timestep too
-* small' where LOS fell: doc/failures.md, item 34).
+* is 2 ps, the logic's output delay 100 ps (about a kit flop's clock to output) and the DAC
+* edges 100 ps, so the kit buffers' transistors make the real edges.
 *
 * d_cosim port order (rtl/los_cal_cosim.sv, first name = highest bit):
 *   in  din[2:0]   = {clk, en, sig}
@@ -27,23 +26,20 @@ xbi_sig sig_b SIG VDD VSS sg13g2_buf_1
 aadc [clk_b en_b sig_b] [clk_d en_d sig_d] los_logic_adc
 .model los_logic_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=2p fall_delay=2p
 
-* The RTL. delay: the model's output delay, 2.5 ns, more than the largest maximum step of any
-* deck that includes it (2 ns). d_cosim sends an output at the time of the input that caused
-* it plus delay, less the part of the current analog step already past that input; with a
-* delay shorter than a step, that remainder can come out a rounding error above zero, or the
-* step is cut back to the input, and either stopped runs with 'timestep too small' (2 ps and
-* 100 ps did: doc/failures.md, items 32 and 33). 2.5 ns is 5 % of a clock period; benches that
-* time LOS count it in (thr's lag; top's delays include it).
+* The RTL. delay: output delay of the model (the default is 1 ns). Not less than 100 ps: an
+* output that comes later than `delay` after the input that caused it makes d_cosim cut the
+* analog step back to it, and with 2 ps that cut stopped thr runs with 'timestep too small'
+* at the assert crossing (doc/failures.md, item 32).
 adut [clk_d en_d sig_d] [cal_d thr_en_d hyst_en_d trim5_d trim4_d trim3_d trim2_d trim1_d
 + trim0_d los_d rdy_d] los_logic_vvp
-.model los_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/los_cal.vvp"] delay=2.5n
+.model los_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/los_cal.vvp"] delay=100p
 
 adac [cal_d thr_en_d hyst_en_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d los_d rdy_d]
 + [cal_a thr_en_a hyst_en_a trim5_a trim4_a trim3_a trim2_a trim1_a trim0_a los_a rdy_a]
 + los_logic_dac
 * input_load: the bridge's own load on the digital net, not an analog capacitor.
 .model los_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+ t_rise=1n t_fall=1n
++ t_rise=100p t_fall=100p
 
 * Output buffers: the pins are driven by kit transistors, not by the bridge.
 xbo_cal   CAL     cal_a     VDD VSS sg13g2_buf_1

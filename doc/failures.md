@@ -200,3 +200,12 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
     stopped earlier, at 7.83 us, at the release. Fix (benches): the logic's DAC bridges have 1 ns
     edges into the kit buffers, which make the real edges; thr counts half an edge into its lag.
     The cause inside ngspice is not known; the evidence is one trial a change.
+35. **Items 33 and 34 taken back; the stops stay open.** With the 2.5 ns delay and 1 ns edges,
+    the next sign-off run (commit ee45f45) stopped thr at tt, code 5, sample 6 at 7.83 us, at
+    the release (CAL, THR_EN and HYST_EN switch together), with a step of 6e-22 s; a trial of
+    top with reltol 1e-4 (the kit note's remedy) stopped at its LOS rising edge. Each stop falls
+    where an output of the logic switches, and each change to a deck's timing moves which run
+    stops, about one run in 45. The benches went back to those of commit 4ccf822 (100 ps delay,
+    100 ps edges, thr holds of 0.7 us), whose sign-off run ran every run to the end; ngspice
+    and Icarus repeat a run exactly, so the same decks pass again. The cause is not found; the
+    holds of 0.3 us in thr (6 % less CPU) wait for it.
