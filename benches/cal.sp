@@ -14,10 +14,4 @@
 .include include/rig.sp
 .include include/force.sp
 * no input: the Norton source's impedance alone
-* ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device (the d_cosim
-* bridge) is in it; xtrtol keeps the default of 7 (doc/failures.md: the same figures to 4
-* digits at tt, thr and top, with 30 % fewer solver iterations).
-.control
-set xtrtol=7
-.endc
 .end

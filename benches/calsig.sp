@@ -13,10 +13,4 @@
 * the live link: 160 uA peak at 50 MHz from 0.1 us until 25 ns before the sweep starts (tsw),
 * so that it starts and stops at a zero crossing (425 whole periods with ten = 0.3 us)
 bin 0 IIN i={160e-6*sin(2*pi*50e6*(time-0.1e-6))*(time > 0.1e-6)*(time < tsw-25n)}
-* ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device (the d_cosim
-* bridge) is in it; xtrtol keeps the default of 7 (doc/failures.md: the same figures to 4
-* digits at tt, thr and top, with 30 % fewer solver iterations).
-.control
-set xtrtol=7
-.endc
 .end

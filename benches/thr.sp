@@ -6,10 +6,9 @@
 * is held at 1.25 x for 0.7 us (LOS stays low), and ramps toward 0.75 x at 0.5 x in 3 us (LOS
 * rises: assert level); the run ends 2.6 us into that ramp, at 0.817 x, so with the filter's
 * lag of 0.23 us assert levels down to -14 % are seen (limit -10 %); a lower one gives no
-* value, which fails. A ramp shows
-* the level late by the filter's lag;
-* the lag is read in the same run from a copy of los_filt (a ruler fed a 2 uA differential
-* step during calibration: its time constant), plus 30 ns for the comparator, and taken off:
+* value, which fails. A ramp shows the level late by the filter's lag; the lag is read in the
+* same run from a copy of los_filt (a ruler fed a 2 uA differential step during calibration:
+* its time constant), plus 30 ns for the comparator, and taken off:
 *   level = A(t_cross - lag). Ramp rate 0.183 A/us, so a 20 % error in that lag is 0.7 %.
 * Prints: assert_err_pct = 100 (assert / (20 + 4 code) uA - 1); hyst_db = 20 log(deassert /
 * assert); assert_ua, deassert_ua, lag_ns, trim_code.
@@ -61,10 +60,4 @@ cwrul2 RULN 0 5f
 .meas tran assert_ua param='anom*1e6*(a3 + (a4-a3)*(t_rise - lag_ns*1e-9 - t4)/(t5-t4))'
 .meas tran assert_err_pct param='100*(assert_ua/(anom*1e6) - 1)'
 .meas tran hyst_db param='20*log10(deassert_ua/assert_ua)'
-* ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device (the d_cosim
-* bridge) is in it; xtrtol keeps the default of 7 (doc/failures.md: the same figures to 4
-* digits at tt, thr and top, with 30 % fewer solver iterations).
-.control
-set xtrtol=7
-.endc
 .end

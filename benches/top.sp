@@ -50,10 +50,4 @@ bin 0 IIN i={ipk*v(env)*sin(2*pi*fin*(time-ton))}
 .meas tran t_rise when v(LOS)='vdd/2' rise=1 td='toff'
 .meas tran t_deassert_us param='(t_fall-ton)*1e6'
 .meas tran t_assert_us param='(t_rise-toff)*1e6'
-* ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device (the d_cosim
-* bridge) is in it; xtrtol keeps the default of 7 (doc/failures.md: the same figures to 4
-* digits at tt, thr and top, with 30 % fewer solver iterations).
-.control
-set xtrtol=7
-.endc
 .end

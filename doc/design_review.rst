@@ -117,4 +117,5 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
        rectifier's mean at 1.41x threshold minus its mean at threshold (not 0.41 of the
        reduced threshold current).
      - Row ``hysteresis`` at codes 5 and 15; project row ``hysteresis_code0`` (bench thr at
-       code 0): 3.10 dB at tt (the review estimated 1.9 dB for the plan's 41 % segment).
+       code 0): 3.09 dB at tt, schematic, sign-off run on commit 4ccf822 (the review estimated
+       1.9 dB for the plan's 41 % segment); 4.15 dB at ff_hot, on signoff/pending.

@@ -39,3 +39,11 @@ xllos losl LOS VDD 0 sg13g2_inv_1
 clos LOS 0 20f
 xlrdy rdyl RDY VDD 0 sg13g2_inv_1
 crdy RDY 0 20f
+
+* ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device (the d_cosim
+* bridge, in every deck that includes this rig) is in it; xtrtol keeps the default of 7
+* (doc/failures.md: the same figures to 4 digits at tt, thr and top, with 30 % fewer solver
+* iterations).
+.control
+set xtrtol=7
+.endc

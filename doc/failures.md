@@ -164,7 +164,8 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
     deck. Fix (benches): `set xtrtol=7` in the whole-circuit decks. The thr deck at tt, code 5:
     assert_err_pct -0.43797 % (trtol 1) and -0.43792 % (trtol 7), hyst_db 3.0013 and 2.9994
     dB, 162 k and 117 k solver iterations; top at tt: t_deassert 0.18601 and 0.18595 us, idd
-    the same to 4 digits. The benches are listed longest first in signoff/los.toml. A larger
+    the same to 4 digits. Listing the benches longest first in signoff/los.toml did not
+    change the order of the runs: signoff runs them in the order of the rows. A larger
     maximum step in thr is not taken: 1 ns moved assert_err_pct to -0.15 % (0.29 % from the
     0.5 ns figure), and 2 ns stopped with 'timestep too small' at the assert crossing.
 32. **thr stopped with 'timestep too small' at the assert crossing, at ss_cold code 5 and at tt
