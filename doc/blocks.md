@@ -1,0 +1,101 @@
+# Block reference
+
+The analog half of the macro is six leaf cells under los_analog, each a hand-written SPICE
+subcircuit in cells/. Every current in them is a count of unit fingers copied from the two bias
+rails, NB and PB, which los_bias derives from IREF. The calibration logic (rtl/los_cal.sv)
+drives CAL, THR_EN, HYST_EN and TRIM[5:0].
+
+## los_bias
+
+IREF (10 uA from the receiver's trimmed reference) enters a cascoded NMOS diode: the cascode
+diode xmcr sits on the reference diode xmref, whose gate is NB. The pin sits at the sum of the
+two gate-source voltages, 0.44 to 0.75 V over the corners, so a 20 Mohm source loses 0.2 to
+0.4 % of its current. A cascoded copy of the reference pulls 10 uA from the PMOS diode xmpb,
+whose gate is PB. The cascode holds that copy at the reference's own drain voltage. Without it
+the copy ran 0.3 to 0.6 V higher and PB read 13 % high at tt, because long-L NMOS in weak
+inversion move about 0.4 % per 10 mV of drain voltage in this kit.
+
+Every other block copies the two rails with identical unit fingers:
+
+| rail | unit device | current |
+|---|---|---|
+| NB | sg13_lv_nmos w=2u l=4u, source VSS | 1.0 uA sunk |
+| PB | sg13_lv_pmos w=2u l=2u, source VDD | 1.0 uA sourced |
+
+Ratios are finger counts, never widths, because the current per micron of a weakly inverted
+finger depends on its width here. With EN low, NB is pulled to VSS and PB to VDD, so every
+mirror of the macro is off, and IREF is sunk to VSS. No loop closes in the block: IREF is an
+external current, so there is no self-biased state to start up.
+
+## los_filt
+
+The filter loads each output with 100 kohm to each rail, which sets the common mode at VDD/2
+without an amplifier. A 2 pF cap_cmim across the outputs gives a differential time constant of
+200 ns with the 50 kohm Thevenin load on each side. The PMOS and NMOS tails of the rectifier
+differ by less than 1 uA, which moves the common mode by less than 25 mV. The rectifier's own
+output conductance is in parallel with these loads, so the loaded time constant is shorter
+than 200 ns wherever a pair runs near triode.
+
+## los_comp
+
+The comparator is a continuous-time NMOS pair with a split tail (4 uA a side) and an 8.8 kohm
+rppd between the two sources. Its PMOS diode loads are copied and folded so that the node o2
+carries the difference of the two drain currents, and both pair drains are diode nodes, so
+neither input sees Miller capacitance. The decision device xm9 is one finger of the NMOS mirror
+diode fed with a quarter of its current, so it trips at the mirror's balance (o2 equal to d3).
+A logic threshold at o2 had left 6.4 mV of systematic offset. An NMOS input was chosen because
+the filter's common mode reaches 0.64 V at ss_cold, where a PMOS pair and its tail would need
+about 0.6 V above it.
+
+The hysteresis current Ih (one PB unit) is steered by the output state into one tail node:
+into s1 while SIG = 0 and into s2 while SIG = 1. The pair then balances only when Rs carries
+Ih/2, so the total hysteresis is n Ih Rs, about 11 mV, with n near 1.15 from the pair's body
+effect. It is set by a bias current and an rppd, not by the pair's gm, so it holds within about
+10 % over the corners. HYON = 0 holds both steering gates low, which removes the hysteresis and
+the output's kick into the tail during the offset search.
+
+With EN low the bias rails are off, xme opens the decision device's source and xmpu pulls o3
+high, so SIG is a defined 0.
+
+| figure (bench comp, tt, schematic) | value |
+|---|---|
+| hysteresis, HYON = 1 | 10.9 mV |
+| hysteresis, HYON = 0 | 0.21 mV |
+| offset | -0.66 mV |
+| rise and fall delay | 14.5 and 18.0 ns |
+| supply current | 15.5 uA |
+
+These figures are from `signoff sim signoff/los.toml comp --corner tt` on the cell of commit
+9d0e3e2 (the cell's devices are unchanged since).
+
+## los_odac
+
+The trim DAC sources x times 0.4 uA into RPR, where x is TRIM[5:0], and a fixed 32 times
+0.4 uA = 12.8 uA into RP. Code 32 is no trim, and the range is -12.8 to +12.4 uA
+input-referred. A larger code raises the threshold side, so SIG falls. Two PB units feed a
+5-finger NMOS diode (NBO, 0.4 uA a finger), and five NBO fingers feed a 5-finger PMOS diode
+(PBO), so each bit is 2^k identical PBO fingers. A narrower finger for 0.4 uA would not scale
+with width in this kit.
+
+The NBO diode is stacked under a cascode diode, so its feed runs at its own drain voltage. PBO
+is a wide-swing cascoded diode whose cascode gate sits 2 uA times 88 kohm below a PMOS diode,
+so every PMOS mirror runs at about 0.17 V of Vsd. The fixed RP source has the same cascode and
+the same pair of switches as TRIM5, held on and off, so the zero at code 32 does not depend on
+the voltages of RP and RPR. The MSB step (31 to 32) is 32 fingers against 31 at the same
+density, one LSB up to the fingers' random mismatch.
+
+Each weight is steered between RPR and a VSS dump by two PMOS switches driven from kit
+inverters, so the PBO and VCPO lines are never kicked during the search. A code change settles
+in about 0.5 ns, and the outputs settle to 0.5 % within 0.8 us of the bias turning on, inside
+the calibration's 2 us start wait. The block draws 38 uA of steered output current and 6 uA of
+bias. The PB units of the NBO feed run at a Vsd of 0.40 to 0.95 V against the bias diode's
+0.40 to 0.55 V, so the LSB reads up to 3 % high at ff_hot. The calibration absorbs that, since
+it needs only a monotonic DAC.
+
+## los_analog
+
+los_analog joins the six leaves and the hysteresis gate, HYS = HYST_EN and not SIG, from two
+kit cells. The comparator's own hysteresis is on only with HYST_EN, so the offset search runs
+with no hysteresis at all. Every net between blocks carries an estimated 5 fF of wire, and
+nets inside the leaves carry their junction areas but no wire load until they are drawn. The
+20 fF of IIN's route is in the benches, with the source.
