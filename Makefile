@@ -47,3 +47,23 @@ signoff: all
 .PHONY: sens200k
 sens200k: all
 	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at rsrc=2e5 -j 1 --out $(BUILD)/sens200k
+
+# ---- records outside CI (results in the README with their run)
+# Each block's shortest bench, and thr at code 5, at the crossings of the specification's ranges
+# (corners in benches/crossings.toml).
+CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
+.PHONY: crossings mismatch-corners
+crossings: all | $(BUILD)
+	signoff sim benches/crossings.toml flat stab head comp dac --corner $(CROSSINGS) -j 8 \
+	  --out $(BUILD)/crossings/blocks > $(BUILD)/crossings.log 2>&1; st=$$?; \
+	signoff sim benches/crossings.toml thr --corner $(CROSSINGS) --samples 0 --at code=5 -j 5 \
+	  --out $(BUILD)/crossings/thr >> $(BUILD)/crossings.log 2>&1 || st=1; \
+	cat $(BUILD)/crossings.log; exit $$st
+
+# thr at codes 5 and 15 and offset, 8 fixed-seed mismatch samples at ss_cold and ff_hot.
+mismatch-corners: all | $(BUILD)
+	signoff sim signoff/los.toml thr --corner ss_cold,ff_hot --samples 8 --at code=5,15 -j 8 \
+	  --out $(BUILD)/mismatch_corners/thr > $(BUILD)/mismatch_corners.log 2>&1; st=$$?; \
+	signoff sim signoff/los.toml offset --corner ss_cold,ff_hot --samples 8 -j 8 \
+	  --out $(BUILD)/mismatch_corners/offset >> $(BUILD)/mismatch_corners.log 2>&1 || st=1; \
+	cat $(BUILD)/mismatch_corners.log; exit $$st
