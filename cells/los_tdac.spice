@@ -93,7 +93,7 @@ XGP   g g VDD VDD sg13_lv_pmos w=12u l=2u ng=6 as=4.08p ad=4.08p ps=24.68u pd=24
 * cascode diode; VCNT = V(NBT) + Vgs(cascode) is the cascode gate of every N-side output.
 XFP   sfp pbt VDD VDD sg13_lv_pmos w=44u l=2u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
 XFPC  vcnt vcpt sfp VDD sg13_lv_pmos w=44u l=2u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
-XNDC  vcnt vcnt nbt VSS sg13_lv_nmos w=44u l=4u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
+XNDC  vcnt vcnt nbt VSS sg13_lv_nmos w=44u l=8u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
 XND   nbt nbt VSS VSS sg13_lv_nmos w=44u l=4u ng=22 as=14.96p ad=14.96p ps=88.68u pd=88.68u
 
 *---------------------------------------------------------------------------------------------
@@ -179,52 +179,52 @@ XPDH3 VSS en_h3 xp_h3 VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.
 * RNR (on when en = 1) and NMOS switch to the VDD dump (on when enb = 1). Same finger counts.
 * threshold base: 13 fingers (the rectifier's measured mean at 20 uA, see the map above)
 XNMTB sn_tb nbt VSS VSS sg13_lv_nmos w=26u l=4u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
-XNCTB yn_tb vcnt sn_tb VSS sg13_lv_nmos w=26u l=4u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
+XNCTB yn_tb vcnt sn_tb VSS sg13_lv_nmos w=26u l=8u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
 XNOTB RNR en_tb yn_tb VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNDTB VDD enb_tb yn_tb VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * threshold bit 0: 4 fingers
 XNMT0 sn_t0 nbt VSS VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XNCT0 yn_t0 vcnt sn_t0 VSS sg13_lv_nmos w=8u l=4u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XNCT0 yn_t0 vcnt sn_t0 VSS sg13_lv_nmos w=8u l=8u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XNOT0 RNR en_t0 yn_t0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNDT0 VDD enb_t0 yn_t0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * threshold bit 1: 8 fingers
 XNMT1 sn_t1 nbt VSS VSS sg13_lv_nmos w=16u l=4u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XNCT1 yn_t1 vcnt sn_t1 VSS sg13_lv_nmos w=16u l=4u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XNCT1 yn_t1 vcnt sn_t1 VSS sg13_lv_nmos w=16u l=8u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 XNOT1 RNR en_t1 yn_t1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDT1 VDD enb_t1 yn_t1 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * threshold bit 2: 15 fingers
 XNMT2 sn_t2 nbt VSS VSS sg13_lv_nmos w=30u l=4u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
-XNCT2 yn_t2 vcnt sn_t2 VSS sg13_lv_nmos w=30u l=4u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
+XNCT2 yn_t2 vcnt sn_t2 VSS sg13_lv_nmos w=30u l=8u ng=15 as=10.2p ad=10.2p ps=60.68u pd=60.68u
 XNOT2 RNR en_t2 yn_t2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDT2 VDD enb_t2 yn_t2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * threshold bit 3: 31 fingers (the map's slope over codes 8-15, see above)
 XNMT3 sn_t3 nbt VSS VSS sg13_lv_nmos w=62u l=4u ng=31 as=21.08p ad=21.08p ps=124.7u pd=124.7u
-XNCT3 yn_t3 vcnt sn_t3 VSS sg13_lv_nmos w=62u l=4u ng=31 as=21.08p ad=21.08p ps=124.7u pd=124.7u
+XNCT3 yn_t3 vcnt sn_t3 VSS sg13_lv_nmos w=62u l=8u ng=31 as=21.08p ad=21.08p ps=124.7u pd=124.7u
 XNOT3 RNR en_t3 yn_t3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNDT3 VDD enb_t3 yn_t3 VSS sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * hysteresis base: 5 fingers
 XNMHB sn_hb nbt VSS VSS sg13_lv_nmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XNCHB yn_hb vcnt sn_hb VSS sg13_lv_nmos w=10u l=4u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XNCHB yn_hb vcnt sn_hb VSS sg13_lv_nmos w=10u l=8u ng=5 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XNOHB RNR en_hb yn_hb VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDHB VDD enb_hb yn_hb VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * hysteresis bit 0: 2 fingers
 XNMH0 sn_h0 nbt VSS VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XNCH0 yn_h0 vcnt sn_h0 VSS sg13_lv_nmos w=4u l=4u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNCH0 yn_h0 vcnt sn_h0 VSS sg13_lv_nmos w=4u l=8u ng=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XNOH0 RNR en_h0 yn_h0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNDH0 VDD enb_h0 yn_h0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * hysteresis bit 1: 3 fingers
 XNMH1 sn_h1 nbt VSS VSS sg13_lv_nmos w=6u l=4u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XNCH1 yn_h1 vcnt sn_h1 VSS sg13_lv_nmos w=6u l=4u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XNCH1 yn_h1 vcnt sn_h1 VSS sg13_lv_nmos w=6u l=8u ng=3 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XNOH1 RNR en_h1 yn_h1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNDH1 VDD enb_h1 yn_h1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * hysteresis bit 2: 7 fingers
 XNMH2 sn_h2 nbt VSS VSS sg13_lv_nmos w=14u l=4u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
-XNCH2 yn_h2 vcnt sn_h2 VSS sg13_lv_nmos w=14u l=4u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
+XNCH2 yn_h2 vcnt sn_h2 VSS sg13_lv_nmos w=14u l=8u ng=7 as=4.76p ad=4.76p ps=28.68u pd=28.68u
 XNOH2 RNR en_h2 yn_h2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDH2 VDD enb_h2 yn_h2 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * hysteresis bit 3: 13 fingers
 XNMH3 sn_h3 nbt VSS VSS sg13_lv_nmos w=26u l=4u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
-XNCH3 yn_h3 vcnt sn_h3 VSS sg13_lv_nmos w=26u l=4u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
+XNCH3 yn_h3 vcnt sn_h3 VSS sg13_lv_nmos w=26u l=8u ng=13 as=8.84p ad=8.84p ps=52.68u pd=52.68u
 XNOH3 RNR en_h3 yn_h3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNDH3 VDD enb_h3 yn_h3 VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
