@@ -81,32 +81,48 @@ xr2r VDD RNR VSS rppd w=4u l=31u b=0
 xmiqp RPR PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmiqn RNR NB VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 *
-* ---- level shifts. PMOS side: Ils_p = 15 uA (15 PB units) down 20 kohm: gates 0.3 V above V1.
-* NMOS side: Ils_n = 12 uA (12 NB units) down 30 kohm: gates 0.36 V below V2.
-* Sinks >= 25 um2 and Rls >= 3 um wide for matching against the trim range (F10).
-xmlsp1 GP1 PB VDD VDD sg13_lv_pmos w=30u l=2u ng=15 ad=10.2p as=10.2p pd=60.68u ps=60.68u
-xmlsp2 GP2 PB VDD VDD sg13_lv_pmos w=30u l=2u ng=15 ad=10.2p as=10.2p pd=60.68u ps=60.68u
-xrlsp1 GP1 RP VSS rppd w=3u l=236u b=0
-xrlsp2 GP2 RPR VSS rppd w=3u l=236u b=0
-xclsp1 GP1 RP cap_cmim w=10u l=10u
-xclsp2 GP2 RPR cap_cmim w=10u l=10u
-xmlsn1 GN1 NB VSS VSS sg13_lv_nmos w=24u l=4u ng=12 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xmlsn2 GN2 NB VSS VSS sg13_lv_nmos w=24u l=4u ng=12 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xrlsn1 RN GN1 VSS rppd w=3u l=354u b=0
-xrlsn2 RNR GN2 VSS rppd w=3u l=354u b=0
-xclsn1 RN GN1 cap_cmim w=10u l=10u
-xclsn2 RNR GN2 cap_cmim w=10u l=10u
-*
-* ---- PMOS pair, split tail 2 x 20 uA (PB units), Rdeg 15 kohm between the sources
-xmp1 OUTN GP1 SP1 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xmp2 OUTP GP2 SP2 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-xmtp1 SP1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-xmtp2 SP2 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-xrdp SP1 SP2 VSS rppd w=1u l=59u b=0
-* ---- NMOS pair, split tail 2 x 20 uA (NB units), Rdeg 15 kohm
-xmn1 OUTP GN1 SN1 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmn2 OUTN GN2 SN2 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmtn1 SN1 NB VSS VSS sg13_lv_nmos w=40u l=4u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-xmtn2 SN2 NB VSS VSS sg13_lv_nmos w=40u l=4u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u
-xrdn SN1 SN2 VSS rppd w=1u l=59u b=0
+* level-shift replicas
+* Each chain puts a pair copy and a tail-type diode across VDD in series with Rc; the shift is
+* Rls/Rc of VDD - Vgs(pair) - Vgs(diode), so the pair sources sit 0.33-0.40 V from their rails.
+xrcn1 VDD rcn VSS rppd w=3u l=390u b=0                                     $ Rls copy, 33 kohm
+xrcn2 rcn hn VSS rppd w=3u l=123u b=0                                      $ rest of Rc = Rls / 0.76
+xmrn hn hn tn VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ pair copy at half its current
+xmrtn tn tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ tail-type diode, ~10 uA at tt
+xrcp1 hp rcp VSS rppd w=3u l=390u b=0                                      $ Rls copy, 33 kohm
+xrcp2 rcp tnp VSS rppd w=3u l=152u b=0                                     $ rest of Rc = Rls / 0.72
+xmrp hp hp VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ pair copy at half its current
+xmrtp tnp tnp VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ tail-type diode
+xmrm tp tnp VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ copies the chain current up
+xmrd tp tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ gate of the PMOS shift sources
+xmrk tp PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ 2 PB units off the diode: 66 mV less shift
+
+* level shifts, PMOS side
+xmlsp1 GP1 tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 40 um2 for matching (F10)
+xmlsp2 GP2 tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 40 um2 for matching (F10)
+xrlsp1 GP1 RP VSS rppd w=3u l=390u b=0                                     $ 33 kohm, 3 um wide (F10)
+xrlsp2 GP2 RPR VSS rppd w=3u l=390u b=0                                    $ 33 kohm, 3 um wide (F10)
+xclsp1 GP1 RP cap_cmim w=10u l=10u                                         $ 150 fF, keeps the signal at 10 MHz
+xclsp2 GP2 RPR cap_cmim w=10u l=10u                                        $ 150 fF, keeps the signal at 10 MHz
+
+* level shifts, NMOS side
+xmlsn1 GN1 tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 80 um2 for matching (F10)
+xmlsn2 GN2 tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 80 um2 for matching (F10)
+xrlsn1 RN GN1 VSS rppd w=3u l=390u b=0                                     $ 33 kohm, 3 um wide (F10)
+xrlsn2 RNR GN2 VSS rppd w=3u l=390u b=0                                    $ 33 kohm, 3 um wide (F10)
+xclsn1 RN GN1 cap_cmim w=10u l=10u                                         $ 150 fF, keeps the signal at 10 MHz
+xclsn2 RNR GN2 cap_cmim w=10u l=10u                                        $ 150 fF, keeps the signal at 10 MHz
+
+* PMOS pair, split tail
+xmp1 OUTN GP1 SP1 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ad=8.16p as=8.16p pd=48.68u ps=48.68u     $ 20 uA, moderate inversion
+xmp2 OUTP GP2 SP2 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ad=8.16p as=8.16p pd=48.68u ps=48.68u     $ 20 uA, moderate inversion
+xmtp1 SP1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 PB units
+xmtp2 SP2 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 PB units
+xrdp SP1 SP2 VSS rppd w=1u l=59u b=0                                       $ 15 kohm degeneration (F7)
+
+* NMOS pair, split tail
+xmn1 OUTP GN1 SN1 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u      $ 20 uA, wide for a low Vdsat
+xmn2 OUTN GN2 SN2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u      $ 20 uA, wide for a low Vdsat
+xmtn1 SN1 NB VSS VSS sg13_lv_nmos w=40u l=4u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 NB units
+xmtn2 SN2 NB VSS VSS sg13_lv_nmos w=40u l=4u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 NB units
+xrdn SN1 SN2 VSS rppd w=1u l=59u b=0                                       $ 15 kohm degeneration (F7)
 .ends los_rect
