@@ -45,10 +45,8 @@
 *         cascode gate at the same current per finger, so every PMOS mirror Vsd is equal.
 *   NBT: 22-finger NMOS diode stacked under a 22-finger cascode diode (VCNT); outputs use VCNT
 *         at the same current per finger, so every NMOS mirror Vds equals V(NBT).
-* What is left is the NMOS cascodes' own drain dependence (about 25 mV of source per V of drain,
-* nearly the same at l = 2u and 4u): a replica cascode's drain sits at its gate, an output's at
-* VDD - Vgs(switch) and the PBT feed's at PBT. At ff_hot, 1.32 V, that is 13 mV on each NMOS
-* mirror and the worst error, +0.6 % on the P side and +1.5 % on the N side; tt +0.13 / +0.39 %.
+* What is left is the NMOS cascodes' own drain dependence: a replica cascode's drain sits at its
+* gate, an output's at VDD - Vgs(switch), so the N-side cascodes are 8 um long.
 * From the bias turning on, the outputs settle to 0.5 % in 0.7 (P side) to 1.0 us (N side).
 *
 * Switching: current steering. Each weight's cascode drain goes to the output or to a dump
