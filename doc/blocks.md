@@ -68,6 +68,40 @@ high, so SIG is a defined 0.
 These figures are from `signoff sim signoff/los.toml comp --corner tt` on the cell of commit
 9d0e3e2 (the cell's devices are unchanged since).
 
+## los_tdac
+
+The threshold DAC adds its current to both reference resistors, half on each side: the P side
+sources into RPR (the top of R1') and the N side sinks from RNR (the bottom of R2'). Its unit is
+u = 7/22 uA, made by seven NB units feeding a 22-finger PMOS diode, because 1/pi uA cannot be
+made by width in this kit. Every weight is a count of identical fingers of u:
+
+| weight | fingers of u, per side | switched by |
+|---|---|---|
+| threshold base | 13 | THR_EN |
+| threshold bits 0 to 3 | 4, 8, 15, 31 | THR[3:0] and THR_EN |
+| hysteresis base | 5 | HYS and THR_EN |
+| hysteresis bits 0 to 3 | 2, 3, 7, 13 | THR[3:0], HYS and THR_EN |
+
+The netlist is typed out by cells/los_tdac.py from this table. Each bit exceeds the sum of the
+bits below it, so the DAC is monotonic.
+
+The map is the rectifier's, not the ideal (2/pi) times the peak. With M(A) the mean rectified
+current that the pairs see for a sine of peak A, and h the comparator's own half-hysteresis
+referred to that mean, the assert level at code c sets the threshold current to
+I_T(c) = M(20 + 4c) + h, and the deassert level sets I_T(c) + H(c) = M(1.414 (20 + 4c)) - h.
+M is about (2/pi) A less the class-AB deficit, which is close to twice the diodes' rest current
+and so scales with the replica's Iq. The weights were tuned on the thr bench at tt
+(doc/failures.md, items 15 and 28).
+
+Every mirror is cascoded, so each output mirror runs at the drain voltage of its reference. PBT
+is a wide-swing cascoded diode, NBT is stacked under a cascode diode, and the NB feed's cascode
+gate comes from a replica stack. The N-side cascodes are 8 um long, because an output cascode's
+drain sits at VDD less a switch's Vgs, while the replica's sits at its gate. Each weight is
+steered between its output and a dump by a pair of switches of the cascode's own polarity, so
+the mirrors never turn off and the bias lines are not kicked by a code or HYS change. A change
+settles in about 1.5 ns. The block draws 2 x 32 uA of steered output current and 17 uA of bias.
+With EN low the feeds leak 1.1 uA at ff_hot.
+
 ## los_odac
 
 The trim DAC sources x times 0.4 uA into RPR, where x is TRIM[5:0], and a fixed 32 times
