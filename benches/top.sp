@@ -14,7 +14,7 @@
 .param code=5
 .param fin=10e6
 * timeline (s): enable, burst on, burst off, end
-.param ten=0.3e-6 ton=9.5e-6 toff=13.5e-6 tend=16.5e-6
+.param ten=0.3e-6 ton=10.8e-6 toff=14.8e-6 tend=17.8e-6
 
 .param ipk={2*(20+4*code)*1e-6}
 .include include/rig.sp

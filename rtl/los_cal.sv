@@ -5,8 +5,8 @@
 // EN rising is synchronised by two flops, then:
 //   settle N0 cycles -> binary search of TRIM, MSB first, Nk + 3 cycles a bit
 //   -> release CAL, THR_EN, HYST_EN together -> 10 cycles -> RDY = 1 and freeze.
-// Clock edges from EN rising to RDY rising: 2 (sync) + 40 + (90 + 18) + 10 = 160
-// (161 when EN lands in the first flop's setup window). Limit 200, plan 165.
+// Clock edges from EN rising to RDY rising: 2 (sync) + 40 + (116 + 18) + 10 = 186
+// (187 when EN lands in the first flop's setup window). Limit 200.
 // LOS = 1 until RDY, then !SIG through one NAND (SIG unsynchronised: no added lag).
 `timescale 1ns / 1ps
 module los_cal (
@@ -22,9 +22,9 @@ module los_cal (
 );
 
   // Cycle counts (20 MHz). N0 lets bias, rectifier and the 200 ns filter settle from
-  // power-up; Nk shrinks with the bit weight, since a smaller step settles to 1/2 LSB
-  // in fewer filter time constants: (k + 1) ln2 tau, tau = 4 cycles, is 17 cycles for
-  // bit 5 and 3 for bit 0, so Nk = 24..8 leaves margin for the comparator.
+  // power-up. The step before bit k is 2^k LSB; Nk lets it settle to about 0.04 LSB at
+  // the slowest corner (tau = 4 cycles) before SIG is sampled, so a null that lies close
+  // to a tested code is still read on its own side. Bit 5 follows N0 with no step.
   localparam int unsigned N_SETTLE  = 40;
   localparam int unsigned N_SAMPLE  = 3;   // SIG through the two-flop synchroniser, then decide
   localparam int unsigned N_RELEASE = 10;  // outputs settle after the release before RDY (F8)
@@ -35,11 +35,11 @@ module los_cal (
   function automatic logic [5:0] bit_wait(input logic [2:0] k);
     case (k)
       3'd5:    bit_wait = 6'd24;
-      3'd4:    bit_wait = 6'd20;
-      3'd3:    bit_wait = 6'd16;
-      3'd2:    bit_wait = 6'd12;
-      3'd1:    bit_wait = 6'd10;
-      default: bit_wait = 6'd8;
+      3'd4:    bit_wait = 6'd24;
+      3'd3:    bit_wait = 6'd21;
+      3'd2:    bit_wait = 6'd18;
+      3'd1:    bit_wait = 6'd16;
+      default: bit_wait = 6'd13;
     endcase
   endfunction
 

@@ -63,6 +63,22 @@ def test_cal_best_code_is_last_high():
     assert got["code_err_lsb"] == 3
 
 
+def test_cal_prints_the_fractional_null():
+    got = null.figures("cal", log(44, linear(44.7, range(40, 49))))
+    assert got["null_code"] == pytest.approx(44.7, abs=1e-9)
+    # a null just past a code: the best code is the one below it, the margin 0.04 LSB
+    got = null.figures("cal", log(33, linear(34.04, range(29, 38))))
+    assert got["best_code"] == 34 and got["code_err_lsb"] == -1
+    assert got["null_code"] == pytest.approx(34.04, abs=1e-9)
+
+
+def test_cal_without_a_dv_crossing_has_no_null_code():
+    # SIG brackets the best code while dv stays on one side: no null_code, never a made-up one
+    points = [(c, 0.001, sig) for c, _, sig in linear(44.7, range(40, 49))]
+    got = null.figures("cal", log(44, points))
+    assert got["best_code"] == 44 and "null_code" not in got
+
+
 def test_cal_ends_of_range_with_clamped_codes():
     # the deck clamps the swept code to 0..63, so codes repeat at the ends
     low = [max(0, c) for c in range(-3, 6)]

@@ -9,7 +9,9 @@ vdd), and once `final_code = C` (the code the RTL ended on).
           codes around the crossing; residual_ua = 0.4 (c0 - C), before_ua = 0.4 (c0 - 32).
   cal:    the best code a search can reach is the code whose SIG is 1 while the next code's is
           0 (SIG falls as the code rises); 63 where SIG is 1 up to code 63, 0 where SIG is 0
-          down to code 0. code_err_lsb = C - best.
+          down to code 0. code_err_lsb = C - best. null_code = c0 as for offset, so the
+          distance of the null from the codes around it shows the row's margin (best is
+          floor(c0) when the sweep has settled); left out where dv does not cross zero.
 
 Anything missing, failed, garbled or ambiguous is an error (exit 2), never a zero.
 """
@@ -95,7 +97,12 @@ def figures(kind, text):
         return {"residual_ua": LSB_UA * (c0 - final), "before_ua": LSB_UA * (c0 - ZERO_CODE), "null_code": c0}
     if kind == "cal":
         best = best_code(rows)
-        return {"code_err_lsb": final - best, "best_code": best}
+        values = {"code_err_lsb": final - best, "best_code": best}
+        try:
+            values["null_code"] = null_code(rows)
+        except Garbled:
+            pass
+        return values
     raise Garbled(f"unknown kind {kind!r}")
 
 

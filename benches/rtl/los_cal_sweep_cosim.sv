@@ -15,9 +15,9 @@
 // whole multiples of 50 ns, as EN does at 0.3 us, so a rising edge could race EN; falling
 // edges are 25 ns clear of it. With EN rising at ten, fall n (n = 1, 2, ...) is at
 // ten + 25 ns + (n - 1) 50 ns, so:
-//   take-over  n = T_SW                        ten + 8.325 us  (force.sp: tsw)
-//   step k     n = T_SW + T_FIRST + (k-1) T_STEP  tsw + 1.5 us + (k-1) 0.6 us  (tfirst, tstep)
-// The logic's RDY comes at 160 rising edges after EN (8.0 us), 325 ns before the take-over.
+//   take-over  n = T_SW                        ten + 9.625 us  (force.sp: tsw)
+//   step k     n = T_SW + T_FIRST + (k-1) T_STEP  tsw + 1.5 us + (k-1) 0.7 us  (tfirst, tstep)
+// The logic's RDY comes at 186 rising edges after EN (9.3 us), 325 ns before the take-over.
 //
 // ivlng maps the d_cosim port lists to the vectors MSB first:
 //   a [clk en sig fcal] [cal thr_en hyst_en trim5 .. trim0 los rdy] model
@@ -27,9 +27,9 @@ module los_cal_sweep_cosim (
     output wire [10:0] dout   // {cal, thr_en, hyst_en, trim[5:0], los, rdy}
 );
 
-  localparam int unsigned T_SW    = 167;  // falls from EN to the take-over
+  localparam int unsigned T_SW    = 193;  // falls from EN to the take-over
   localparam int unsigned T_FIRST = 30;   // cycles the first code is held
-  localparam int unsigned T_STEP  = 12;   // cycles each next code is held
+  localparam int unsigned T_STEP  = 14;   // cycles each next code is held
   localparam int unsigned N_STEPS = 9;    // codes final - 4 .. final + 4
 
   wire clk  = din[3];

@@ -2,10 +2,12 @@
 //
 // Analog stand-in: while CAL = 1, SIG = 1 when the trim has not yet removed the
 // input-referred offset, (TRIM - 32) * 0.4 uA < offset_ua, seen two clock cycles late
-// (the rectifier, filter and comparator lag). While CAL = 0 the bench drives SIG itself
+// (the rectifier, filter and comparator lag), or, in the settling cases, through a
+// first-order lag of the filter's time constant at the slowest corner. While CAL = 0 the bench drives SIG itself
 // (0, 1 or a seeded chatter) to show that nothing reaches LOS before RDY.
 //
-// Checks per case: final code within 1 LSB of the ideal, cycles EN rising -> RDY rising
+// Checks per case: final code within 1 LSB of the ideal (the settling cases: exactly the
+// search's best code, with the null 0.05 LSB from a tested code), cycles EN rising -> RDY rising
 // <= 200, CAL/THR_EN/HYST_EN released together 10 cycles before RDY, LOS = 1 until RDY
 // (through the release), LOS = !SIG after RDY, registers frozen after RDY, reset values
 // right after EN falls (no clock needed), no unknown output after reset.
@@ -17,6 +19,7 @@ module tb_los_cal;
   localparam real LSB_UA     = 0.4;   // trim step, input-referred
   localparam int  MAX_CYCLES = 200;   // specification
   localparam int  N_RELEASE  = 10;
+  localparam real TAU_NS     = 200.0;  // filter time constant, settling cases
 
   logic       clk = 1'b0;
   logic       en;        // unknown until the first statement drives it low (power-up)
@@ -40,8 +43,16 @@ module tb_los_cal;
     lfsr    <= {lfsr[14:0], lfsr[15] ^ lfsr[13] ^ lfsr[12] ^ lfsr[10]};
   end
 
+  // settling cases: the trim seen through the filter, exact for a code held over a cycle
+  logic lagged = 1'b0;
+  real  trim_lag_ua = 0.0;
+  always @(posedge clk)
+    trim_lag_ua <= trim_lag_ua + ((real'(trim) - 32.0) * LSB_UA - trim_lag_ua)
+                                 * (1.0 - $exp(-T_CLK / TAU_NS));
+
   logic sig_cal, sig_live;
-  assign sig_cal  = ((real'(trim_d2) - 32.0) * LSB_UA) < offset_ua;
+  assign sig_cal  = lagged ? (trim_lag_ua < offset_ua)
+                           : (((real'(trim_d2) - 32.0) * LSB_UA) < offset_ua);
   assign sig_live = (sig_mode == 2) ? lfsr[0] : (sig_mode == 1);
   assign sig      = cal ? sig_cal : sig_live;
 
@@ -90,6 +101,13 @@ module tb_los_cal;
         ideal_code = c;
       end
     end
+  endfunction
+
+  // Largest code whose settled SIG is 1: where an exact search ends.
+  function automatic int search_best(input real off);
+    search_best = 0;
+    for (int c = 0; c < 64; c++)
+      if ((real'(c) - 32.0) * LSB_UA < off) search_best = c;
   endfunction
 
   task automatic check_reset_values(input string when);
@@ -158,6 +176,25 @@ module tb_los_cal;
     else n_pass++;
   endtask
 
+  // The filter's lag in place of the fixed delay; the null lies 0.05 LSB from the code the
+  // last steps test, so a step that has not settled reads the wrong side.
+  task automatic run_settle_case(input string name, input real off, input real phase_ns);
+    int cycles, cal_cycle, best;
+    case_fail = 0;
+    lagged = 1'b1;
+    calibrate(off, phase_ns, 0, cycles, cal_cycle);
+    lagged = 1'b0;
+    best = search_best(off);
+    if (rdy !== 1'b1) fail("no RDY");
+    if (cycles > MAX_CYCLES) fail("too many cycles");
+    if (int'(trim) != best) fail("code not the search's best");
+    if (cycles > most_cycles) most_cycles = cycles;
+    $display("%-4s %-26s offset %6.2f uA  code %2d  best  %2d  cycles %3d",
+             case_fail ? "FAIL" : "ok", name, off, trim, best, cycles);
+    if (case_fail) n_fail++;
+    else n_pass++;
+  endtask
+
   // EN falls at cycle `at` after EN rising, off the clock edge: the outputs must be back
   // to reset at once, then a full calibration with offset `off2` must still be right.
   task automatic run_reset_case(input string name, input int at, input real off2);
@@ -207,9 +244,11 @@ module tb_los_cal;
     run_case("above range (+20)",       20.0, 20.0, 1);
     run_case("bottom of range (-12.8)", -12.8, 30.0, 2);
     run_case("below range (-20)",      -20.0, 30.0, 0);
+    run_settle_case("settling, 2-LSB step down", 0.4 * (34 - 32) + 0.02, 14.0);
+    run_settle_case("settling, 1-LSB step up",   0.4 * (27 - 32) - 0.02, 33.0);
     run_reset_case("EN low mid-search",   90, -3.3);
-    run_reset_case("EN low in release",  155,  1.9);
-    run_reset_case("EN low after RDY",   180, -0.7);
+    run_reset_case("EN low in release",  181,  1.9);
+    run_reset_case("EN low after RDY",   195, -0.7);
     run_reset_case("EN low in sync",       1, 11.1);
 
     $display("code_err_lsb = %0d", worst_err);

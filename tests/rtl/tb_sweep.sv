@@ -2,7 +2,7 @@
 // (benches/rtl/los_cal_sweep_cosim.sv), with the decks' clock (rising at whole 50 ns) and EN
 // rising at 300 ns. SIG follows a behavioural offset during CAL, as in tb_los_cal, so the
 // logic ends on a known code. Checks, per case:
-//   - 10 ns before the take-over (8.625 us): the outputs are the logic's own (RDY = 1, CAL = 0,
+//   - 10 ns before the take-over (9.925 us): the outputs are the logic's own (RDY = 1, CAL = 0,
 //     THR_EN = HYST_EN = 1);
 //   - 10 ns before the end of each of the nine steps (force.sp's measure times): the code is
 //     final - 4 + k clamped to 0..63, CAL = fcal, THR_EN = HYST_EN = 0; LOS and RDY the logic's;
@@ -15,9 +15,9 @@ module tb_sweep;
 
   localparam real T_CLK   = 50.0;
   localparam real TEN     = 300.0;
-  localparam real TSW     = TEN + 8325.0;  // force.sp: tsw
+  localparam real TSW     = TEN + 9625.0;  // force.sp: tsw
   localparam real TFIRST  = 1500.0;
-  localparam real TSTEP   = 600.0;
+  localparam real TSTEP   = 700.0;
   localparam real LSB_UA  = 0.4;
 
   logic       clk = 1'b0;
