@@ -6,7 +6,7 @@ RTL      := rtl/los_cal.sv rtl/los_cal_cosim.sv
 
 .PHONY: all rtl-test clean
 
-all: $(BUILD)/los_cal.vvp $(BUILD)/los_cal_sweep.vvp
+all: $(BUILD)/los_cal.vvp $(BUILD)/los_cal_sweep.vvp $(BUILD)/los_thrhold.vvp
 
 # Icarus image loaded by ngspice's d_cosim (benches/include/los_logic.sp). ngspice's ivlng
 # loads its own libvvp (Icarus 13 here): compile with the iverilog of the same version.
@@ -16,6 +16,10 @@ $(BUILD)/los_cal.vvp: $(RTL) | $(BUILD)
 # The logic inside the bench sweeper of the offset, cal and calsig decks (benches/include/force.sp).
 $(BUILD)/los_cal_sweep.vvp: rtl/los_cal.sv benches/rtl/los_cal_sweep_cosim.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s los_cal_sweep_cosim -o $@ $^
+
+# The logic with the held-amplitude search of the thrhold deck (thr-check).
+$(BUILD)/los_thrhold.vvp: rtl/los_cal.sv benches/rtl/los_thrhold_cosim.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s los_thrhold_cosim -o $@ $^
 
 $(BUILD):
 	mkdir -p $@
@@ -47,3 +51,10 @@ signoff: all
 .PHONY: sens200k
 sens200k: all
 	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at rsrc=2e5 -j 1 --out $(BUILD)/sens200k
+
+# ---- thr's ramp levels against a held-amplitude search (thrhold), code 5 at tt; the assert
+# levels must agree within 0.5 %. A recorded run, not a gate.
+.PHONY: thr-check
+thr-check: all
+	signoff sim signoff/los.toml thr thrhold --corner tt --samples 0 --at code=5 -j 2 --out $(BUILD)/thr_check
+	python3 benches/post/thrcheck.py $(BUILD)/thr_check/spec/thr/*/run.log $(BUILD)/thr_check/spec/thrhold/*/run.log

@@ -19,3 +19,8 @@ vvp -n "$build/tb_los_cal.vvp"
 iverilog -g2012 -Wall -s tb_sweep -o "$build/tb_sweep.vvp" \
     "$root/rtl/los_cal.sv" "$root/benches/rtl/los_cal_sweep_cosim.sv" "$root/tests/rtl/tb_sweep.sv"
 vvp -n "$build/tb_sweep.vvp"
+
+# The held-amplitude search of the thrhold deck (bench equipment around los_cal).
+iverilog -g2012 -Wall -s tb_thrhold -o "$build/tb_thrhold.vvp" \
+    "$root/rtl/los_cal.sv" "$root/benches/rtl/los_thrhold_cosim.sv" "$root/tests/rtl/tb_thrhold.sv"
+vvp -n "$build/tb_thrhold.vvp"
