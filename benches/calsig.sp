@@ -10,7 +10,8 @@
 .param fcal=1
 .include include/rig.sp
 .include include/force.sp
-* the live link: 160 uA peak at 50 MHz from 0.1 us until 25 ns before the sweep starts (tsw),
-* so that it starts and stops at a zero crossing (490 whole periods with ten = 0.3 us)
-bin 0 IIN i={160e-6*sin(2*pi*50e6*(time-0.1e-6))*(time > 0.1e-6)*(time < tsw-25n)}
+* the live link: 160 uA peak at 50 MHz from 0.1 us to the last zero crossing 25 ns or more
+* before the sweep starts (tsw)
+.param tlink={0.1e-6+20e-9*floor((tsw-25e-9-0.1e-6)/20e-9)}
+bin 0 IIN i={160e-6*sin(2*pi*50e6*(time-0.1e-6))*(time > 0.1e-6)*(time < tlink)}
 .end

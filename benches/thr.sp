@@ -26,12 +26,12 @@ bthr 0 IIN i={anom*v(env2)*sin(2*pi*fin*time)}
 .tran 0.25n {tend} 0 0.5n
 
 * loaded filter: three 20 ns means at 40, 120 and 200 ns after each small step
-.meas tran u0 avg v(xana.outp,xana.outn) from='t1s+40n' to='t1s+60n'
-.meas tran u1 avg v(xana.outp,xana.outn) from='t1s+120n' to='t1s+140n'
-.meas tran u2 avg v(xana.outp,xana.outn) from='t1s+200n' to='t1s+220n'
-.meas tran d0 avg v(xana.outp,xana.outn) from='t3s+40n' to='t3s+60n'
-.meas tran d1 avg v(xana.outp,xana.outn) from='t3s+120n' to='t3s+140n'
-.meas tran d2 avg v(xana.outp,xana.outn) from='t3s+200n' to='t3s+220n'
+.meas tran u0 avg par('v(xana.outp)-v(xana.outn)') from='t1s+40n' to='t1s+60n'
+.meas tran u1 avg par('v(xana.outp)-v(xana.outn)') from='t1s+120n' to='t1s+140n'
+.meas tran u2 avg par('v(xana.outp)-v(xana.outn)') from='t1s+200n' to='t1s+220n'
+.meas tran d0 avg par('v(xana.outp)-v(xana.outn)') from='t3s+40n' to='t3s+60n'
+.meas tran d1 avg par('v(xana.outp)-v(xana.outn)') from='t3s+120n' to='t3s+140n'
+.meas tran d2 avg par('v(xana.outp)-v(xana.outn)') from='t3s+200n' to='t3s+220n'
 .meas tran lag_up_ns param='-80/ln((u2-u1)/(u1-u0)) + tcomp*1e9'
 .meas tran lag_dn_ns param='-80/ln((d2-d1)/(d1-d0)) + tcomp*1e9'
 

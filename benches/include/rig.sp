@@ -21,7 +21,9 @@ cirf IREF 0 50f
 rsrc IIN 0 {rsrc}
 csrc IIN 0 40f
 
-vclk clks 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n)
+* nclk: clock pulses before CLK stops (0: never), so a run can stop it after RDY
+.param nclk=0
+vclk clks 0 pulse(0 {vdd} 0 200p 200p 24.8n 50n {nclk})
 ven ens 0 pwl(0 0 {ten} 0 {ten+200p} {vdd})
 vt0 t0s 0 {vdd*(code-2*floor(code/2))}
 vt1 t1s 0 {vdd*(floor(code/2)-2*floor(code/4))}

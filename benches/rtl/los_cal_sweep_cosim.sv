@@ -11,19 +11,20 @@
 // own search steps (the earlier bench computed the code in behavioural sources, whose ramps
 // stopped the transient with 'timestep too small' at some code steps).
 //
-// Timing, in falling clock edges counted while the en pin is high. The bench clock rises at
+// Timing, in falling edges of the bench's own tick counted while the en pin is high. The tick
+// has the clock's waveform but keeps running when a deck stops CLK after RDY. Both rise at
 // whole multiples of 50 ns, as EN does at 0.3 us, so a rising edge could race EN; falling
-// edges are 25 ns clear of it. With EN rising at ten, fall n (n = 1, 2, ...) is at
-// ten + 25 ns + (n - 1) 50 ns, so:
-//   take-over  n = T_SW                        ten + 9.625 us  (force.sp: tsw)
+// edges are 25 ns clear of it. With the first fall after EN at tfall1 (ten + 25 ns when EN
+// rises on a whole 50 ns), fall n (n = 1, 2, ...) is at tfall1 + (n - 1) 50 ns, so:
+//   take-over  n = T_SW                        tfall1 + 9.6 us  (force.sp: tsw)
 //   step k     n = T_SW + T_FIRST + (k-1) T_STEP  tsw + 1.5 us + (k-1) 0.7 us  (tfirst, tstep)
 // The logic's RDY comes at 186 rising edges after EN (9.3 us), 325 ns before the take-over.
 //
 // ivlng maps the d_cosim port lists to the vectors MSB first:
-//   a [clk en sig fcal] [cal thr_en hyst_en trim5 .. trim0 los rdy] model
+//   a [clk en sig fcal tick] [cal thr_en hyst_en trim5 .. trim0 los rdy] model
 `timescale 1ns / 1ps
 module los_cal_sweep_cosim (
-    input  wire [3:0]  din,   // {clk, en, sig, fcal}
+    input  wire [4:0]  din,   // {clk, en, sig, fcal, tick}
     output wire [10:0] dout   // {cal, thr_en, hyst_en, trim[5:0], los, rdy}
 );
 
@@ -32,10 +33,11 @@ module los_cal_sweep_cosim (
   localparam int unsigned T_STEP  = 14;   // cycles each next code is held
   localparam int unsigned N_STEPS = 9;    // codes final - 4 .. final + 4
 
-  wire clk  = din[3];
-  wire en   = din[2];
-  wire sig  = din[1];
-  wire fcal = din[0];
+  wire clk  = din[4];
+  wire en   = din[3];
+  wire sig  = din[2];
+  wire fcal = din[1];
+  wire tick = din[0];
 
   logic       l_cal, l_thr_en, l_hyst_en, l_los, l_rdy;
   logic [5:0] l_trim;
@@ -52,12 +54,12 @@ module los_cal_sweep_cosim (
       .trim   (l_trim)
   );
 
-  logic [8:0] n;          // falling edges counted while en is high (saturates)
+  logic [8:0] n;          // falling tick edges counted while en is high (saturates)
   logic       taken;      // the bench drives cal, thr_en, hyst_en and trim
   logic [5:0] final_code; // the logic's code at the take-over
   logic [3:0] step;       // 0 .. N_STEPS - 1
 
-  always_ff @(negedge clk or negedge en) begin
+  always_ff @(negedge tick or negedge en) begin
     if (!en) begin
       n          <= '0;
       taken      <= 1'b0;

@@ -26,7 +26,11 @@ module tb_sweep;
   logic       fcal = 1'b1;
   wire [10:0] dout;
 
-  los_cal_sweep_cosim dut (.din({clk, en, sig, fcal}), .dout(dout));
+  // tick: the clock's waveform; CLK itself stops just after RDY, as in make phases
+  logic       tick;
+  logic       clk_run = 1'b1;
+  assign tick = clk;
+  los_cal_sweep_cosim dut (.din({clk & clk_run, en, sig, fcal, tick}), .dout(dout));
 
   wire       cal     = dout[10];
   wire       thr_en  = dout[9];
@@ -71,6 +75,13 @@ module tb_sweep;
     #(TEN);
     en = 1'b1;
     t0 = $realtime - TEN;  // the deck's time zero
+    clk_run = 1'b1;
+    fork
+      begin
+        #(TSW - 10.0 - TEN - 300.0);
+        clk_run = 1'b0;
+      end
+    join_none
     #(TSW - 10.0 - TEN);
     if (rdy !== 1'b1) fail("RDY not up before the take-over");
     if (cal !== 1'b0 || thr_en !== 1'b1 || hyst_en !== 1'b1)
