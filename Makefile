@@ -58,3 +58,12 @@ sens200k: all
 thr-check: all
 	signoff sim signoff/los.toml thr thrhold --corner tt --samples 0 --at code=5 -j 2 --out $(BUILD)/thr_check
 	python3 benches/post/thrcheck.py $(BUILD)/thr_check/spec/thr/*/run.log $(BUILD)/thr_check/spec/thrhold/*/run.log
+
+# ---- The whole-circuit decks at tt with EN moved by four sub-cycle delays and CLK stopped
+# after RDY (200 clock pulses); fails if any run stops. A recorded run, not a gate.
+PHASES_TEN := 0.3037e-6,0.3171e-6,0.3289e-6,0.3413e-6
+.PHONY: phases
+phases: all
+	-signoff sim signoff/los.toml top offset cal calsig --corner tt --samples 0 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases
+	-signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases_thr
+	python3 benches/post/phases.py $(BUILD)/phases $(BUILD)/phases_thr
