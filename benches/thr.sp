@@ -10,9 +10,9 @@
 .param tcomp=30e-9
 
 * envelope in units of anom: a small step before each ramp, to read the loaded filter's lag
-.param t1=9.8e-6 t1s=10.2e-6 t2=10.5e-6 t3=13.5e-6 t3s=13.9e-6 t4=14.2e-6 t5=17.2e-6
-.param tend=16.8e-6
-.param a0=1.10 a1=1.15 a2=1.70 a3h=1.30 a3=1.25 a4=0.75
+.param t1=9.8e-6 t1s=10.2e-6 t2=10.46e-6 t3=12.46e-6 t3s=12.86e-6 t4=13.12e-6 t5=15.12e-6
+.param tend=14.87e-6
+.param a0=1.05 a1=1.15 a2=1.70 a3h=1.35 a3=1.25 a4=0.75
 .include include/rig.sp
 .include include/logic.sp
 
