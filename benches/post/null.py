@@ -11,7 +11,8 @@ vdd), and once `final_code = C` (the code the RTL ended on).
           0 (SIG falls as the code rises); 63 where SIG is 1 up to code 63, 0 where SIG is 0
           down to code 0. code_err_lsb = C - best. null_code = c0 as for offset, so the
           distance of the null from the codes around it shows the row's margin (best is
-          floor(c0) when the sweep has settled); left out where dv does not cross zero.
+          floor(c0) while the comparator's last stage trips at o2 = d3); left out where dv
+          does not cross zero.
 
 Anything missing, failed, garbled or ambiguous is an error (exit 2), never a zero.
 """
