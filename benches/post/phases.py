@@ -1,7 +1,4 @@
-"""Lists the runs of make phases, one line a run, and fails if any stopped.
-
-A run counts as ended when ngspice printed its analysis time and no 'timestep too small';
-anything else (a stop, a crash, a missing log) fails the target (exit 1)."""
+"""One line a run of make phases; exit 1 if any run stopped or did not end."""
 
 import pathlib
 import re

@@ -1,8 +1,4 @@
-"""Compares the thr bench's ramp levels with the thrhold bench's held levels (make thr-check).
-
-Reads the two run logs, prints both assert levels, both deassert levels and each difference
-as a percentage of the held level, and exits 1 when the assert levels differ by more than
-LIMIT_PCT. Anything missing or garbled is an error (exit 2)."""
+"""thr's ramp levels against thrhold's held levels; exit 1 past LIMIT_PCT, 2 on a bad log."""
 
 import re
 import sys

@@ -1,31 +1,17 @@
-// los_thrhold_cosim: bench equipment for the thrhold deck, not part of the macro. It runs the
-// calibration logic los_cal (rtl/los_cal.sv, unchanged) for ngspice d_cosim, and after RDY
-// searches the assert and deassert levels with held amplitudes: the input amplitude is the
-// code amp, in thousandths of the nominal threshold, which the deck turns into the sine's
-// envelope.
-//
-// Each trial arms the detector's state at an amplitude far on the other side (A_HIGH before
-// an assert trial, so LOS is low; A_LOW before a deassert trial), then holds the trial
-// amplitude for T_HOLD cycles and reads SIG at the hold's last falling edge. The trial is the
-// middle of the interval left by the earlier trials (bisection, N_TRIALS each). Then the
-// result of each search, the middle of its last interval, is held T_REPORT cycles for the
-// deck's measures: the assert level first, then the deassert level.
-//
-// Timing, in falling clock edges n counted while en is high; fall n is at
-// ten + 25 ns + (n - 1) 50 ns (the sweep wrapper's relation):
-//   first trial      from n = T_START                ten + 9.625 us
-//   trial k          T_ARM + T_HOLD falls each, assert trials first
-//   report           after 2 N_TRIALS trials: assert level, then deassert level
-//
-// ivlng maps the d_cosim port lists to the vectors MSB first:
-//   a [clk en sig] [cal thr_en hyst_en trim5 .. trim0 los rdy amp10 .. amp0] model
 `timescale 1ns / 1ps
+// ivlng maps the d_cosim port lists to these vectors MSB first
 module los_thrhold_cosim (
     input  wire [2:0]  din,   // {clk, en, sig}
     output wire [21:0] dout   // {cal, thr_en, hyst_en, trim[5:0], los, rdy, amp[10:0]}
 );
 
-  localparam int unsigned T_START  = 193;   // falls from EN to the first trial
+  // Bench equipment for the thrhold deck, around the unchanged los_cal. After RDY it
+  // bisects the assert and deassert levels with held amplitudes; amp is the sine's
+  // amplitude in thousandths of the nominal threshold. Fall n of clk after EN is at
+  // ten + 25 ns + (n - 1) 50 ns, so the report starts at fall 669 (thrhold.sp: trep).
+
+  // trial timing in falls: arm on the far side of the level, then hold the trial
+  localparam int unsigned T_START  = 193;
   localparam int unsigned T_ARM    = 8;
   localparam int unsigned T_HOLD   = 26;
   localparam int unsigned T_REPORT = 10;

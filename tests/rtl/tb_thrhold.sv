@@ -1,9 +1,3 @@
-// tb_thrhold: self-checking Icarus bench of the held-amplitude search los_thrhold_cosim
-// (benches/rtl/los_thrhold_cosim.sv). SIG is a behavioural detector with hysteresis that
-// follows amp with a lag of a few cycles; it rises above the deassert level and falls below
-// the assert level. Checks, per case: the reported assert and deassert levels within the
-// search's resolution (2.5 thousandths) of the detector's, and no amplitude during the
-// calibration. Prints one line a case and last "N passed, N failed".
 `timescale 1ns / 1ps
 module tb_thrhold;
 
