@@ -70,6 +70,17 @@ def test_cal_prints_the_fractional_null():
     got = null.figures("cal", log(33, linear(34.04, range(29, 38))))
     assert got["best_code"] == 34 and got["code_err_lsb"] == -1
     assert got["null_code"] == pytest.approx(34.04, abs=1e-9)
+    assert got["null_agrees"] == 1
+
+
+def test_cal_flags_a_trip_away_from_the_null():
+    # ff_hot: dv crosses zero at 37.34 while SIG stays 1 up to code 38
+    points = linear(37.34, range(34, 43), slope=-0.018)
+    points = [(c, dv, 1.0 if c <= 38 else 0.0) for c, dv, _ in points]
+    got = null.figures("cal", log(38, points))
+    assert got["best_code"] == 38 and got["code_err_lsb"] == 0
+    assert got["null_code"] == pytest.approx(37.34, abs=1e-9)
+    assert got["null_agrees"] == 0
 
 
 def test_cal_without_a_dv_crossing_has_no_null_code():

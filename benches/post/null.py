@@ -10,13 +10,15 @@ vdd), and once `final_code = C` (the code the RTL ended on).
   cal:    the best code a search can reach is the code whose SIG is 1 while the next code's is
           0 (SIG falls as the code rises); 63 where SIG is 1 up to code 63, 0 where SIG is 0
           down to code 0. code_err_lsb = C - best. null_code = c0 as for offset, so the
-          distance of the null from the codes around it shows the row's margin (best is
-          floor(c0) while the comparator's last stage trips at o2 = d3); left out where dv
-          does not cross zero.
+          distance of the null from the codes around it shows the row's margin; left out
+          where dv does not cross zero. null_agrees = 1 when best = floor(c0), 0 when SIG
+          trips away from o2 = d3 (the comparator's last stage at ff_hot, or a sweep that
+          has not settled), where null_code does not show the search's null.
 
 Anything missing, failed, garbled or ambiguous is an error (exit 2), never a zero.
 """
 
+import math
 import re
 import sys
 
@@ -100,9 +102,11 @@ def figures(kind, text):
         best = best_code(rows)
         values = {"code_err_lsb": final - best, "best_code": best}
         try:
-            values["null_code"] = null_code(rows)
+            c0 = null_code(rows)
         except Garbled:
-            pass
+            return values
+        values["null_code"] = c0
+        values["null_agrees"] = 1 if math.floor(c0) == best else 0
         return values
     raise Garbled(f"unknown kind {kind!r}")
 
