@@ -83,6 +83,13 @@ def test_cal_flags_a_trip_away_from_the_null():
     assert got["null_agrees"] == 0
 
 
+def test_cal_a_tie_at_a_code_agrees():
+    # ss_cold: dv crosses at 29.994 and SIG is still 1 at code 30, 0.006 LSB away
+    points = [(c, dv, 1.0 if c <= 30 else 0.0) for c, dv, _ in linear(29.994, range(26, 35))]
+    got = null.figures("cal", log(30, points))
+    assert got["best_code"] == 30 and got["null_agrees"] == 1
+
+
 def test_cal_without_a_dv_crossing_has_no_null_code():
     # SIG brackets the best code while dv stays on one side: no null_code, never a made-up one
     points = [(c, 0.001, sig) for c, _, sig in linear(44.7, range(40, 49))]

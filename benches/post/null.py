@@ -11,19 +11,20 @@ vdd), and once `final_code = C` (the code the RTL ended on).
           0 (SIG falls as the code rises); 63 where SIG is 1 up to code 63, 0 where SIG is 0
           down to code 0. code_err_lsb = C - best. null_code = c0 as for offset, so the
           distance of the null from the codes around it shows the row's margin; left out
-          where dv does not cross zero. null_agrees = 1 when best = floor(c0), 0 when SIG
+          where dv does not cross zero. null_agrees = 1 when c0 lies in [best, best + 1)
+          within TIE_LSB (the comparator's own offset and hysteresis on o2 - d3), 0 when SIG
           trips away from o2 = d3 (the comparator's last stage at ff_hot, or a sweep that
           has not settled), where null_code does not show the search's null.
 
 Anything missing, failed, garbled or ambiguous is an error (exit 2), never a zero.
 """
 
-import math
 import re
 import sys
 
 LSB_UA = 0.4
 ZERO_CODE = 32
+TIE_LSB = 0.05
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -106,7 +107,7 @@ def figures(kind, text):
         except Garbled:
             return values
         values["null_code"] = c0
-        values["null_agrees"] = 1 if math.floor(c0) == best else 0
+        values["null_agrees"] = 1 if best - TIE_LSB <= c0 < best + 1 + TIE_LSB else 0
         return values
     raise Garbled(f"unknown kind {kind!r}")
 
