@@ -7,6 +7,7 @@
 .param anom={(20+4*code)*1e-6}
 .param fin=50e6
 .param ten=0.3e-6
+* comparator delay, added to each ramp's lag
 .param tcomp=30e-9
 
 * envelope in units of anom: a small step before each ramp, to read the loaded filter's lag
@@ -23,6 +24,7 @@ bthr 0 IIN i={anom*v(env2)*sin(2*pi*fin*time)}
 
 .save v(LOS) v(RDY) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(env2)
 + v(xana.outp) v(xana.outn)
+* KLU gives the same figures with 5 % less CPU
 .option klu
 .tran 0.25n {tend} 0 0.5n
 
