@@ -6,7 +6,7 @@ RTL      := rtl/los_cal.sv rtl/los_cal_cosim.sv
 
 .PHONY: all rtl-test clean
 
-all: $(BUILD)/los_cal.vvp $(BUILD)/los_cal_sweep.vvp
+all: $(BUILD)/los_cal.vvp $(BUILD)/los_cal_sweep.vvp $(BUILD)/los_thrhold.vvp
 
 # Icarus image loaded by ngspice's d_cosim (benches/include/los_logic.sp). ngspice's ivlng
 # loads its own libvvp (Icarus 13 here): compile with the iverilog of the same version.
@@ -16,6 +16,10 @@ $(BUILD)/los_cal.vvp: $(RTL) | $(BUILD)
 # The logic inside the bench sweeper of the offset, cal and calsig decks (benches/include/force.sp).
 $(BUILD)/los_cal_sweep.vvp: rtl/los_cal.sv benches/rtl/los_cal_sweep_cosim.sv | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s los_cal_sweep_cosim -o $@ $^
+
+# The logic with the held-amplitude search of the thrhold deck (thr-check).
+$(BUILD)/los_thrhold.vvp: rtl/los_cal.sv benches/rtl/los_thrhold_cosim.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s los_thrhold_cosim -o $@ $^
 
 $(BUILD):
 	mkdir -p $@
@@ -67,3 +71,19 @@ mismatch-corners: all | $(BUILD)
 	signoff sim signoff/los.toml offset --corner ss_cold,ff_hot --samples 8 -j 8 \
 	  --out $(BUILD)/mismatch_corners/offset >> $(BUILD)/mismatch_corners.log 2>&1 || st=1; \
 	cat $(BUILD)/mismatch_corners.log; exit $$st
+
+# ---- thr's ramp levels against a held-amplitude search (thrhold), code 5 at tt; the assert
+# levels must agree within 0.5 %. A recorded run, not a gate.
+.PHONY: thr-check
+thr-check: all
+	signoff sim signoff/los.toml thr thrhold --corner tt --samples 0 --at code=5 -j 2 --out $(BUILD)/thr_check
+	python3 benches/post/thrcheck.py $(BUILD)/thr_check/spec/thr/*/run.log $(BUILD)/thr_check/spec/thrhold/*/run.log
+
+# ---- The whole-circuit decks at tt with EN moved by four sub-cycle delays and CLK stopped
+# after RDY (200 clock pulses); fails if any run stops. A recorded run, not a gate.
+PHASES_TEN := 0.3037e-6,0.3171e-6,0.3289e-6,0.3413e-6
+.PHONY: phases
+phases: all
+	-signoff sim signoff/los.toml top offset cal calsig --corner tt --samples 0 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases
+	-signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases_thr
+	python3 benches/post/phases.py $(BUILD)/phases $(BUILD)/phases_thr

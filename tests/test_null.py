@@ -63,6 +63,40 @@ def test_cal_best_code_is_last_high():
     assert got["code_err_lsb"] == 3
 
 
+def test_cal_prints_the_fractional_null():
+    got = null.figures("cal", log(44, linear(44.7, range(40, 49))))
+    assert got["null_code"] == pytest.approx(44.7, abs=1e-9)
+    # a null just past a code: the best code is the one below it, the margin 0.04 LSB
+    got = null.figures("cal", log(33, linear(34.04, range(29, 38))))
+    assert got["best_code"] == 34 and got["code_err_lsb"] == -1
+    assert got["null_code"] == pytest.approx(34.04, abs=1e-9)
+    assert got["null_agrees"] == 1
+
+
+def test_cal_flags_a_trip_away_from_the_null():
+    # ff_hot: dv crosses zero at 37.34 while SIG stays 1 up to code 38
+    points = linear(37.34, range(34, 43), slope=-0.018)
+    points = [(c, dv, 1.0 if c <= 38 else 0.0) for c, dv, _ in points]
+    got = null.figures("cal", log(38, points))
+    assert got["best_code"] == 38 and got["code_err_lsb"] == 0
+    assert got["null_code"] == pytest.approx(37.34, abs=1e-9)
+    assert got["null_agrees"] == 0
+
+
+def test_cal_a_tie_at_a_code_agrees():
+    # ss_cold: dv crosses at 29.994 and SIG is still 1 at code 30, 0.006 LSB away
+    points = [(c, dv, 1.0 if c <= 30 else 0.0) for c, dv, _ in linear(29.994, range(26, 35))]
+    got = null.figures("cal", log(30, points))
+    assert got["best_code"] == 30 and got["null_agrees"] == 1
+
+
+def test_cal_without_a_dv_crossing_has_no_null_code():
+    # SIG brackets the best code while dv stays on one side: no null_code, never a made-up one
+    points = [(c, 0.001, sig) for c, _, sig in linear(44.7, range(40, 49))]
+    got = null.figures("cal", log(44, points))
+    assert got["best_code"] == 44 and "null_code" not in got
+
+
 def test_cal_ends_of_range_with_clamped_codes():
     # the deck clamps the swept code to 0..63, so codes repeat at the ends
     low = [max(0, c) for c in range(-3, 6)]

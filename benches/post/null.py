@@ -9,7 +9,12 @@ vdd), and once `final_code = C` (the code the RTL ended on).
           codes around the crossing; residual_ua = 0.4 (c0 - C), before_ua = 0.4 (c0 - 32).
   cal:    the best code a search can reach is the code whose SIG is 1 while the next code's is
           0 (SIG falls as the code rises); 63 where SIG is 1 up to code 63, 0 where SIG is 0
-          down to code 0. code_err_lsb = C - best.
+          down to code 0. code_err_lsb = C - best. null_code = c0 as for offset, so the
+          distance of the null from the codes around it shows the row's margin; left out
+          where dv does not cross zero. null_agrees = 1 when c0 lies in [best, best + 1)
+          within TIE_LSB (the comparator's own offset and hysteresis on o2 - d3), 0 when SIG
+          trips away from o2 = d3 (the comparator's last stage at ff_hot, or a sweep that
+          has not settled), where null_code does not show the search's null.
 
 Anything missing, failed, garbled or ambiguous is an error (exit 2), never a zero.
 """
@@ -19,6 +24,7 @@ import sys
 
 LSB_UA = 0.4
 ZERO_CODE = 32
+TIE_LSB = 0.05
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -95,7 +101,14 @@ def figures(kind, text):
         return {"residual_ua": LSB_UA * (c0 - final), "before_ua": LSB_UA * (c0 - ZERO_CODE), "null_code": c0}
     if kind == "cal":
         best = best_code(rows)
-        return {"code_err_lsb": final - best, "best_code": best}
+        values = {"code_err_lsb": final - best, "best_code": best}
+        try:
+            c0 = null_code(rows)
+        except Garbled:
+            return values
+        values["null_code"] = c0
+        values["null_agrees"] = 1 if best - TIE_LSB <= c0 < best + 1 + TIE_LSB else 0
+        return values
     raise Garbled(f"unknown kind {kind!r}")
 
 

@@ -2,7 +2,7 @@
 // (benches/rtl/los_cal_sweep_cosim.sv), with the decks' clock (rising at whole 50 ns) and EN
 // rising at 300 ns. SIG follows a behavioural offset during CAL, as in tb_los_cal, so the
 // logic ends on a known code. Checks, per case:
-//   - 10 ns before the take-over (8.625 us): the outputs are the logic's own (RDY = 1, CAL = 0,
+//   - 10 ns before the take-over (9.925 us): the outputs are the logic's own (RDY = 1, CAL = 0,
 //     THR_EN = HYST_EN = 1);
 //   - 10 ns before the end of each of the nine steps (force.sp's measure times): the code is
 //     final - 4 + k clamped to 0..63, CAL = fcal, THR_EN = HYST_EN = 0; LOS and RDY the logic's;
@@ -15,9 +15,9 @@ module tb_sweep;
 
   localparam real T_CLK   = 50.0;
   localparam real TEN     = 300.0;
-  localparam real TSW     = TEN + 8325.0;  // force.sp: tsw
+  localparam real TSW     = TEN + 9625.0;  // force.sp: tsw
   localparam real TFIRST  = 1500.0;
-  localparam real TSTEP   = 600.0;
+  localparam real TSTEP   = 700.0;
   localparam real LSB_UA  = 0.4;
 
   logic       clk = 1'b0;
@@ -26,7 +26,11 @@ module tb_sweep;
   logic       fcal = 1'b1;
   wire [10:0] dout;
 
-  los_cal_sweep_cosim dut (.din({clk, en, sig, fcal}), .dout(dout));
+  // tick: the clock's waveform; CLK itself stops just after RDY, as in make phases
+  logic       tick;
+  logic       clk_run = 1'b1;
+  assign tick = clk;
+  los_cal_sweep_cosim dut (.din({clk & clk_run, en, sig, fcal, tick}), .dout(dout));
 
   wire       cal     = dout[10];
   wire       thr_en  = dout[9];
@@ -71,6 +75,13 @@ module tb_sweep;
     #(TEN);
     en = 1'b1;
     t0 = $realtime - TEN;  // the deck's time zero
+    clk_run = 1'b1;
+    fork
+      begin
+        #(TSW - 10.0 - TEN - 300.0);
+        clk_run = 1'b0;
+      end
+    join_none
     #(TSW - 10.0 - TEN);
     if (rdy !== 1'b1) fail("RDY not up before the take-over");
     if (cal !== 1'b0 || thr_en !== 1'b1 || hyst_en !== 1'b1)
