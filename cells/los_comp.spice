@@ -55,4 +55,22 @@ xpi2 nintb nint VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 xni2 nintb nint VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xbuf SIG nint VDD VSS sg13g2_buf_1
 
+* estimated wire loads, 1 fF an inner net
+cwd1 d1 VSS 1f
+cwd2 d2 VSS 1f
+cws1 s1 VSS 1f
+cws2 s2 VSS 1f
+cwnh nh VSS 1f
+cwg1 g1 VSS 1f
+cwg2 g2 VSS 1f
+cwg1x g1x VSS 1f
+cwg2x g2x VSS 1f
+cwhyb hyb VSS 1f
+cwd3 d3 VSS 1f
+cwo2 o2 VSS 1f
+cwo3 o3 VSS 1f
+cwne ne VSS 1f
+cwnint nint VSS 1f
+cwnintb nintb VSS 1f
+
 .ends los_comp

@@ -57,16 +57,20 @@ the output's kick into the tail during the offset search.
 With EN low the bias rails are off, xme opens the decision device's source and xmpu pulls o3
 high, so SIG is a defined 0.
 
+Every inner net carries an estimated 1 fF of wire until the cell is drawn. Without it the
+hysteresis loop (o3, nint, g1 and g2 into the steering switches) had almost no capacitance, and
+a whole-circuit run stopped with 'timestep too small' where SIG switched with the hysteresis
+just enabled (doc/failures.md, item 41).
+
 | figure (bench comp, tt, schematic) | value |
 |---|---|
-| hysteresis, HYON = 1 | 10.9 mV |
-| hysteresis, HYON = 0 | 0.21 mV |
+| hysteresis, HYON = 1 | 10.96 mV |
+| hysteresis, HYON = 0 | 0.22 mV |
 | offset | -0.66 mV |
-| rise and fall delay | 14.5 and 18.0 ns |
+| rise and fall delay | 15.1 and 19.0 ns |
 | supply current | 15.5 uA |
 
-These figures are from `signoff sim signoff/los.toml comp --corner tt` on the cell of commit
-9d0e3e2 (the cell's devices are unchanged since).
+These figures are from `signoff sim signoff/los.toml comp --corner tt` on commit 7c1c0d5.
 
 ## los_tdac
 
