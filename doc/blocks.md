@@ -70,7 +70,7 @@ just enabled (doc/failures.md, item 41).
 | rise and fall delay | 15.1 and 19.0 ns |
 | supply current | 15.5 uA |
 
-These figures are from `signoff sim signoff/los.toml comp --corner tt` on commit 7c1c0d5.
+These figures are from `signoff sim signoff/los.toml comp --corner tt` on commit e9643cd.
 
 ## los_tdac
 
