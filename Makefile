@@ -54,13 +54,13 @@ sens200k: all
 
 # ---- records outside CI (results in the README with their run)
 # Each block's shortest bench, and thr at code 5, at the crossings of the specification's ranges
-# (corners in benches/crossings.toml).
+# (corners in benches/records.toml).
 CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 .PHONY: crossings mismatch-corners
 crossings: all | $(BUILD)
-	signoff sim benches/crossings.toml flat stab head comp dac --corner $(CROSSINGS) -j 8 \
+	signoff sim benches/records.toml flat stab head comp dac --corner $(CROSSINGS) -j 8 \
 	  --out $(BUILD)/crossings/blocks > $(BUILD)/crossings.log 2>&1; st=$$?; \
-	signoff sim benches/crossings.toml thr --corner $(CROSSINGS) --samples 0 --at code=5 -j 5 \
+	signoff sim benches/records.toml thr --corner $(CROSSINGS) --samples 0 --at code=5 -j 5 \
 	  --out $(BUILD)/crossings/thr >> $(BUILD)/crossings.log 2>&1 || st=1; \
 	cat $(BUILD)/crossings.log; exit $$st
 
@@ -76,7 +76,7 @@ mismatch-corners: all | $(BUILD)
 # levels must agree within 0.5 %. A recorded run, not a gate.
 .PHONY: thr-check
 thr-check: all
-	signoff sim signoff/los.toml thr thrhold --corner tt --samples 0 --at code=5 -j 2 --out $(BUILD)/thr_check
+	signoff sim benches/records.toml thr thrhold --corner tt --samples 0 --at code=5 -j 2 --out $(BUILD)/thr_check
 	python3 benches/post/thrcheck.py $(BUILD)/thr_check/spec/thr/*/run.log $(BUILD)/thr_check/spec/thrhold/*/run.log
 
 # ---- The whole-circuit decks at tt with EN moved by four sub-cycle delays and CLK stopped
