@@ -210,3 +210,56 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
     100 ps edges, thr holds of 0.7 us), whose sign-off run ran every run to the end; ngspice
     and Icarus repeat a run exactly, so the same decks pass again. The cause is not found; the
     holds of 0.3 us in thr (6 % less CPU) wait for it.
+
+## Corners (second stage)
+
+The runs below are `signoff sim` runs of one bench at one corner on the commit named, on the
+schematic.
+
+36. **Headroom at ss_cold with fixed level shifts.** Bench head (rest, code balances and signal
+    peaks, both DACs connected) on the cells of 9d0e3e2: -81 mV at ss_cold, every case failing,
+    worst the PMOS tails; -13 mV at tt. Cause: the shifts were fixed currents in fixed
+    resistors and did not follow VDD - Vtn - abs(Vtp) (item 6). Fix: each shift is a mirror of
+    a replica chain (a pair copy at half its current and a tail-type NMOS diode across VDD in
+    series with an rppd Rc), so the shift is Rls/Rc of VDD less the two gate-source voltages.
+    A chain with only a tail-type diode under the PMOS pair copy could not work, because that
+    diode's Vsg at the tail's density (0.49 to 0.55 V) exceeds the wanted tail Vsd (about
+    0.37 V): the PMOS chain uses an NMOS diode and a mirror up (hand .op, not a recorded run).
+37. **First tuning of the chains.** Rls/Rc = 0.72 on both sides with 3 PB units taken off the
+    PMOS diode: 41 mV at the ss_cold code-15 peak (PMOS pair) and 34.7 mV at rest at ff_hot
+    (NMOS pair), commit 2b880ae's predecessor on the back-end branch. Fix: NMOS ratio 0.76 and
+    2 PB units off the diode. Then head at ss_cold 62.4 mV; at tt and ff_hot the remaining
+    misses are in Dn at the code-15 peak (item 40).
+38. **Longer N-side cascodes alone leave little margin on dac_ratio.** dac at ff_hot: l = 8 um
+    (from 4 um) brought the worst threshold-DAC error from 1.52 % to 1.30 % (limit 1.5 %).
+    Cause: the reference cascode's drain sits at its gate while an output's sits at VDD less a
+    switch's Vgs, a difference that moves the opposite way to VCNT - NBT over the corners, so
+    no fixed offset follows it. Met, with 0.2 % of margin; a follower or a switch replica would
+    hold the drains equal.
+39. **The search read the old side of a close null.** cal at tt on 9d0e3e2: final code 33
+    against a best of 34 (item 29). Cause: bit 1's 2-LSB step had about 0.07 LSB left after
+    10 + 3 cycles, and the null lay 0.046 LSB past code 34. Fix (rtl/los_cal.sv): settle waits
+    of 24/21/18/16/13 cycles for bits 4 to 0, about 0.04 LSB left at the slowest corner; 186
+    cycles in all (limit 200). cal then ends on the best code at tt, ss_cold and ff_hot (commit
+    3c49601), and prints the fractional null code.
+40. **thr's lag from an unloaded ruler.** The ruler copy of los_filt read 201/165/241 ns at
+    tt/ff_hot/ss_cold against a loaded filter of about 154/63/194 ns, so assert read high by 0.8
+    to 1.7 %. Fix: each ramp is preceded by a small amplitude step on the circuit itself, and
+    three means of the loaded filter's output give its time constant (185/224/104 ns with the
+    comparator's 30 ns, tt/ss_cold/ff_hot). `make thr-check` (commit 3c49601): assert 40.273 uA
+    from the ramp against 40.200 uA from held amplitudes, +0.18 % (limit 0.5 %). The first
+    measure, `avg v(xana.outp,xana.outn)`, was not found by ngspice; `par()` of the difference
+    works.
+41. **'timestep too small' at the release in calsig.** `make phases`' runs (commit 3c49601):
+    calsig at tt with EN at 0.3413 us stopped at 9.10942 us with a step of 2.5e-21 s, where the
+    comparator flipped with its hysteresis just switched on; 19 other runs ended. Trials on that
+    run: 1 fF on the 11 bridge-driven nodes stopped at exactly the same time; 1 fF on o3, nint
+    and nintb only, or on the steering nodes only, ended; xtrtol = 1 ended at 2.2 times the
+    CPU. A deck of the logic, bridges and kit buffers alone with a smooth SIG made 2200 LOS
+    edges over 40 us with no stop. Cause: the comparator's hysteresis loop (o3, nint, g1, g2
+    into the steering switches) had no capacitance but its junctions, not the bridge. Fix
+    (los_comp): an estimated 1 fF of wire on every inner net until the cell is drawn.
+42. **thr's CPU.** One thr run alone takes 165 s at tt (limit 240 s, design review F11), with
+    KLU 5 % faster and the same figures. A 0.6 ns maximum step (150 s) moved assert by +0.19 %,
+    and stopping CLK after RDY (151 s) by -0.15 %, so neither was taken. Eight runs sharing
+    eight cores are slower (item 31's ratio suggests about 256 s).
