@@ -229,7 +229,7 @@ schematic.
     PMOS diode: 41 mV at the ss_cold code-15 peak (PMOS pair) and 34.7 mV at rest at ff_hot
     (NMOS pair), commit 2b880ae's predecessor on the back-end branch. Fix: NMOS ratio 0.76 and
     2 PB units off the diode. Then head at ss_cold 62.4 mV; at tt and ff_hot the remaining
-    misses are in Dn at the code-15 peak (item 40).
+    misses are in Dn at the code-15 peak.
 38. **Longer N-side cascodes alone leave little margin on dac_ratio.** dac at ff_hot: l = 8 um
     (from 4 um) brought the worst threshold-DAC error from 1.52 % to 1.30 % (limit 1.5 %).
     Cause: the reference cascode's drain sits at its gate while an output's sits at VDD less a
