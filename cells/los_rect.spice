@@ -30,11 +30,11 @@
 xmcin calb CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmcip calb CAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 *
-* ---- input steering. A series switch in a current path costs only its capacitance: the source
-* is >= 1 Mohm, so ~1 kohm on-resistance changes the current by nothing at DC; at 500 MHz the pin
-* (40 fF) sees X's ~3 kohm plus the switch. w 4u/8u: R_on ~ 1 kohm at X ~ 0.8 V (tt).
-xmsn1 IIN calb X VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmsp1 IIN CAL X VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* ---- input steering
+* the PMOS's well is tied to IIN: with no body effect it stays on at ss_cold, where X sits at
+* 0.66 V and the NMOS is half off
+xmsn1 IIN calb X VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ on-resistance ~1 kohm at tt
+xmsp1 IIN CAL X IIN sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ small against X at ss_cold
 xmsn2 IIN CAL XD VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsp2 IIN calb XD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 *
@@ -58,20 +58,18 @@ xcvgpr VGPR VSS cap_cmim w=20u l=20u
 xrgp VGPR VGP VSS rhigh w=0.5u l=308u b=0
 xrgn VDD VGN VSS rhigh w=0.5u l=308u b=0
 *
-* ---- high-frequency booster: a CMOS inverter biased at its own trip point by a replica
-* inverter through 1 Mohm; gain ~4 at W/L 0.5/0.3 and 1/0.3 (~15 uA each), pole above 1 GHz.
-* C1 (150 fF) from X: with the inverter's Miller input it sets the loop gain at 500 MHz; swept
-* 96-150 fF at Iq = 3 uA (tt, 40 uA peak): 150 fF gave -0.25 dB at 500 MHz against 10 MHz.
-xai AO AI VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xaip AO AI VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xair AIR AIR VSS VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xairp AIR AIR VDD VDD sg13_lv_pmos w=1u l=0.3u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* ---- high-frequency booster
+* NMOS common source with a PB current-source load, so its current follows IREF and stops with
+* EN low; a 1/4 replica biases its gate through 1 Mohm (no Miller multiplication of the resistor)
+xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ weak inversion: gm/I high at 16 uA
+xbl AO PB VDD VDD sg13_lv_pmos w=16u l=1u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ 16 uA; 1 um fingers halve the load's drain capacitance on AO
+xbar AIR AIR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xblr AIR PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ 1/4 of xba and xbl
 xrb AIR AI VSS rhigh w=0.5u l=308u b=0
 xcc1 X AI cap_cmim w=10u l=10u
-* C2, C3 (216 fF) couple AO to both gates; against ~15 fF of gate each the drive loss is 7 %
 xcc2 AO VGP cap_cmim w=12u l=12u
 xcc3 AO VGN cap_cmim w=12u l=12u
-*
+
 * ---- R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide (F9)
 xr1 RP VSS VSS rppd w=4u l=31u b=0
 xr1r RPR VSS VSS rppd w=4u l=31u b=0
