@@ -53,10 +53,9 @@ xmpr VGPR VGPR Y Y sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u p
 xmiq VGPR NB VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 * VGPR is the dummy diode's gate too, so it must hold still while the pin swings in CAL: 0.6 pF
 xcvgpr VGPR VSS cap_cmim w=20u l=20u
-* DC feeds of the two diode gates: 1 Mohm rhigh (308 um at 0.5 um), 1 Mohm x 216 fF = 0.2 us,
-* so the booster's coupling is flat from ~1 MHz and the gates' DC is the replica's
-xrgp VGPR VGP VSS rhigh w=0.5u l=308u b=0
-xrgn VDD VGN VSS rhigh w=0.5u l=308u b=0
+* DC feeds of the two diode gates: the gates' DC is the replica's
+xrgp VGPR VGP VSS rhigh w=0.5u l=154u b=0     $ 0.5 Mohm x 216 fF: 1.5 MHz, 6x above the booster input's corner (loop phase margin)
+xrgn VDD VGN VSS rhigh w=0.5u l=154u b=0
 *
 * ---- high-frequency booster
 * NMOS common source with a PB current-source load, so its current follows IREF and stops with
@@ -65,10 +64,12 @@ xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=
 xbl AO PB VDD VDD sg13_lv_pmos w=16u l=1u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ 16 uA; 1 um fingers halve the load's drain capacitance on AO
 xbar AIR AIR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xblr AIR PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ 1/4 of xba and xbl
-xrb AIR AI VSS rhigh w=0.5u l=308u b=0
+xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm
 xcc1 X AI cap_cmim w=10u l=10u
-xcc2 AO VGP cap_cmim w=12u l=12u
-xcc3 AO VGN cap_cmim w=12u l=12u
+* the stab bench breaks the booster loop across xrbo (a low impedance into the coupling caps)
+xrbo AO AOC VSS rppd w=2u l=1.6u b=0     $ ~200 ohm: its pole with the caps lies above 10 GHz
+xcc2 AOC VGP cap_cmim w=12u l=12u
+xcc3 AOC VGN cap_cmim w=12u l=12u
 
 * ---- R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide (F9)
 xr1 RP VSS VSS rppd w=4u l=31u b=0
