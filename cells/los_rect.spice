@@ -4,19 +4,6 @@
 * grounded rppd resistors; an NMOS and a PMOS differential pair, each with its own tail, compare
 * them with matched reference resistors and sum into shared drains.
 *
-*  IIN -TG- X -+- Dp (PMOS, source X) -> RP (V1) -R1-> VSS          positive half-wave
-*              +- Dn (NMOS, source X) <- RN (V2) <-R2- VDD           negative half-wave
-*  CAL = 1: IIN is steered by a second switch pair into a dummy rectifier XD (Dpd, Dnd, drains
-*  to the rails); Dp and Dn stay on R1 and R2 with no input, so the search nulls their own
-*  quiescent current against the reference side too (review case: diode Iq error).
-*  Class AB: at DC Dn's gate is VDD; a replica stack VDD-MNR-Y-MPR-VGPR carrying Iq (3 uA from
-*  NB) sets Dp's gate so that Dn and Dp carry Iq at rest (translinear loop VDD-Dn-X-Dp-VGP).
-*  The plan's Iq of 6 uA, sized from the crossing alone (F2), still lost 4 dB at 500 MHz with the
-*  40 fF source and route (doc/failures.md). So an AC-coupled inverting booster (the plan's
-*  active-diode fallback) drives both diode gates against X's swing: the DC point stays the
-*  replica's, the swing at X drops about 3x from 1 MHz up, and the crossing no longer needs a
-*  large Iq. Iq = 3 uA then halves the class-AB deficit (about 5.5 uA of rectified mean, nearly
-*  the same at 20, 40 and 80 uA peak), which the threshold DAC's map takes off code by code.
 *  FCS: the PMOS pair compares RP (V1) with RPR (top of R1'); the NMOS pair compares RNR (bottom
 *  of R2') with RN (V2). Each gate is cap_cmim-coupled across an rppd level-shift resistor that
 *  carries a DC current (the DC path keeps the rectified mean, design review F1), so each pair
@@ -26,49 +13,62 @@
 * Ports: RP, RPR, RN, RNR are brought out for the threshold and trim DACs; NB, PB bias rails.
 .subckt los_rect VDD VSS IIN CAL RP RPR RN RNR OUTP OUTN NB PB
 *
-* ---- CAL inverter (static control; minimum sizes)
+* ---- CAL inverter
 xmcin calb CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmcip calb CAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-*
+
 * ---- input steering
-* the PMOS's well is tied to IIN: with no body effect it stays on at ss_cold, where X sits at
-* 0.66 V and the NMOS is half off
-xmsn1 IIN calb X VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ on-resistance ~1 kohm at tt
-xmsp1 IIN CAL X IIN sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u   $ small against X at ss_cold
+* its capacitance costs more at 500 MHz than its resistance, so it is sized for about 1.6 kohm
+* at ss_cold (X near 0.53 V, 5.7 kohm at rest) and no wider
+xmsn1 IIN calb X VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ L = 0.5 um: the lowest Vth, carries the switch at ss_cold
+xmsp1 IIN CAL X IIN sg13_lv_pmos w=12u l=0.13u ng=3 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ well on IIN: no body effect; carries it at ff_hot
 xmsn2 IIN CAL XD VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsp2 IIN calb XD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
-*
-* ---- the two MOS diodes (common gate). Dp: short L for the least |Vtp| and capacitance; its
-* well is tied to X so no body effect eats the 1.08 V stack (Vgsn + Vsgp < VDD at ss_cold).
-* Dn: L = 0.5 um where this kit's NMOS Vth is lowest (~0.36 V at tt against 0.46 V at 0.13 um).
-xdp RP VGP X X sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xdn RN VGN X VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* dummy rectifier for CAL (no booster: its swing is dumped): same devices, drains to the rails, so the pin keeps its load and level
-xdpd VSS VGPR XD XD sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xdnd VDD VDD XD VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-*
-* ---- replica stack: MNR and MPR copy Dn and Dp (same sizes and body ties), 3 NB units sink Iq
-xmnr VDD VDD Y VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-xmpr VGPR VGPR Y Y sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u
-xmiq VGPR NB VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-* VGPR is the dummy diode's gate too, so it must hold still while the pin swings in CAL: 0.6 pF
-xcvgpr VGPR VSS cap_cmim w=20u l=20u
-* DC feeds of the two diode gates: the gates' DC is the replica's
-xrgp VGPR VGP VSS rhigh w=0.5u l=154u b=0     $ 0.5 Mohm x 216 fF: 1.5 MHz, 6x above the booster input's corner (loop phase margin)
-xrgn VDD VGN VSS rhigh w=0.5u l=154u b=0
-*
+
+* ---- the two MOS diodes
+* Dp stays at 0.13 um: its gate is driven against X by the booster, so its gate capacitance loads
+* X multiplied, and its transit time counts at 500 MHz (0.25 um cost 2 dB at tt)
+xdp RP VGP X X sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ well on X: no body effect in the stack
+xdn RN VGN X VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u     $ L = 0.5 um: the kit's lowest NMOS Vth
+
+* dummy rectifier for CAL
+xdpd VSS VGPB XD XD sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xdnd VDD VGNR XD VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+
+* ---- replica of the diodes at Iq
+* MPR's drain is on VSS as Dp's is on RP (40 mV), so the replica copies Dp's Vsd, to which the
+* short Dp is most sensitive; Iq comes from PB because the replica's top sees a steady 0.15-0.3 V
+xmnr VGNR VGNR Y VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u     $ copy of Dn
+xmpr VSS VGPB Y Y sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ copy of Dp
+xmiq VGNR PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u     $ Iq = 3 uA
+* VGNR and VGPB bias the dummy too, so they must hold still while the pin swings in CAL
+xcvgnr VGNR VSS cap_cmim w=20u l=20u     $ 0.6 pF
+
+* ---- gate level of Dp
+* VGPB = VDD - 0.25 V - Vgs - Vsg sets X so that xmiq keeps about 0.25 V; at ss_cold VGPB
+* reaches its floor near VSS and xmiq keeps 0.15 V
+xrdrop VDD T VSS rppd w=0.5u l=160u b=0     $ 83 kohm: 0.25 V at 3 uA
+xmnb T T U VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmpb VGPB VGPB U U sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xmib VGPB NB VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xcvgpb VGPB VSS cap_cmim w=20u l=20u     $ 0.6 pF
+
+* DC feeds of the diode gates
+xrgp VGPB VGP VSS rhigh w=0.5u l=154u b=0     $ 0.5 Mohm x 216 fF: 1.5 MHz, 6x the booster input's corner (phase margin)
+xrgn VGNR VGN VSS rhigh w=0.5u l=154u b=0
+
 * ---- high-frequency booster
-* NMOS common source with a PB current-source load, so its current follows IREF and stops with
-* EN low; a 1/4 replica biases its gate through 1 Mohm (no Miller multiplication of the resistor)
-xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ weak inversion: gm/I high at 16 uA
-xbl AO PB VDD VDD sg13_lv_pmos w=16u l=1u ng=16 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ 16 uA; 1 um fingers halve the load's drain capacitance on AO
-xbar AIR AIR VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xblr AIR PB VDD VDD sg13_lv_pmos w=4u l=1u ng=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ 1/4 of xba and xbl
-xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm
-xcc1 X AI cap_cmim w=10u l=10u
+* the replica biases xba's gate through xrb, not a resistor from AO: a feedback resistor would
+* look A times smaller at AI and move the coupling's corner up toward 10 MHz
+xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ weak inversion: gm/I high at 28 uA
+xbl AO PB VDD VDD sg13_lv_pmos w=28u l=1u ng=28 ad=9.52p as=9.52p pd=56.68u ps=56.68u     $ 28 uA, set for flat 500 MHz at tt and ff_hot; 1 um fingers keep AO light
+xbar AIR AIR VSS VSS sg13_lv_nmos w=1.43u l=0.13u ng=1 ad=0.49p as=0.49p pd=3.54u ps=3.54u     $ xba x 5/28: the density of xba
+xblr AIR PB VDD VDD sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=10.68u ps=10.68u
+xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm: corner near 0.3 MHz
+xcc1 X AI cap_cmim w=10u l=10u     $ 150 fF
 * the stab bench breaks the booster loop across xrbo (a low impedance into the coupling caps)
 xrbo AO AOC VSS rppd w=2u l=1.6u b=0     $ ~200 ohm: its pole with the caps lies above 10 GHz
-xcc2 AOC VGP cap_cmim w=12u l=12u
+xcc2 AOC VGP cap_cmim w=12u l=12u     $ 216 fF against about 15 fF of gate
 xcc3 AOC VGN cap_cmim w=12u l=12u
 
 * ---- R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide (F9)
