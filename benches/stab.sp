@@ -10,6 +10,7 @@
 .include ../cells/los_filt.spice
 .include ../cells/los_comp.spice
 
+.param vdd=1.2
 .param idc=0
 
 vsup vs 0 {vdd}
