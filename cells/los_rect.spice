@@ -26,8 +26,8 @@ xmsn2 IIN CAL XD VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u p
 xmsp2 IIN calb XD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * ---- the two MOS diodes
-* Dp stays at 0.13 um: its gate is driven against X by the booster, so its gate capacitance loads
-* X multiplied, and its transit time counts at 500 MHz (0.25 um cost 2 dB at tt)
+* Dp stays at 0.13 um: the booster drives its gate against X, so its gate capacitance loads X
+* multiplied, and its transit time counts at 500 MHz
 xdp RP VGP X X sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ well on X: no body effect in the stack
 xdn RN VGN X VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u     $ L = 0.5 um: the kit's lowest NMOS Vth
 
