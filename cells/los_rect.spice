@@ -60,9 +60,9 @@ xrgn VGNR VGN VSS rhigh w=0.5u l=154u b=0
 * ---- high-frequency booster
 * the replica biases xba's gate through xrb, not a resistor from AO: a feedback resistor would
 * look A times smaller at AI and move the coupling's corner up toward 10 MHz
-xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ wide for gm/I at 32 uA
-xbl AO PB VDD VDD sg13_lv_pmos w=32u l=1u ng=32 ad=10.88p as=10.88p pd=64.68u ps=64.68u     $ 32 uA, set for flat 500 MHz at tt and ff_hot; 1 um fingers keep AO light
-xbar AIR AIR VSS VSS sg13_lv_nmos w=1.25u l=0.13u ng=1 ad=0.43p as=0.43p pd=3.18u ps=3.18u     $ xba x 5/32: the density of xba
+xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ wide for gm/I at 40 uA
+xbl AO PB VDD VDD sg13_lv_pmos w=40u l=1u ng=40 ad=13.6p as=13.6p pd=80.68u ps=80.68u     $ 40 uA: flat 500 MHz at tt and the hot corners; 1 um fingers keep AO light
+xbar AIR AIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ xba x 5/40: the density of xba
 xblr AIR PB VDD VDD sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm: corner near 0.3 MHz
 xcc1 X AI cap_cmim w=10u l=10u     $ 150 fF
