@@ -1,14 +1,5 @@
-* flat: the rectifier core (los_rect with los_bias) and its real next stage (los_filt, with the
-* comparator's input as load) at 10 and 500 MHz, 40 uA peak, from the datasheet's Norton source
-* (1 Mohm || 20 fF, plus 20 fF of route). Prints:
-*   drop_db   20 log of the averaged rectified output (the filter's OUTP - OUTN, 1.4 to 1.6 us,
-*             7 time constants after the start) at 500 MHz over that at 10 MHz, the zero-input
-*             level removed;
-*   mean_c{0,5,15}_f{10,50,500}_ua  mean rectified current seen by the pairs, (V(RP) - V(RPR) +
-*             V(RNR) - V(RN)) / R, R read from a bench copy of R1 fed 10 uA;
-*   ratio_c{..}_f{..}  that mean over the ideal (2/pi) x peak: one less the class-AB deficit
-*             (design review F2), at codes 0, 5, 15 (20, 40, 80 uA peak);
-*   head_min_mv  least Vds - Vdsat over the signal-path devices at rest (F5).
+* flat: rectifier core and filter at 10 and 500 MHz, 40 uA peak, and the rectified means
+* prints drop_db, mean_c{0,5,15}_f{10,50,500}_ua, ratio_c{0,5,15}_f{10,50,500}
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -40,7 +31,7 @@ rsrc IIN 0 1meg
 csrc IIN 0 40f
 
 xbias VDD 0 IREF EN NB PB los_bias
-xrect VDD 0 IIN CAL RP RPR RN RNR OUTP OUTN NB PB los_rect
+xrect VDD 0 IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB los_rect
 xfilt VDD 0 OUTP OUTN los_filt
 xcomp VDD 0 OUTP OUTN EN HYON SIG NB PB los_comp
 cwo1 OUTP 0 5f
@@ -57,27 +48,14 @@ iruler 0 RUL 10u
 xruler RUL 0 0 rppd w=4u l=31u b=0
 
 .control
-* -- rest point: R, zero-input pair inputs and the headroom of the signal path
+* -- rest point: R and the zero-input pair inputs
 op
 let rr = v(rul)/10e-6
 let vzero = v(rp) - v(rpr) + v(rnr) - v(rn)
 * measures land in each analysis' own plot, so results travel as strings between runs
 set rrs = "$&rr"
 set vzs = "$&vzero"
-let hd = vector(10)
-let hd[0] = @n.xrect.xdp.nsg13_lv_pmos[vds] - @n.xrect.xdp.nsg13_lv_pmos[vdss]
-let hd[1] = @n.xrect.xdn.nsg13_lv_nmos[vds] - @n.xrect.xdn.nsg13_lv_nmos[vdss]
-let hd[2] = @n.xrect.xmp1.nsg13_lv_pmos[vds] - @n.xrect.xmp1.nsg13_lv_pmos[vdss]
-let hd[3] = @n.xrect.xmp2.nsg13_lv_pmos[vds] - @n.xrect.xmp2.nsg13_lv_pmos[vdss]
-let hd[4] = @n.xrect.xmn1.nsg13_lv_nmos[vds] - @n.xrect.xmn1.nsg13_lv_nmos[vdss]
-let hd[5] = @n.xrect.xmn2.nsg13_lv_nmos[vds] - @n.xrect.xmn2.nsg13_lv_nmos[vdss]
-let hd[6] = @n.xrect.xmtp1.nsg13_lv_pmos[vds] - @n.xrect.xmtp1.nsg13_lv_pmos[vdss]
-let hd[7] = @n.xrect.xmtp2.nsg13_lv_pmos[vds] - @n.xrect.xmtp2.nsg13_lv_pmos[vdss]
-let hd[8] = @n.xrect.xmtn1.nsg13_lv_nmos[vds] - @n.xrect.xmtn1.nsg13_lv_nmos[vdss]
-let hd[9] = @n.xrect.xmtn2.nsg13_lv_nmos[vds] - @n.xrect.xmtn2.nsg13_lv_nmos[vdss]
-* (the kit's PSP reports vds and vdss of a PMOS as positive numbers too)
-let head_min_mv = vecmin(hd)*1e3
-print rr head_min_mv
+print rr
 
 * -- averaged filter output: zero input, 10 MHz and 500 MHz at 40 uA peak
 alterparam amp=0

@@ -30,7 +30,7 @@ rsrc IIN 0 1meg
 csrc IIN 0 40f
 
 xbias VDD 0 IREF EN NB PB los_bias
-xrect VDD 0 IIN CAL RP RPR RN RNR OUTP OUTN NB PB los_rect
+xrect VDD 0 IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB los_rect
 xfilt VDD 0 OUTP OUTN los_filt
 xcomp VDD 0 OUTP OUTN EN HYON SIG NB PB los_comp
 cwo1 OUTP 0 5f

@@ -1,23 +1,11 @@
-* los_rect: floating-current-source (FCS) full-wave rectifier, the core of the LOS detector.
-* Technique: "Minimum component high frequency current mode rectifier" (J. Fundam. Appl. Sci.,
-* 2017), sections 2 and 5: two MOS diodes steer the half-waves of the input current into two
-* grounded rppd resistors; an NMOS and a PMOS differential pair, each with its own tail, compare
-* them with matched reference resistors and sum into shared drains.
-*
-*  FCS: the PMOS pair compares RP (V1) with RPR (top of R1'); the NMOS pair compares RNR (bottom
-*  of R2') with RN (V2). Each gate is cap_cmim-coupled across an rppd level-shift resistor that
-*  carries a DC current (the DC path keeps the rectified mean, design review F1), so each pair
-*  sits at its own level. Split tails with an rppd between the sources (F7) keep the pairs linear.
-*  OUTP - OUTN grows with the mean of |IIN| less the reference currents.
-*
-* Ports: RP, RPR, RN, RNR are brought out for the threshold and trim DACs; NB, PB bias rails.
-.subckt los_rect VDD VSS IIN CAL RP RPR RN RNR OUTP OUTN NB PB
-*
-* ---- CAL inverter
-xmcin calb CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.subckt los_rect VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB
+* CAL and EN inverters
+xmcin calb CAL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     $ static controls, least size
 xmcip calb CAL VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmein enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmeip enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* ---- input steering
+* input steering
 * its capacitance costs more at 500 MHz than its resistance, so it is sized for about 1.6 kohm
 * at ss_cold (X near 0.53 V, 5.7 kohm at rest) and no wider
 xmsn1 IIN calb X VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ L = 0.5 um: the lowest Vth, carries the switch at ss_cold
@@ -25,7 +13,7 @@ xmsp1 IIN CAL X IIN sg13_lv_pmos w=12u l=0.13u ng=3 ad=4.08p as=4.08p pd=24.68u 
 xmsn2 IIN CAL XD VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 xmsp2 IIN calb XD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
-* ---- the two MOS diodes
+* the two MOS diodes
 * Dp stays at 0.13 um: the booster drives its gate against X, so its gate capacitance loads X
 * multiplied, and its transit time counts at 500 MHz
 xdp RP VGP X X sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ well on X: no body effect in the stack
@@ -35,7 +23,7 @@ xdn RN VGN X VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12
 xdpd VSS VGPB XD XD sg13_lv_pmos w=12u l=0.13u ng=4 ad=4.08p as=4.08p pd=24.68u ps=24.68u
 xdnd VDD VGNR XD VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 
-* ---- replica of the diodes at Iq
+* replica of the diodes at Iq
 * MPR's drain is on VSS as Dp's is on RP (40 mV), so the replica copies Dp's Vsd, to which the
 * short Dp is most sensitive; Iq comes from PB because the replica's top sees a steady 0.15-0.3 V
 xmnr VGNR VGNR Y VSS sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=12.68u ps=12.68u     $ copy of Dn
@@ -44,7 +32,7 @@ xmiq VGNR PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3 ad=2.04p as=2.04p pd=12.68u ps=
 * VGNR and VGPB bias the dummy too, so they must hold still while the pin swings in CAL
 xcvgnr VGNR VSS cap_cmim w=20u l=20u     $ 0.6 pF
 
-* ---- gate level of Dp
+* gate level of Dp
 * VGPB = VDD - 0.25 V - Vgs - Vsg sets X so that xmiq keeps about 0.25 V; at ss_cold VGPB
 * reaches its floor near VSS and xmiq keeps 0.15 V
 xrdrop VDD T VSS rppd w=0.5u l=160u b=0     $ 83 kohm: 0.25 V at 3 uA
@@ -57,7 +45,7 @@ xcvgpb VGPB VSS cap_cmim w=20u l=20u     $ 0.6 pF
 xrgp VGPB VGP VSS rhigh w=0.5u l=154u b=0     $ 0.5 Mohm x 216 fF: 1.5 MHz, 6x the booster input's corner (phase margin)
 xrgn VGNR VGN VSS rhigh w=0.5u l=154u b=0
 
-* ---- high-frequency booster
+* high-frequency booster
 * the replica biases xba's gate through xrb, not a resistor from AO: a feedback resistor would
 * look A times smaller at AI and move the coupling's corner up toward 10 MHz
 xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ wide for gm/I at 40 uA
@@ -71,7 +59,7 @@ xrbo AO AOC VSS rppd w=2u l=1.6u b=0     $ ~200 ohm: its pole with the caps lies
 xcc2 AOC VGP cap_cmim w=12u l=12u     $ 216 fF against about 15 fF of gate
 xcc3 AOC VGN cap_cmim w=12u l=12u
 
-* ---- R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide (F9)
+* R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide
 xr1 RP VSS VSS rppd w=4u l=31u b=0
 xr1r RPR VSS VSS rppd w=4u l=31u b=0
 xr2 VDD RN VSS rppd w=4u l=31u b=0
@@ -79,35 +67,37 @@ xr2r VDD RNR VSS rppd w=4u l=31u b=0
 * reference Iq: 3 PB units into R1', 3 NB units out of R2' (zero input reads zero)
 xmiqp RPR PB VDD VDD sg13_lv_pmos w=6u l=2u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
 xmiqn RNR NB VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=2.04p as=2.04p pd=12.68u ps=12.68u
-*
 * level-shift replicas
 * Each chain puts a pair copy and a tail-type diode across VDD in series with Rc; the shift is
 * Rls/Rc of VDD - Vgs(pair) - Vgs(diode), so the pair sources sit 0.33-0.40 V from their rails.
-xrcn1 VDD rcn VSS rppd w=3u l=390u b=0                                     $ Rls copy, 33 kohm
+* The chains are the only currents not mirrored from NB or PB, so EN switches them at the top.
+xmsen rcs enb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ about 0.3 kohm against Rc's 43 kohm
+xrcn1 rcs rcn VSS rppd w=3u l=390u b=0                                     $ Rls copy, 33 kohm
 xrcn2 rcn hn VSS rppd w=3u l=123u b=0                                      $ rest of Rc = Rls / 0.76
 xmrn hn hn tn VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u    $ pair copy at half its current
 xmrtn tn tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ tail-type diode, ~10 uA at tt
 xrcp1 hp rcp VSS rppd w=3u l=390u b=0                                      $ Rls copy, 33 kohm
 xrcp2 rcp tnp VSS rppd w=3u l=152u b=0                                     $ rest of Rc = Rls / 0.72
-xmrp hp hp VDD VDD sg13_lv_pmos w=12u l=0.5u ng=2 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ pair copy at half its current
+xmsep hps enb VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u   $ as xmsen
+xmrp hp hp hps VDD sg13_lv_pmos w=12u l=0.5u ng=2 ad=4.08p as=4.08p pd=24.68u ps=24.68u $ pair copy at half its current
 xmrtp tnp tnp VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u $ tail-type diode
 xmrm tp tnp VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ copies the chain current up
 xmrd tp tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ gate of the PMOS shift sources
 xmrk tp PB VDD VDD sg13_lv_pmos w=4u l=2u ng=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u      $ 2 PB units off the diode: 66 mV less shift
 
 * level shifts, PMOS side
-xmlsp1 GP1 tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 40 um2 for matching (F10)
-xmlsp2 GP2 tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 40 um2 for matching (F10)
-xrlsp1 GP1 RP VSS rppd w=3u l=390u b=0                                     $ 33 kohm, 3 um wide (F10)
-xrlsp2 GP2 RPR VSS rppd w=3u l=390u b=0                                    $ 33 kohm, 3 um wide (F10)
+xmlsp1 GP1 tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 40 um2 for matching
+xmlsp2 GP2 tp VDD VDD sg13_lv_pmos w=20u l=2u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 40 um2 for matching
+xrlsp1 GP1 RP VSS rppd w=3u l=390u b=0                                     $ 33 kohm, 3 um wide
+xrlsp2 GP2 RPR VSS rppd w=3u l=390u b=0                                    $ 33 kohm, 3 um wide
 xclsp1 GP1 RP cap_cmim w=10u l=10u                                         $ 150 fF, keeps the signal at 10 MHz
 xclsp2 GP2 RPR cap_cmim w=10u l=10u                                        $ 150 fF, keeps the signal at 10 MHz
 
 * level shifts, NMOS side
-xmlsn1 GN1 tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 80 um2 for matching (F10)
-xmlsn2 GN2 tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 80 um2 for matching (F10)
-xrlsn1 RN GN1 VSS rppd w=3u l=390u b=0                                     $ 33 kohm, 3 um wide (F10)
-xrlsn2 RNR GN2 VSS rppd w=3u l=390u b=0                                    $ 33 kohm, 3 um wide (F10)
+xmlsn1 GN1 tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 80 um2 for matching
+xmlsn2 GN2 tn VSS VSS sg13_lv_nmos w=20u l=4u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u   $ 80 um2 for matching
+xrlsn1 RN GN1 VSS rppd w=3u l=390u b=0                                     $ 33 kohm, 3 um wide
+xrlsn2 RNR GN2 VSS rppd w=3u l=390u b=0                                    $ 33 kohm, 3 um wide
 xclsn1 RN GN1 cap_cmim w=10u l=10u                                         $ 150 fF, keeps the signal at 10 MHz
 xclsn2 RNR GN2 cap_cmim w=10u l=10u                                        $ 150 fF, keeps the signal at 10 MHz
 
@@ -116,12 +106,12 @@ xmp1 OUTN GP1 SP1 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ad=8.16p as=8.16p pd=48.68u
 xmp2 OUTP GP2 SP2 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ad=8.16p as=8.16p pd=48.68u ps=48.68u     $ 20 uA, moderate inversion
 xmtp1 SP1 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 PB units
 xmtp2 SP2 PB VDD VDD sg13_lv_pmos w=40u l=2u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 PB units
-xrdp SP1 SP2 VSS rppd w=1u l=59u b=0                                       $ 15 kohm degeneration (F7)
+xrdp SP1 SP2 VSS rppd w=1u l=59u b=0                                       $ 15 kohm degeneration
 
 * NMOS pair, split tail
 xmn1 OUTP GN1 SN1 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u      $ 20 uA, wide for a low Vdsat
 xmn2 OUTN GN2 SN2 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u      $ 20 uA, wide for a low Vdsat
 xmtn1 SN1 NB VSS VSS sg13_lv_nmos w=40u l=4u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 NB units
 xmtn2 SN2 NB VSS VSS sg13_lv_nmos w=40u l=4u ng=20 ad=13.6p as=13.6p pd=80.68u ps=80.68u       $ 20 NB units
-xrdn SN1 SN2 VSS rppd w=1u l=59u b=0                                       $ 15 kohm degeneration (F7)
+xrdn SN1 SN2 VSS rppd w=1u l=59u b=0                                       $ 15 kohm degeneration
 .ends los_rect

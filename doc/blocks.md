@@ -27,6 +27,73 @@ finger depends on its width here. With EN low, NB is pulled to VSS and PB to VDD
 mirror of the macro is off, and IREF is sunk to VSS. No loop closes in the block: IREF is an
 external current, so there is no self-biased state to start up.
 
+## los_rect
+
+The rectifier is a floating-current-source (FCS) full-wave rectifier after "Minimum component
+high frequency current mode rectifier" (J. Fundam. Appl. Sci., 2017), sections 2 and 5. Two MOS
+diodes steer the half-waves of the input current into two grounded 2 kohm rppd resistors: Dp
+carries the positive half from X into R1 (node RP), and Dn carries the negative half from R2
+(node RN, below VDD) into X. A PMOS pair compares RP with RPR, the top of the matched R1', and an
+NMOS pair compares RNR, the bottom of R2', with RN. Both pairs push the shared drains OUTP and
+OUTN the same way, so OUTP - OUTN grows with the mean of the rectified input less the currents
+that the DACs put into the references. The threshold and trim currents flow in rppd matched to
+the signal's, so R, the pairs' gain and the comparator's gain cancel to first order.
+
+### Input steering
+
+IIN reaches X through a transmission gate while CAL is low. With CAL high a second gate steers
+the current into the dummy rectifier XD, whose diodes take the same gate levels as Dp and Dn and
+dump into the rails, so the pin keeps its load and level while Dp and Dn stay at rest on R1 and
+R2. The calibration then nulls their quiescent-current error too. The NMOS of the gate is
+4/0.5 um, where the kit's NMOS threshold is lowest, so it conducts at ss_cold, where X sits
+near 0.53 V. The PMOS has its well on IIN, so it has no body effect, and it conducts at the
+high-supply corners. The gate is about 1.6 kohm at ss_cold against 5.7 kohm at X, and no wider,
+because its capacitance at IIN and X costs more at 500 MHz than its resistance.
+
+### Diodes and replica
+
+Dp (12/0.13 um, well on X) and Dn (6/0.5 um) each carry Iq = 3 uA at rest (class AB). A replica
+of the two, fed 3 uA from PB, sets Dn's gate (VGNR). Its copy of Dp has its drain on VSS, as
+Dp's drain sits on RP at about 40 mV, so the replica copies Dp's Vsd, to which the short Dp is
+most sensitive. Dp's gate (VGPB) comes from a diode stack under an 83 kohm drop, which places X
+so that the PB source keeps 0.15 to 0.3 V. Over the three corners Dp + Dn at rest move by -11 to
++5 % about tt (6.6 uA at tt, with V(X)/1 Mohm of the source in Dn). Dp stays at the least
+length, because the booster multiplies its gate capacitance at X and its transit time counts at
+500 MHz.
+
+The class-AB law leaves a deficit: with Dp and Dn at rest current Iq, the pairs see
+sqrt(Iin^2 + 4 Iq^2) - 2 Iq rather than abs(Iin), whose mean falls short of (2/pi) times the
+peak by about 2 Iq ("Improved Class AB Full-Wave Rectifier", section 2.2, gives the -4 I_B to
++4 I_B error range of such a stage). The threshold DAC's map takes it off code by code (see
+los_tdac).
+
+### Booster
+
+An NMOS common-source stage with a 40 uA PB current-source load senses X through 150 fF and
+drives both diode gates in antiphase through 216 fF, so the diodes, not the input node, carry
+the crossing at 500 MHz. A 1/8 replica biases its gate through 3 Mohm, and both diode gates take
+their DC through 0.5 Mohm from the replica levels. The two high-pass corners lie about six times
+apart, which keeps the phase margin at the loop's low-frequency unity-gain crossing. The stage
+takes its current from PB only, so it is off with EN low. The stab bench breaks the loop across
+xrbo, a 200 ohm rppd between the stage's output (AO) and the coupling caps (AOC).
+
+### Level shifts and pairs
+
+Each pair's gates are cap_cmim-coupled (150 fF) across a 33 kohm rppd level-shift resistor that
+carries a DC current, so the rectified mean reaches the pairs at DC (the cap alone would block
+it) and each pair sits at its own level. The shift currents are mirrors of two replica chains.
+Each chain puts a copy of a pair device at half its current and a tail-type NMOS diode across
+VDD in series with an rppd Rc, so each shift is Rls/Rc times VDD less the two gate-source
+voltages. The pair sources then sit 0.33 to 0.40 V from their rails at every corner, which holds
+the tail's Vdsat and the code-15 swing while the shared drains near VDD/2 keep the pairs
+saturated. Two PB units are taken from the PMOS-side mirror diode to lower that shift by a fixed
+66 mV. The chains are the only currents in the block not mirrored from NB or PB, so EN switches
+them at the top.
+
+Each pair has a split tail of 2 x 20 uA with a 15 kohm rppd between the sources, which keeps the
+code-15 half-wave within 1 % of linear. The level-shift sinks are 40 to 80 um2 and the shift
+resistors 3 um wide, for an offset before trim well inside the trim range.
+
 ## los_filt
 
 The filter loads each output with 100 kohm to each rail, which sets the common mode at VDD/2
