@@ -1,12 +1,5 @@
-* top: the whole LOS detector at one corner, analog blocks as transistors, the calibration RTL
-* through d_cosim (Icarus). Enable, calibration with no input, idle current, a 10 MHz burst at
-* twice the code-5 threshold (6 dB above it), then loss.
-* Pin conditions of the datasheet: IIN from a Norton source of 1 Mohm || 20 fF plus 20 fF of
-* route; IREF 10 uA from 20 Mohm || 50 fF; CLK 20 MHz, EN and THR through kit buffers from
-* 200 ps edges; VDD through 1 ohm; LOS and RDY each load one kit gate and 20 fF.
-* Prints: works (1 only if LOS is high from enable to the burst, low over the burst's settled
-* part, high again after the loss), t_deassert_us, t_assert_us, idd_ma (VDD current after
-* calibration with no input, averaged over 0.6 us of transient), trim_code, cal_cycles.
+* top: the whole LOS detector, calibration by the RTL, a 10 MHz burst at twice the code-5 threshold, then loss
+* prints works, t_deassert_us, t_assert_us, idd_ma, idd_en_low_ua, trim_code, cal_cycles
 
 .include include/cells.sp
 .param vdd=1.2
@@ -37,7 +30,9 @@ bin 0 IIN i={ipk*v(env)*sin(2*pi*fin*(time-ton))}
 .meas tran tb4 find v(TRIM4) at='ton'
 .meas tran tb5 find v(TRIM5) at='ton'
 .meas tran trim_code param='(tb0+2*tb1+4*tb2+8*tb3+16*tb4+32*tb5)/vdd'
-* idle current after calibration, no input
+* supply current with EN low, over four clock cycles, and after calibration with no input
+.meas tran idd_off avg i(vsup) from=50n to=250n
+.meas tran idd_en_low_ua param='-idd_off*1e6'
 .meas tran idd_avg avg i(vsup) from='ton-0.7e-6' to='ton-0.1e-6'
 .meas tran idd_ma param='-idd_avg*1e3'
 * LOS over the three windows

@@ -6,7 +6,7 @@ from pathlib import Path
 
 # weight, fingers of u (7/22 uA), output switch width (um)
 WEIGHTS = [
-    ("tb", 13, 4),
+    ("tb", 14, 4),
     ("t0", 4, 1),
     ("t1", 8, 2),
     ("t2", 15, 2),
