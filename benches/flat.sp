@@ -32,7 +32,7 @@ csrc IIN 0 40f
 
 xbias VDD 0 IREF EN NB PB los_bias
 xrect VDD 0 IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB los_rect
-xfilt VDD 0 OUTP OUTN los_filt
+xfilt VDD 0 EN OUTP OUTN los_filt
 xcomp VDD 0 OUTP OUTN EN HYON SIG NB PB los_comp
 cwo1 OUTP 0 5f
 cwo2 OUTN 0 5f

@@ -2,7 +2,7 @@
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIG
 xbias VDD VSS IREF EN NB PB los_bias
 xrect VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB los_rect
-xfilt VDD VSS OUTP OUTN los_filt
+xfilt VDD VSS EN OUTP OUTN los_filt
 xcomp VDD VSS OUTP OUTN EN HYST_EN SIG NB PB los_comp
 xtdac VDD VSS THR0 THR1 THR2 THR3 THR_EN HYS RPR RNR NB PB los_tdac
 xodac VDD VSS TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 RP RPR PB los_odac

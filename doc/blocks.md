@@ -101,7 +101,10 @@ without an amplifier. A 2 pF cap_cmim across the outputs gives a differential ti
 200 ns with the 50 kohm Thevenin load on each side. The PMOS and NMOS tails of the rectifier
 differ by less than 1 uA, which moves the common mode by less than 25 mV. The rectifier's own
 output conductance is in parallel with these loads, so the loaded time constant is shorter
-than 200 ns wherever a pair runs near triode.
+than 200 ns wherever a pair runs near triode. The loads draw 12 uA from VDD at tt, so a PMOS
+switch at their shared top and an NMOS switch at their shared bottom open with EN low. Both
+switches carry only the common-mode current, so they drop about 10 mV and leave the
+differential time constant as it is.
 
 ## los_comp
 
