@@ -55,6 +55,41 @@ xana VDD 0 IIN IREF EN CAL THR_EN HYST_EN THR0 THR1 THR2 THR3
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIG los_analog
 csig SIG 0 5f
 
+* shadows: saturated copies of each device at its own Vgs and Vbs, so that the Vdsat is read
+* from bench devices and the core may be schematic or extracted (whose devices are renumbered)
+vshd shd 0 {vdd}
+vshs shs 0 {-vdd}
+egdp gdp 0 xana.xrect.vgp xana.xrect.x 1
+ebdp bdp 0 xana.xrect.x xana.xrect.x 1
+xsdp shs gdp 0 bdp sg13_lv_pmos w=12u l=0.13u ng=4
+egdn gdn 0 xana.xrect.vgn xana.xrect.x 1
+ebdn bdn 0 0 xana.xrect.x 1
+xsdn shd gdn 0 bdn sg13_lv_nmos w=6u l=0.5u ng=2
+egmp1 gmp1 0 xana.xrect.gp1 xana.xrect.sp1 1
+ebmp1 bmp1 0 VDD xana.xrect.sp1 1
+xsmp1 shs gmp1 0 bmp1 sg13_lv_pmos w=24u l=0.5u ng=4
+egmp2 gmp2 0 xana.xrect.gp2 xana.xrect.sp2 1
+ebmp2 bmp2 0 VDD xana.xrect.sp2 1
+xsmp2 shs gmp2 0 bmp2 sg13_lv_pmos w=24u l=0.5u ng=4
+egmn1 gmn1 0 xana.xrect.gn1 xana.xrect.sn1 1
+ebmn1 bmn1 0 0 xana.xrect.sn1 1
+xsmn1 shd gmn1 0 bmn1 sg13_lv_nmos w=8u l=0.5u ng=2
+egmn2 gmn2 0 xana.xrect.gn2 xana.xrect.sn2 1
+ebmn2 bmn2 0 0 xana.xrect.sn2 1
+xsmn2 shd gmn2 0 bmn2 sg13_lv_nmos w=8u l=0.5u ng=2
+egmtp1 gmtp1 0 xana.pb VDD 1
+ebmtp1 bmtp1 0 VDD VDD 1
+xsmtp1 shs gmtp1 0 bmtp1 sg13_lv_pmos w=40u l=2u ng=20
+egmtp2 gmtp2 0 xana.pb VDD 1
+ebmtp2 bmtp2 0 VDD VDD 1
+xsmtp2 shs gmtp2 0 bmtp2 sg13_lv_pmos w=40u l=2u ng=20
+egmtn1 gmtn1 0 xana.nb 0 1
+ebmtn1 bmtn1 0 0 0 1
+xsmtn1 shd gmtn1 0 bmtn1 sg13_lv_nmos w=40u l=4u ng=20
+egmtn2 gmtn2 0 xana.nb 0 1
+ebmtn2 bmtn2 0 0 0 1
+xsmtn2 shd gmtn2 0 bmtn2 sg13_lv_nmos w=40u l=4u ng=20
+
 .control
 set num_threads=1
 * results gather in the const plot; a case whose run failed leaves its entry at bad
@@ -65,16 +100,16 @@ let hdev = vector(7)*0 - 1
 
 * rest: no input, threshold DAC off
 op
-let h0 = @n.xana.xrect.xdp.nsg13_lv_pmos[vds] - @n.xana.xrect.xdp.nsg13_lv_pmos[vdss]
-let h1 = @n.xana.xrect.xdn.nsg13_lv_nmos[vds] - @n.xana.xrect.xdn.nsg13_lv_nmos[vdss]
-let h2 = @n.xana.xrect.xmp1.nsg13_lv_pmos[vds] - @n.xana.xrect.xmp1.nsg13_lv_pmos[vdss]
-let h3 = @n.xana.xrect.xmp2.nsg13_lv_pmos[vds] - @n.xana.xrect.xmp2.nsg13_lv_pmos[vdss]
-let h4 = @n.xana.xrect.xmn1.nsg13_lv_nmos[vds] - @n.xana.xrect.xmn1.nsg13_lv_nmos[vdss]
-let h5 = @n.xana.xrect.xmn2.nsg13_lv_nmos[vds] - @n.xana.xrect.xmn2.nsg13_lv_nmos[vdss]
-let h6 = @n.xana.xrect.xmtp1.nsg13_lv_pmos[vds] - @n.xana.xrect.xmtp1.nsg13_lv_pmos[vdss]
-let h7 = @n.xana.xrect.xmtp2.nsg13_lv_pmos[vds] - @n.xana.xrect.xmtp2.nsg13_lv_pmos[vdss]
-let h8 = @n.xana.xrect.xmtn1.nsg13_lv_nmos[vds] - @n.xana.xrect.xmtn1.nsg13_lv_nmos[vdss]
-let h9 = @n.xana.xrect.xmtn2.nsg13_lv_nmos[vds] - @n.xana.xrect.xmtn2.nsg13_lv_nmos[vdss]
+let h0 = v(xana.xrect.x) - v(xana.rp) - @n.xsdp.nsg13_lv_pmos[vdss]
+let h1 = v(xana.rn) - v(xana.xrect.x) - @n.xsdn.nsg13_lv_nmos[vdss]
+let h2 = v(xana.xrect.sp1) - v(xana.outn) - @n.xsmp1.nsg13_lv_pmos[vdss]
+let h3 = v(xana.xrect.sp2) - v(xana.outp) - @n.xsmp2.nsg13_lv_pmos[vdss]
+let h4 = v(xana.outp) - v(xana.xrect.sn1) - @n.xsmn1.nsg13_lv_nmos[vdss]
+let h5 = v(xana.outn) - v(xana.xrect.sn2) - @n.xsmn2.nsg13_lv_nmos[vdss]
+let h6 = v(VDD) - v(xana.xrect.sp1) - @n.xsmtp1.nsg13_lv_pmos[vdss]
+let h7 = v(VDD) - v(xana.xrect.sp2) - @n.xsmtp2.nsg13_lv_pmos[vdss]
+let h8 = v(xana.xrect.sn1) - @n.xsmtn1.nsg13_lv_nmos[vdss]
+let h9 = v(xana.xrect.sn2) - @n.xsmtn2.nsg13_lv_nmos[vdss]
 let hv = vector(10)
 let hv[0] = h0
 let hv[1] = h1
@@ -123,28 +158,19 @@ foreach c 0 5 15
   alterparam b2=$s2
   alterparam b3=$s3
   reset
-  save @n.xana.xrect.xdp.nsg13_lv_pmos[vds] @n.xana.xrect.xdp.nsg13_lv_pmos[vdss]
-  save @n.xana.xrect.xdn.nsg13_lv_nmos[vds] @n.xana.xrect.xdn.nsg13_lv_nmos[vdss]
-  save @n.xana.xrect.xmp1.nsg13_lv_pmos[vds] @n.xana.xrect.xmp1.nsg13_lv_pmos[vdss]
-  save @n.xana.xrect.xmp2.nsg13_lv_pmos[vds] @n.xana.xrect.xmp2.nsg13_lv_pmos[vdss]
-  save @n.xana.xrect.xmn1.nsg13_lv_nmos[vds] @n.xana.xrect.xmn1.nsg13_lv_nmos[vdss]
-  save @n.xana.xrect.xmn2.nsg13_lv_nmos[vds] @n.xana.xrect.xmn2.nsg13_lv_nmos[vdss]
-  save @n.xana.xrect.xmtp1.nsg13_lv_pmos[vds] @n.xana.xrect.xmtp1.nsg13_lv_pmos[vdss]
-  save @n.xana.xrect.xmtp2.nsg13_lv_pmos[vds] @n.xana.xrect.xmtp2.nsg13_lv_pmos[vdss]
-  save @n.xana.xrect.xmtn1.nsg13_lv_nmos[vds] @n.xana.xrect.xmtn1.nsg13_lv_nmos[vdss]
-  save @n.xana.xrect.xmtn2.nsg13_lv_nmos[vds] @n.xana.xrect.xmtn2.nsg13_lv_nmos[vdss]
+  save all @n.xsdp.nsg13_lv_pmos[vdss] @n.xsdn.nsg13_lv_nmos[vdss] @n.xsmp1.nsg13_lv_pmos[vdss] @n.xsmp2.nsg13_lv_pmos[vdss] @n.xsmn1.nsg13_lv_nmos[vdss] @n.xsmn2.nsg13_lv_nmos[vdss] @n.xsmtp1.nsg13_lv_pmos[vdss] @n.xsmtp2.nsg13_lv_pmos[vdss] @n.xsmtn1.nsg13_lv_nmos[vdss] @n.xsmtn2.nsg13_lv_nmos[vdss]
   tran 0.1n 1.16u 0 0.1n
   linearize
-  let h0 = @n.xana.xrect.xdp.nsg13_lv_pmos[vds] - @n.xana.xrect.xdp.nsg13_lv_pmos[vdss]
-  let h1 = @n.xana.xrect.xdn.nsg13_lv_nmos[vds] - @n.xana.xrect.xdn.nsg13_lv_nmos[vdss]
-  let h2 = @n.xana.xrect.xmp1.nsg13_lv_pmos[vds] - @n.xana.xrect.xmp1.nsg13_lv_pmos[vdss]
-  let h3 = @n.xana.xrect.xmp2.nsg13_lv_pmos[vds] - @n.xana.xrect.xmp2.nsg13_lv_pmos[vdss]
-  let h4 = @n.xana.xrect.xmn1.nsg13_lv_nmos[vds] - @n.xana.xrect.xmn1.nsg13_lv_nmos[vdss]
-  let h5 = @n.xana.xrect.xmn2.nsg13_lv_nmos[vds] - @n.xana.xrect.xmn2.nsg13_lv_nmos[vdss]
-  let h6 = @n.xana.xrect.xmtp1.nsg13_lv_pmos[vds] - @n.xana.xrect.xmtp1.nsg13_lv_pmos[vdss]
-  let h7 = @n.xana.xrect.xmtp2.nsg13_lv_pmos[vds] - @n.xana.xrect.xmtp2.nsg13_lv_pmos[vdss]
-  let h8 = @n.xana.xrect.xmtn1.nsg13_lv_nmos[vds] - @n.xana.xrect.xmtn1.nsg13_lv_nmos[vdss]
-  let h9 = @n.xana.xrect.xmtn2.nsg13_lv_nmos[vds] - @n.xana.xrect.xmtn2.nsg13_lv_nmos[vdss]
+  let h0 = v(xana.xrect.x) - v(xana.rp) - @n.xsdp.nsg13_lv_pmos[vdss]
+  let h1 = v(xana.rn) - v(xana.xrect.x) - @n.xsdn.nsg13_lv_nmos[vdss]
+  let h2 = v(xana.xrect.sp1) - v(xana.outn) - @n.xsmp1.nsg13_lv_pmos[vdss]
+  let h3 = v(xana.xrect.sp2) - v(xana.outp) - @n.xsmp2.nsg13_lv_pmos[vdss]
+  let h4 = v(xana.outp) - v(xana.xrect.sn1) - @n.xsmn1.nsg13_lv_nmos[vdss]
+  let h5 = v(xana.outn) - v(xana.xrect.sn2) - @n.xsmn2.nsg13_lv_nmos[vdss]
+  let h6 = v(VDD) - v(xana.xrect.sp1) - @n.xsmtp1.nsg13_lv_pmos[vdss]
+  let h7 = v(VDD) - v(xana.xrect.sp2) - @n.xsmtp2.nsg13_lv_pmos[vdss]
+  let h8 = v(xana.xrect.sn1) - @n.xsmtn1.nsg13_lv_nmos[vdss]
+  let h9 = v(xana.xrect.sn2) - @n.xsmtn2.nsg13_lv_nmos[vdss]
   let i0 = length(time) - 1601
   let i1 = length(time) - 1
   let hb = vector(10)
