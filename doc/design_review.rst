@@ -54,11 +54,11 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
    * - F5
      - ff_hot at 1.32 V with fixed level shifts: the shared FCS drains have no window.
      - fatal
-     - Planned: level shifts from replicas that track VDD - Vtn - abs(Vtp). This first cut has
-       fixed shifts sized at tt; the case holds: at ff_hot the NMOS pair is in triode
-       (doc/failures.md, item 6).
-     - Project row ``headroom`` (bench flat, head_min_mv >= 50 mV) at tt: met; at ss_cold
-       and ff_hot: not met, pending. The crossings run is not done.
+     - Each level shift is a mirror of a replica chain (a pair copy and a tail-type diode
+       across VDD in series with an rppd), so the shift follows VDD less the two gate-source
+       voltages (doc/blocks.md, los_rect).
+     - Project row ``headroom`` (bench head: rest, the threshold balance of codes 0, 5 and 15
+       with both DACs connected, and the signal's peaks), every corner; ``make crossings``.
    * - F6
      - IREF from 1 Mohm against a 0.5 V input: every DAC current 4.5-6 % low.
      - serious
@@ -91,12 +91,11 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
    * - F11
      - Decks long enough for a lag-free ramp overrun a 30-minute CI.
      - serious
-     - Decks <= 25 us simulated; the thr deck reads the filter's lag from a ruler copy of
-       los_filt in the same run and corrects for it. The whole-circuit decks keep ngspice's
-       trtol of 7, which XSPICE would lower to 1 (doc/failures.md, item 31).
-     - .ci/run prints the whole run's time; the README lists each bench's CPU time at tt.
-       thr takes 5.2 min with 8 runs sharing 8 cores, over the 4 min set here: open
-       (README, Results).
+     - Decks <= 25 us simulated; thr reads each ramp's lag from the loaded filter in the same
+       run and corrects for it. The whole-circuit decks keep ngspice's trtol of 7, which
+       XSPICE would lower to 1 (doc/failures.md, item 31).
+     - .ci/run prints the whole run's time; ``make thr-check`` compares thr with held
+       amplitudes; one thr run alone takes 165 s at tt (doc/failures.md, item 42).
    * - R1
      - CAL disconnected the diodes, so their quiescent-current error was never nulled (a
        15 mV mismatch moves Iq 24 %: 2.6 uA of offset).
@@ -117,5 +116,98 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
        rectifier's mean at 1.41x threshold minus its mean at threshold (not 0.41 of the
        reduced threshold current).
      - Row ``hysteresis`` at codes 5 and 15; project row ``hysteresis_code0`` (bench thr at
-       code 0): 3.09 dB at tt, schematic, sign-off run on commit 4ccf822 (the review estimated
-       1.9 dB for the plan's 41 % segment); 4.15 dB at ff_hot, on signoff/pending.
+       code 0), every corner (the review estimated 1.9 dB for the plan's 41 % segment).
+
+The six cases of the review of the first cut (one reader, with the landed netlists):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - C1
+     - ss_cold, 500 MHz: the self-biased booster and a 2.7 kohm CAL switch gave -8.7 dB.
+     - serious
+     - The booster is an NMOS common-source stage on a PB current-source load; the CAL gate's
+       NMOS is 4/0.5 um and its PMOS has its well on IIN (1.6 kohm at ss_cold).
+     - Locked rows ``flatness_500``, ``stability_phase_margin`` and
+       ``stability_gain_margin`` (bench stab); project row ``flatness_corners`` (ss_cold and
+       ff_hot); ``make crossings``.
+   * - C2
+     - The deficit map in IREF units against diodes whose rest current moved +-23 % over the
+       corners: threshold -7.2 % at ss_cold code 15.
+     - serious
+     - The replica copies Dp's Vsd and takes Iq from PB, so the rest current follows the
+       replica's Iq (-11 to +5 % about tt) and the map's deficit term, a count of IREF units,
+       follows it too.
+     - Project row ``threshold_margin`` (5 % at codes 0, 5 and 15, every corner);
+       ``make mismatch-corners``.
+   * - C3
+     - ff_hot: the NMOS pair in triode loads the filter, so the comparator's own hysteresis is
+       4.7 uA of mean and hysteresis_code0 reads 4.15 dB.
+     - serious
+     - The tracking level shifts of F5 keep both pairs saturated.
+     - Project rows ``headroom`` and ``hysteresis_code0``, every corner.
+   * - C4
+     - thr's lag ruler was an unloaded copy of the filter: assert high by 0.8 to 1.7 %.
+     - serious
+     - thr reads each ramp's lag from a small step on the loaded filter in the same run.
+     - ``make thr-check`` (thr against held amplitudes, code 5, tt; limit 0.5 %).
+   * - C5
+     - Headroom was taken at rest without the DACs; at the ss_cold code-15 balance every tail
+       was in triode.
+     - serious
+     - As F5.
+     - Bench head (balance and peaks of codes 0, 5 and 15, DACs connected), row ``headroom``.
+   * - C6
+     - EN low left the booster on: 22 uA at tt, 49 uA at ff_hot.
+     - minor
+     - The booster takes its current from PB; the level-shift chains and the filter's loads
+       are switched by EN.
+     - Project row ``supply_en_low`` (bench top, at most 10 uA, every corner).
+
+The changed architecture (booster, steering, replica, level shifts, deficit map and the layout
+plan) was reviewed once more by one reader who had no part in it, with the specification, the
+plan and the netlists. It ran .op, .ac and short flat and stab runs, and 30-sample mismatch
+operating points at tt and at ss, 1.08 V, 100 C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - D1
+     - The booster's DC point was set open loop by a 1/8 replica: in 30 mismatch samples at
+       tt its output ran 0.10 to 0.64 V and two samples put the gain device in triode; a
+       20 mV offset at ss, 1.08 V, 100 C moved the code-5 500 MHz ratio to -2.5 dB.
+     - serious
+     - AO's DC is set by feedback (see los_rect in doc/blocks.md).
+     - Project rows ``flatness_mismatch`` (8 samples at tt) and ``booster_headroom``; the
+       bias loop in bench stab.
+   * - D2
+     - ff, 1.08 V, 100 C, bcs: the NMOS pair keeps 26 mV of headroom at rest, because the
+       NB tails carry 0.7 uA more than the PB tails and the outputs sit 35 mV under VDD/2.
+     - minor
+     - See signoff/pending and doc/failures.md for its state.
+     - ``make crossings`` (bench head at ff_hot_low).
+   * - D3
+     - The Dp gate-level stack floors at ss_cold and leaves the replica's Iq source in
+       triode at ss with bcs passives (Iq -5 %).
+     - minor
+     - See los_rect in doc/blocks.md.
+     - ``make crossings`` (bench head).
+
+Checked and found sound in that review: the booster loop's phase margin with 20 fF added at X
+and at AO (58.8 degrees at ss_cold), the CAL gate's resistance (1.1 to 1.6 kohm at the slow
+corners), start-up (no loop in los_rect has a zero-current state, and the booster's input
+settles in about 0.5 us, inside the 2 us start wait), the bias currents over eight corners and
+crossings, the offset before trim (sigma 2.6 uA at tt in the rectifier, inside the 12.8 uA
+range), and that the extraction keeps the schematic's net names for the stab bench's probes.
