@@ -263,3 +263,17 @@ schematic.
     KLU 5 % faster and the same figures. A 0.6 ns maximum step (150 s) moved assert by +0.19 %,
     and stopping CLK after RDY (151 s) by -0.15 %, so neither was taken. Eight runs sharing
     eight cores are slower (item 31's ratio suggests about 256 s).
+43. **The booster's DC point under mismatch (design review D1), first attempt not taken.**
+    The review found the booster's output set open loop by a 1/8 replica: 30 mismatch samples
+    at tt put AO between 0.10 and 0.64 V, two of them with the gain device in triode, and a
+    20 mV replica offset at ss, 1.08 V, 100 C moved the code-5 500 MHz ratio to -2.5 dB. The
+    attempt (branch work, commit e0324cd): the replica removed and AO's DC set by a T-network
+    from AO to AI (0.5 + 8.5 Mohm rhigh, 7.35 pF cap_cmim to VSS at the midpoint, 3 Mohm to
+    AI), with the bias loop broken in stab too. It held the gain device's headroom at 344 to
+    353 mV in every sample, but the booster loop's phase margin fell to 47.2 degrees at ss_cold
+    (58 before), flat at ss, 1.08 V, 100 C read -1.31 dB nominal and -1.44 dB in its worst of 8
+    samples (limit 1.5), and the booster took 36 us after EN to reach its DC point, after RDY.
+    The first T values (3 Mohm, 2 pF, 1.5 Mohm) crossed on the booster loop's own low-frequency
+    crossing with 3 to 6 degrees of margin, and one 2772 um rhigh put 130 fF of its own
+    capacitance on AO (flat -5.8 dB). Not taken: a precharge of the T during CAL and a faster
+    booster loop are the next steps. D1 stays open (signoff/pending).
