@@ -189,21 +189,24 @@ operating points at tt and at ss, 1.08 V, 100 C.
        tt its output ran 0.10 to 0.64 V and two samples put the gain device in triode; a
        20 mV offset at ss, 1.08 V, 100 C moved the code-5 500 MHz ratio to -2.5 dB.
      - serious
-     - AO's DC is set by feedback (see los_rect in doc/blocks.md).
-     - Project rows ``flatness_mismatch`` (8 samples at tt) and ``booster_headroom``; the
-       bias loop in bench stab.
+     - Open. A bias loop through an rhigh T-network held the headroom in every sample but
+       cost phase margin (47 degrees at ss_cold) and a 36 us settling after EN, and was not
+       taken (doc/failures.md, item 43); listed in signoff/pending (booster_bias).
+     - None yet: flat at ss, 1.08 V, 100 C with mismatch samples is the run that shows it.
    * - D2
      - ff, 1.08 V, 100 C, bcs: the NMOS pair keeps 26 mV of headroom at rest, because the
        NB tails carry 0.7 uA more than the PB tails and the outputs sit 35 mV under VDD/2.
      - minor
-     - See signoff/pending and doc/failures.md for its state.
+     - Open, listed in signoff/pending (crossing_headroom): centre the output common mode by
+       matching the NB and PB tails.
      - ``make crossings`` (bench head at ff_hot_low).
    * - D3
      - The Dp gate-level stack floors at ss_cold and leaves the replica's Iq source in
        triode at ss with bcs passives (Iq -5 %).
      - minor
-     - See los_rect in doc/blocks.md.
-     - ``make crossings`` (bench head).
+     - Open, listed in signoff/pending (replica_iq_source): with Iq from a PB unit at 1.08 V
+       the source keeps at most 54 mV less VGPB, so a source with a lower Vdsat is needed.
+     - None yet: an .op of xmiq at ss_cold with bcs passives.
 
 Checked and found sound in that review: the booster loop's phase margin with 20 fF added at X
 and at AO (58.8 degrees at ss_cold), the CAL gate's resistance (1.1 to 1.6 kohm at the slow
