@@ -1,0 +1,389 @@
+import os
+import sys
+
+import klayout.db as db
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
+sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+# layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+NWELL = (31, 0)
+METAL1 = (8, 0)
+METAL2 = (10, 0)
+METAL3 = (30, 0)
+VIA1 = (19, 0)
+VIA2 = (29, 0)
+TEXT_LAYER = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+
+# kit rules (um)
+VIA = 0.19                # V1.a, V2.a
+VIA_SIDE = 0.01           # M1 enclosure of Via1, V1.c
+VIA_END = 0.06            # endcap enclosure, V1.c1 and M2.c1 with margin
+M2_STRAP = 0.20           # M2.a
+M3_TRACK = 0.30           # below the 0.39 um of the wide-metal rule M3.e
+TRACK_PITCH = 0.80
+GATE_END = 0.18           # Gat.c, the PCell's endcap
+POLY_BAR = 0.30
+GATE_CONTACT_X = 0.45     # gate contact centre beyond the active edge (Gat.d, M1.b)
+TAP = 1.0                 # ntap1 1 um wide keeps NBL.a
+RING_GAP = 1.0            # device to ring
+DEVICE_GAP = 1.2          # MOS to MOS inside a group (Activ and GatPoly spacing with contacts)
+GROUP_GAP = 3.0           # ring to ring, wells of different nets (NW.b1)
+RES_GAP = 1.0             # poly body to poly body of resistor segments
+RES_TIER = 0.8            # raised joints of interdigitated chains, above or below the pads
+CAP_GAP = 3.0
+CHANNEL_GAP = 2.0
+
+# devices: name, model, nets (d g s b), w, l, ng, units; mirrors cells/los_rect.spice line by line
+MOS = {
+    "xmcin": ("nmos", "calb CAL VSS VSS", 0.5, 0.13, 1, 1),
+    "xmcip": ("pmos", "calb CAL VDD VDD", 1, 0.13, 1, 1),
+    "xmein": ("nmos", "enb EN VSS VSS", 0.5, 0.13, 1, 1),
+    "xmeip": ("pmos", "enb EN VDD VDD", 1, 0.13, 1, 1),
+    "xmsn1": ("nmos", "IIN calb X VSS", 4, 0.5, 1, 1),
+    "xmsp1": ("pmos", "IIN CAL X IIN", 12, 0.13, 3, 1),
+    "xmsn2": ("nmos", "IIN CAL XD VSS", 4, 0.13, 1, 1),
+    "xmsp2": ("pmos", "IIN calb XD VDD", 8, 0.13, 2, 1),
+    "xdp": ("pmos", "RP VGP X X", 12, 0.13, 4, 1),
+    "xdn": ("nmos", "RN VGN X VSS", 6, 0.5, 2, 1),
+    "xdpd": ("pmos", "VSS VGPB XD XD", 12, 0.13, 4, 1),
+    "xdnd": ("nmos", "VDD VGNR XD VSS", 6, 0.5, 2, 1),
+    "xmnr": ("nmos", "VGNR VGNR Y VSS", 6, 0.5, 2, 1),
+    "xmpr": ("pmos", "VSS VGPB Y Y", 12, 0.13, 4, 1),
+    "xmiq": ("pmos", "VGNR PB VDD VDD", 6, 2, 3, 1),
+    "xmnb": ("nmos", "T T U VSS", 6, 0.5, 2, 1),
+    "xmpb": ("pmos", "VGPB VGPB U U", 12, 0.13, 4, 1),
+    "xmib": ("nmos", "VGPB NB VSS VSS", 6, 4, 3, 1),
+    "xba": ("nmos", "AO AI VSS VSS", 8, 0.13, 4, 1),
+    "xbl": ("pmos", "AO PB VDD VDD", 40, 1, 40, 1),
+    "xbar": ("nmos", "AIR AIR VSS VSS", 1, 0.13, 1, 1),
+    "xblr": ("pmos", "AIR PB VDD VDD", 5, 1, 5, 1),
+    "xmiqp": ("pmos", "RPR PB VDD VDD", 6, 2, 3, 1),
+    "xmiqn": ("nmos", "RNR NB VSS VSS", 6, 4, 3, 1),
+    "xmsen": ("pmos", "rcs enb VDD VDD", 8, 0.13, 2, 1),
+    "xmrn": ("nmos", "hn hn tn VSS", 4, 0.5, 1, 1),
+    "xmrtn": ("nmos", "tn tn VSS VSS", 20, 4, 10, 1),
+    "xmsep": ("pmos", "hps enb VDD VDD", 8, 0.13, 2, 1),
+    "xmrp": ("pmos", "hp hp hps VDD", 12, 0.5, 2, 1),
+    "xmrtp": ("nmos", "tnp tnp VSS VSS", 20, 4, 10, 1),
+    "xmrm": ("nmos", "tp tnp VSS VSS", 20, 4, 10, 1),
+    "xmrd": ("pmos", "tp tp VDD VDD", 20, 2, 10, 1),
+    "xmrk": ("pmos", "tp PB VDD VDD", 4, 2, 2, 1),
+    "xmlsp1": ("pmos", "GP1 tp VDD VDD", 20, 2, 10, 2),
+    "xmlsp2": ("pmos", "GP2 tp VDD VDD", 20, 2, 10, 2),
+    "xmlsn1": ("nmos", "GN1 tn VSS VSS", 20, 4, 10, 2),
+    "xmlsn2": ("nmos", "GN2 tn VSS VSS", 20, 4, 10, 2),
+    "xmp1": ("pmos", "OUTN GP1 SP1 VDD", 24, 0.5, 4, 2),
+    "xmp2": ("pmos", "OUTP GP2 SP2 VDD", 24, 0.5, 4, 2),
+    "xmtp1": ("pmos", "SP1 PB VDD VDD", 40, 2, 20, 2),
+    "xmtp2": ("pmos", "SP2 PB VDD VDD", 40, 2, 20, 2),
+    "xmn1": ("nmos", "OUTP GN1 SN1 VSS", 8, 0.5, 2, 2),
+    "xmn2": ("nmos", "OUTN GN2 SN2 VSS", 8, 0.5, 2, 2),
+    "xmtn1": ("nmos", "SN1 NB VSS VSS", 40, 4, 20, 2),
+    "xmtn2": ("nmos", "SN2 NB VSS VSS", 40, 4, 20, 2),
+}
+
+# resistors: name, model, ends, w, segment l, segments (series, the schematic shows each)
+RES = {
+    "xrdrop": ("rppd", "VDD T", 0.5, 79.86, 2),
+    "xrgp": ("rhigh", "VGPB VGP", 0.5, 76.95, 2),
+    "xrgn": ("rhigh", "VGNR VGN", 0.5, 76.95, 2),
+    "xrb": ("rhigh", "AIR AI", 0.5, 76.91, 12),
+    "xrbo": ("rppd", "AO AOC", 2, 1.6, 1),
+    "xr1": ("rppd", "RP VSS", 4, 15.36, 2),
+    "xr1r": ("rppd", "RPR VSS", 4, 15.36, 2),
+    "xr2": ("rppd", "VDD RN", 4, 15.36, 2),
+    "xr2r": ("rppd", "VDD RNR", 4, 15.36, 2),
+    "xrcn1": ("rppd", "rcs rcn", 3, 77.78, 5),
+    "xrcn2": ("rppd", "rcn hn", 3, 61.36, 2),
+    "xrcp1": ("rppd", "hp rcp", 3, 77.78, 5),
+    "xrcp2": ("rppd", "rcp tnp", 3, 75.86, 2),
+    "xrlsp1": ("rppd", "GP1 RP", 3, 77.78, 5),
+    "xrlsp2": ("rppd", "GP2 RPR", 3, 77.78, 5),
+    "xrlsn1": ("rppd", "RN GN1", 3, 77.78, 5),
+    "xrlsn2": ("rppd", "RNR GN2", 3, 77.78, 5),
+    "xrdp": ("rppd", "SP1 SP2", 1, 59, 1),
+    "xrdn": ("rppd", "SN1 SN2", 1, 59, 1),
+}
+
+# MIM capacitors: name, top plate, bottom plate, side
+CAP = {
+    "xcvgnr": ("VGNR", "VSS", 20),
+    "xcvgpb": ("VGPB", "VSS", 20),
+    "xcc1": ("X", "AI", 10),
+    "xcc2": ("AOC", "VGP", 12),
+    "xcc3": ("AOC", "VGN", 12),
+    "xclsp1": ("GP1", "RP", 10),
+    "xclsp2": ("GP2", "RPR", 10),
+    "xclsn1": ("RN", "GN1", 10),
+    "xclsn2": ("RNR", "GN2", 10),
+}
+
+PORTS = "VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB".split()
+PROBED = "AO AOC X GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
+
+
+def um(value):
+    return f"{value:.3f}u"
+
+
+class Drawing:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("los_rect")
+        self.pins = []          # (x, y, net, level): level 1 on Metal1, 2 on Metal2
+        self.cells = {}
+
+    def layer(self, spec):
+        return self.layout.layer(*spec)
+
+    def box(self, spec, x0, y0, x1, y1):
+        self.top.shapes(self.layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def pcell(self, name, params, x, y):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        cell = self.cells[key]
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        return cell
+
+    def shapes_of(self, cell, spec):
+        index = self.layout.find_layer(*spec)
+        if index is None:
+            return []
+        boxes = {(round(b.left, 3), round(b.bottom, 3), round(b.right, 3), round(b.top, 3))
+                 for b in (s.dbbox() for s in cell.each_shape(index) if s.is_box() or s.is_polygon())}
+        return sorted(boxes)
+
+    def pin(self, x, y, net, level=1):
+        self.pins.append((x, y, net, level))
+
+    # MOS: one PCell, gates joined by a poly bar above the active, a contact beyond its right edge
+    def mos(self, kind, nets, w, l, ng, x, y):
+        drain, gate, source = nets
+        cell = self.pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
+        finger = w / ng
+        strips = [b for b in self.shapes_of(cell, METAL1) if b[1] >= -1e-6 and b[3] <= finger + 1e-6]
+        gates = self.shapes_of(cell, GATPOLY)
+        right = max(b[2] for b in self.shapes_of(cell, ACTIV))
+        for i, (x0, _, x1, _) in enumerate(strips):
+            self.pin(x + (x0 + x1) / 2, y + finger - 0.16, source if i % 2 == 0 else drain)
+        bar0 = y + finger + GATE_END - 0.06
+        gx = x + right + GATE_CONTACT_X
+        self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
+        gy = bar0 + POLY_BAR / 2
+        self.pcell("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 2, "vn_rows": 2}, gx, gy)
+        self.pin(gx, gy, gate)
+        return gx + 0.35 - x, gy + 0.35 - y
+
+    def ring(self, x0, y0, x1, y1, net, well):
+        tap = "ntap1" if well else "ptap1"
+        width, height = x1 - x0, y1 - y0
+        self.pcell(tap, {"w": um(width), "l": um(TAP)}, x0, y0)
+        self.pcell(tap, {"w": um(width), "l": um(TAP)}, x0, y1 - TAP)
+        self.pcell(tap, {"w": um(TAP), "l": um(height - 2 * TAP)}, x0, y0 + TAP)
+        self.pcell(tap, {"w": um(TAP), "l": um(height - 2 * TAP)}, x1 - TAP, y0 + TAP)
+        for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1),
+                                   (x0, y0, x0 + TAP, y1), (x1 - TAP, y0, x1, y1)):
+            self.box(METAL1, bx0 + 0.03, by0 + 0.03, bx1 - 0.03, by1 - 0.03)
+        if well:
+            self.box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+        self.pin(x0 + TAP / 2, y1 - TAP / 2, net)
+
+    # a row of MOS units inside one guard ring; returns the x after the ring
+    def mos_group(self, units, x, y, well_net=None):
+        kind = MOS[units[0]][0] if units[0] in MOS else units[0][0]
+        inner = x + TAP + RING_GAP + 0.31
+        cursor, height = inner, 0
+        for unit in units:
+            if isinstance(unit, tuple):
+                kind, rail, w, l, ng = unit
+                nets = (rail, rail, rail)
+            else:
+                kind, terminals, w, l, ng, count = MOS[unit]
+                nets = terminals.split()[:3]
+                w, ng = w / count, ng // count
+            dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + 0.31)
+            cursor += dx + DEVICE_GAP
+            height = max(height, dy)
+        x1 = cursor - DEVICE_GAP + 0.31 + RING_GAP + TAP
+        y1 = y + TAP + RING_GAP + 0.31 + height + RING_GAP + TAP
+        net = well_net or ("VDD" if kind == "pmos" else "VSS")
+        self.ring(x, y, x1, y1, net, kind == "pmos")
+        return x1 + GROUP_GAP
+
+    # resistor segments side by side; order lists (name, segment index) or a dummy rail name
+    def resistors(self, order, x, y):
+        pitch = {}
+        columns = []
+        cursor = x
+        for item in order:
+            name = item[0] if isinstance(item, tuple) else None
+            model, _, w, l, _ = RES[name] if name else RES[order_dummy_of(order)]
+            self.pcell(model, {"w": um(w), "l": um(l), "b": 0}, cursor, y)
+            columns.append((item, cursor, w, l))
+            cursor += w + RES_GAP
+        for name in {c[0][0] for c in columns if isinstance(c[0], tuple)}:
+            model, ends, w, l, count = RES[name]
+            start, end = ends.split()
+            segs = sorted((c for c in columns if isinstance(c[0], tuple) and c[0][0] == name), key=lambda c: c[0][1])
+            # segment k runs upward if k is even; joints alternate top and bottom
+            for k, (_, cx, cw, cl) in enumerate(segs):
+                low, high = (y - 0.28, y + cl + 0.28)
+                first, second = (low, high) if k % 2 == 0 else (high, low)
+                if k == 0:
+                    self.res_end(cx, cw, first, start, count == 1, 0)
+                if k == count - 1:
+                    self.res_end(cx, cw, second, end, count == 1, 1)
+                else:
+                    nx = segs[k + 1][1]
+                    adjacent = abs(nx - cx) < cw + RES_GAP + 0.01
+                    self.res_joint(cx, nx, cw, second, adjacent, second > y)
+            pitch[name] = segs
+        for item, cx, cw, cl in columns:
+            if not isinstance(item, tuple):
+                self.res_end(cx, cw, y - 0.28, item, True, 0)
+                self.res_end(cx, cw, y + cl + 0.28, item, True, 1)
+        return cursor - RES_GAP + GROUP_GAP
+
+    def res_end(self, cx, cw, py, net, both, side):
+        if both:
+            px = cx + 0.165 if side == 0 else cx + cw - 0.165
+        else:
+            px = cx + cw / 2
+        self.pin(px, py, net)
+
+    def res_joint(self, ax, bx, w, py, adjacent, top):
+        if adjacent:
+            self.box(METAL1, ax + 0.02, py - 0.15, bx + w - 0.02, py + 0.15)
+            return
+        # raised joint over the segments between, clear of their pads
+        ty = py + RES_TIER if top else py - RES_TIER
+        for cx in (ax, bx):
+            self.box(METAL1, cx + w / 2 - 0.15, py, cx + w / 2 + 0.15, ty)
+        self.box(METAL1, ax + w / 2 - 0.15, ty - 0.15, bx + w / 2 + 0.15, ty + 0.15)
+
+    # MIM: bottom plate reached by a Metal5 tab, top plate by a TopMetal1 tab, both down to Metal2
+    def cap(self, name, x, y):
+        top, bottom, side = CAP[name]
+        cell = self.pcell("cmim", {"w": um(side), "l": um(side)}, x, y)
+        plate = self.shapes_of(cell, (126, 0))[0]
+        right = x + plate[2]
+        tab = y + side + 0.6
+        self.box((67, 0), x, tab - 0.1, x + 1.6, tab + 2.2)
+        self.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
+                   x + 0.8, tab + 1.4)
+        self.pin(x + 0.8, tab + 1.4, bottom, 2)
+        self.box((126, 0), right - 2.0, y + plate[3] - 1.0, right, tab + 4.0)
+        self.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
+                   right - 1.0, tab + 3.0)
+        self.pin(right - 1.0, tab + 3.0, top, 2)
+        return x + side + CAP_GAP
+
+    # channel above everything: one Metal3 track a net, Metal2 straps up from every pin
+    def route(self):
+        ceiling = self.top.dbbox().top + CHANNEL_GAP
+        nets = sorted({p[2] for p in self.pins}, key=lambda n: min(p[0] for p in self.pins if p[2] == n))
+        track = {net: ceiling + i * TRACK_PITCH for i, net in enumerate(nets)}
+        half = VIA / 2
+        for x, y, net, level in self.pins:
+            if level == 1:
+                self.box(METAL1, x - half - VIA_SIDE, y - half - VIA_END, x + half + VIA_SIDE, y + half + VIA_END)
+                self.box(VIA1, x - half, y - half, x + half, y + half)
+            ty = track[net]
+            self.box(METAL2, x - M2_STRAP / 2, y - half - VIA_END, x + M2_STRAP / 2, ty + half + VIA_END)
+            self.box(VIA2, x - half, ty - half, x + half, ty + half)
+        for net in nets:
+            xs = [p[0] for p in self.pins if p[2] == net]
+            ty = track[net]
+            self.box(METAL3, min(xs) - 0.3, ty - M3_TRACK / 2, max(xs) + 0.3, ty + M3_TRACK / 2)
+            if net in PORTS or net in PROBED:
+                text = db.DText(net, db.DTrans(db.DVector(min(xs), ty)))
+                self.top.shapes(self.layer(TEXT_LAYER[3])).insert(text)
+
+
+def order_dummy_of(order):
+    return next(item[0] for item in order if isinstance(item, tuple))
+
+
+def series(name):
+    return [(name, k) for k in range(RES[name][4])]
+
+
+def draw():
+    d = Drawing()
+    x = 0.0
+
+    # controls, steering and EN switches
+    x = d.mos_group(["xmcin", "xmein", "xmsn1", "xmsn2"], x, 0)
+    x = d.mos_group(["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"], x, 0)
+    x = d.mos_group(["xmsp1"], x, 0, "IIN")
+
+    # diodes beside their replicas, one orientation
+    x = d.mos_group(["xdp"], x, 0, "X")
+    x = d.mos_group(["xmpr"], x, 0, "Y")
+    x = d.mos_group(["xdpd"], x, 0, "XD")
+    x = d.mos_group(["xmpb"], x, 0, "U")
+    x = d.mos_group(["xdn", "xmnr", "xdnd", "xmnb", "xmib"], x, 0)
+
+    # booster and its bias
+    x = d.mos_group(["xba", "xbar", "xmiqn"], x, 0)
+    x = d.mos_group(["xbl", "xblr", "xmiq", "xmiqp"], x, 0)
+    x = d.cap("xcc1", x, 0)
+    x = d.cap("xcc2", x, 0)
+    x = d.cap("xcc3", x, 0)
+    x = d.cap("xcvgnr", x, 0)
+    x = d.cap("xcvgpb", x, 0)
+    x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
+    x = d.resistors(series("xrb") + series("xrbo") + series("xrdrop"), x, 0)
+
+    # matched references, interdigitated with end dummies
+    x = d.resistors(["VSS", ("xr1", 0), ("xr1r", 0), ("xr1r", 1), ("xr1", 1), "VSS"], x, 0)
+    x = d.resistors(["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"], x, 0)
+
+    # level-shift chains
+    x = d.mos_group(["xmrn", "xmrtn", "xmrtp", "xmrm"], x, 0)
+    x = d.mos_group(["xmrp", "xmrd", "xmrk"], x, 0)
+    x = d.resistors(series("xrcn1") + series("xrcn2") + series("xrcp1") + series("xrcp2"), x, 0)
+
+    # level shifts, PMOS side: sources ABBA, resistors and caps side by side
+    p_dummy = ("pmos", "VDD", 2, 2, 1)
+    n_dummy = ("nmos", "VSS", 2, 4, 1)
+    x = d.mos_group([p_dummy, "xmlsp1", "xmlsp2", "xmlsp2", "xmlsp1", p_dummy], x, 0)
+    x = d.resistors(series("xrlsp1") + series("xrlsp2"), x, 0)
+    x = d.cap("xclsp1", x, 0)
+    x = d.cap("xclsp2", x, 0)
+
+    # PMOS pair and split tail
+    x = d.mos_group([("pmos", "VDD", 6, 0.5, 1), "xmp1", "xmp2", "xmp2", "xmp1", ("pmos", "VDD", 6, 0.5, 1)], x, 0)
+    x = d.mos_group([p_dummy, "xmtp1", "xmtp2", "xmtp2", "xmtp1", p_dummy], x, 0)
+    x = d.resistors(series("xrdp") + series("xrdn"), x, 0)
+
+    # NMOS pair and split tail
+    x = d.mos_group([("nmos", "VSS", 4, 0.5, 1), "xmn1", "xmn2", "xmn2", "xmn1", ("nmos", "VSS", 4, 0.5, 1)], x, 0)
+    x = d.mos_group([n_dummy, "xmtn1", "xmtn2", "xmtn2", "xmtn1", n_dummy], x, 0)
+
+    # level shifts, NMOS side
+    x = d.mos_group([n_dummy, "xmlsn1", "xmlsn2", "xmlsn2", "xmlsn1", n_dummy], x, 0)
+    x = d.resistors(series("xrlsn1") + series("xrlsn2"), x, 0)
+    x = d.cap("xclsn1", x, 0)
+    x = d.cap("xclsn2", x, 0)
+
+    d.route()
+    return d
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/los_rect.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    drawing = draw()
+    drawing.layout.write(out)
+
+
+if __name__ == "__main__":
+    main()
