@@ -11,6 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
 NWELL = (31, 0)
+PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
@@ -29,13 +30,18 @@ GATE_END = 0.18           # Gat.c, the PCell's endcap
 POLY_BAR = 0.30
 GATE_CONTACT_X = 0.45     # gate contact centre beyond the active edge (Gat.d, M1.b)
 TAP = 1.0                 # ntap1 1 um wide keeps NBL.a
+TAP_GAP = 0.3             # between ring pieces, for the contact spacing Cnt.b
 RING_GAP = 1.0            # device to ring
 DEVICE_GAP = 1.2          # MOS to MOS inside a group (Activ and GatPoly spacing with contacts)
 GROUP_GAP = 3.0           # ring to ring, wells of different nets (NW.b1)
 RES_GAP = 1.0             # poly body to poly body of resistor segments
 RES_TIER = 0.8            # raised joints of interdigitated chains, above or below the pads
 CAP_GAP = 3.0
+DRAIN_BAR = 0.85          # drain bar centre above the active, clear of the gate contact (M1.b)
+SOURCE_BAR = 0.55         # source bar centre below the active, clear of the gate ends
+BAR = 0.30
 CHANNEL_GAP = 2.0
+TRACK_GAP = 2.0           # end to end on one track
 
 # devices: name, model, nets (d g s b), w, l, ng, units; mirrors cells/los_rect.spice line by line
 MOS = {
@@ -124,6 +130,7 @@ CAP = {
 
 PORTS = "VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB".split()
 PROBED = "AO AOC X GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
+FAST = "X AO AOC AI VGP VGN IIN".split()
 
 
 def um(value):
@@ -137,6 +144,7 @@ class Drawing:
         self.top = self.layout.create_cell("los_rect")
         self.pins = []          # (x, y, net, level): level 1 on Metal1, 2 on Metal2
         self.cells = {}
+        self.low_top = 0.0      # top of everything but the resistors, which may reach above the channel
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -163,7 +171,7 @@ class Drawing:
     def pin(self, x, y, net, level=1):
         self.pins.append((x, y, net, level))
 
-    # MOS: one PCell, gates joined by a poly bar above the active, a contact beyond its right edge
+    # MOS: one PCell; drains joined above, sources below, gates by a poly bar with a contact at the right
     def mos(self, kind, nets, w, l, ng, x, y):
         drain, gate, source = nets
         cell = self.pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
@@ -171,26 +179,38 @@ class Drawing:
         strips = [b for b in self.shapes_of(cell, METAL1) if b[1] >= -1e-6 and b[3] <= finger + 1e-6]
         gates = self.shapes_of(cell, GATPOLY)
         right = max(b[2] for b in self.shapes_of(cell, ACTIV))
-        for i, (x0, _, x1, _) in enumerate(strips):
-            self.pin(x + (x0 + x1) / 2, y + finger - 0.16, source if i % 2 == 0 else drain)
         bar0 = y + finger + GATE_END - 0.06
         gx = x + right + GATE_CONTACT_X
         self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
         gy = bar0 + POLY_BAR / 2
         self.pcell("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 2, "vn_rows": 2}, gx, gy)
         self.pin(gx, gy, gate)
-        return gx + 0.35 - x, gy + 0.35 - y
+        drain_y = y + finger + DRAIN_BAR
+        source_y = y - SOURCE_BAR
+        drains = [x + (b[0] + b[2]) / 2 for b in strips[1::2]]
+        sources = [x + (b[0] + b[2]) / 2 for b in strips[0::2]]
+        for cx in drains:
+            self.box(METAL1, cx - 0.08, y + finger - 0.1, cx + 0.08, drain_y)
+        for cx in sources:
+            self.box(METAL1, cx - 0.08, source_y, cx + 0.08, y + 0.1)
+        self.box(METAL1, drains[0] - 0.08, drain_y - BAR / 2, drains[-1] + 0.08, drain_y + BAR / 2)
+        self.box(METAL1, sources[0] - 0.08, source_y - BAR / 2, sources[-1] + 0.08, source_y + BAR / 2)
+        self.pin(drains[0], drain_y, drain)
+        self.pin(sources[0], source_y, source)
+        return gx + 0.35 - x, drain_y + BAR / 2 - y
 
     def ring(self, x0, y0, x1, y1, net, well):
         tap = "ntap1" if well else "ptap1"
         width, height = x1 - x0, y1 - y0
         self.pcell(tap, {"w": um(width), "l": um(TAP)}, x0, y0)
         self.pcell(tap, {"w": um(width), "l": um(TAP)}, x0, y1 - TAP)
-        self.pcell(tap, {"w": um(TAP), "l": um(height - 2 * TAP)}, x0, y0 + TAP)
-        self.pcell(tap, {"w": um(TAP), "l": um(height - 2 * TAP)}, x1 - TAP, y0 + TAP)
+        self.pcell(tap, {"w": um(TAP), "l": um(height - 2 * TAP - 2 * TAP_GAP)}, x0, y0 + TAP + TAP_GAP)
+        self.pcell(tap, {"w": um(TAP), "l": um(height - 2 * TAP - 2 * TAP_GAP)}, x1 - TAP, y0 + TAP + TAP_GAP)
         for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + TAP), (x0, y1 - TAP, x1, y1),
                                    (x0, y0, x0 + TAP, y1), (x1 - TAP, y0, x1, y1)):
             self.box(METAL1, bx0 + 0.03, by0 + 0.03, bx1 - 0.03, by1 - 0.03)
+            if not well:
+                self.box(PSD, bx0 - 0.03, by0 - 0.03, bx1 + 0.03, by1 + 0.03)
         if well:
             self.box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
         self.pin(x0 + TAP / 2, y1 - TAP / 2, net)
@@ -208,13 +228,14 @@ class Drawing:
                 kind, terminals, w, l, ng, count = MOS[unit]
                 nets = terminals.split()[:3]
                 w, ng = w / count, ng // count
-            dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + 0.31)
+            dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + SOURCE_BAR + BAR)
             cursor += dx + DEVICE_GAP
             height = max(height, dy)
         x1 = cursor - DEVICE_GAP + 0.31 + RING_GAP + TAP
-        y1 = y + TAP + RING_GAP + 0.31 + height + RING_GAP + TAP
+        y1 = y + TAP + RING_GAP + SOURCE_BAR + BAR + height + RING_GAP + TAP
         net = well_net or ("VDD" if kind == "pmos" else "VSS")
         self.ring(x, y, x1, y1, net, kind == "pmos")
+        self.low_top = max(self.low_top, y1)
         return x1 + GROUP_GAP
 
     # resistor segments side by side; order lists (name, segment index) or a dummy rail name
@@ -283,27 +304,43 @@ class Drawing:
         self.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
                    right - 1.0, tab + 3.0)
         self.pin(right - 1.0, tab + 3.0, top, 2)
+        self.low_top = max(self.low_top, tab + 4.0)
         return x + side + CAP_GAP
 
-    # channel above everything: one Metal3 track a net, Metal2 straps up from every pin
+    # channel above the MOS and caps: Metal3 tracks shared by nets that do not overlap, Metal2 straps
+    # from every pin; the tall resistors pass under it. Fast nets take the lowest tracks.
     def route(self):
-        ceiling = self.top.dbbox().top + CHANNEL_GAP
-        nets = sorted({p[2] for p in self.pins}, key=lambda n: min(p[0] for p in self.pins if p[2] == n))
-        track = {net: ceiling + i * TRACK_PITCH for i, net in enumerate(nets)}
+        ceiling = self.low_top + CHANNEL_GAP
+        spans = {}
+        for x, _, net, _ in self.pins:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        order = [n for n in FAST if n in spans] + sorted((n for n in spans if n not in FAST), key=lambda n: spans[n][0])
+        rows, track = [], {}
+        for net in order:
+            low, high = spans[net]
+            for i, taken in enumerate(rows):
+                if all(high + TRACK_GAP < a or low - TRACK_GAP > b for a, b in taken):
+                    break
+            else:
+                i = len(rows)
+                rows.append([])
+            rows[i].append((low, high))
+            track[net] = ceiling + i * TRACK_PITCH
         half = VIA / 2
         for x, y, net, level in self.pins:
             if level == 1:
                 self.box(METAL1, x - half - VIA_SIDE, y - half - VIA_END, x + half + VIA_SIDE, y + half + VIA_END)
                 self.box(VIA1, x - half, y - half, x + half, y + half)
             ty = track[net]
-            self.box(METAL2, x - M2_STRAP / 2, y - half - VIA_END, x + M2_STRAP / 2, ty + half + VIA_END)
+            reach = half + VIA_END
+            self.box(METAL2, x - M2_STRAP / 2, min(y, ty) - reach, x + M2_STRAP / 2, max(y, ty) + reach)
             self.box(VIA2, x - half, ty - half, x + half, ty + half)
-        for net in nets:
-            xs = [p[0] for p in self.pins if p[2] == net]
+        for net, (low, high) in spans.items():
             ty = track[net]
-            self.box(METAL3, min(xs) - 0.3, ty - M3_TRACK / 2, max(xs) + 0.3, ty + M3_TRACK / 2)
+            self.box(METAL3, low - 0.3, ty - M3_TRACK / 2, high + 0.3, ty + M3_TRACK / 2)
             if net in PORTS or net in PROBED:
-                text = db.DText(net, db.DTrans(db.DVector(min(xs), ty)))
+                text = db.DText(net, db.DTrans(db.DVector(low, ty)))
                 self.top.shapes(self.layer(TEXT_LAYER[3])).insert(text)
 
 
@@ -319,60 +356,59 @@ def draw():
     d = Drawing()
     x = 0.0
 
-    # controls, steering and EN switches
-    x = d.mos_group(["xmcin", "xmein", "xmsn1", "xmsn2"], x, 0)
-    x = d.mos_group(["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"], x, 0)
-    x = d.mos_group(["xmsp1"], x, 0, "IIN")
-
-    # diodes beside their replicas, one orientation
-    x = d.mos_group(["xdp"], x, 0, "X")
-    x = d.mos_group(["xmpr"], x, 0, "Y")
-    x = d.mos_group(["xdpd"], x, 0, "XD")
-    x = d.mos_group(["xmpb"], x, 0, "U")
-    x = d.mos_group(["xdn", "xmnr", "xdnd", "xmnb", "xmib"], x, 0)
-
-    # booster and its bias
-    x = d.mos_group(["xba", "xbar", "xmiqn"], x, 0)
-    x = d.mos_group(["xbl", "xblr", "xmiq", "xmiqp"], x, 0)
-    x = d.cap("xcc1", x, 0)
-    x = d.cap("xcc2", x, 0)
-    x = d.cap("xcc3", x, 0)
+    # bias of the diodes and the dummy rectifier
     x = d.cap("xcvgnr", x, 0)
     x = d.cap("xcvgpb", x, 0)
-    x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
-    x = d.resistors(series("xrb") + series("xrbo") + series("xrdrop"), x, 0)
-
-    # matched references, interdigitated with end dummies
-    x = d.resistors(["VSS", ("xr1", 0), ("xr1r", 0), ("xr1r", 1), ("xr1", 1), "VSS"], x, 0)
-    x = d.resistors(["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"], x, 0)
+    x = d.mos_group(["xdpd"], x, 0, "XD")
+    x = d.mos_group(["xmpb"], x, 0, "U")
+    x = d.mos_group(["xdnd", "xmnb", "xmib", "xmiqn"], x, 0)
+    x = d.mos_group(["xmiq", "xmiqp"], x, 0)
+    x = d.resistors(series("xrdrop"), x, 0)
 
     # level-shift chains
+    x = d.resistors(series("xrcn1") + series("xrcn2") + series("xrcp1") + series("xrcp2"), x, 0)
     x = d.mos_group(["xmrn", "xmrtn", "xmrtp", "xmrm"], x, 0)
     x = d.mos_group(["xmrp", "xmrd", "xmrk"], x, 0)
-    x = d.resistors(series("xrcn1") + series("xrcn2") + series("xrcp1") + series("xrcp2"), x, 0)
 
-    # level shifts, PMOS side: sources ABBA, resistors and caps side by side
+    # PMOS side: shift sources ABBA, shift resistors and caps, R1 and R1', pair and split tail
     p_dummy = ("pmos", "VDD", 2, 2, 1)
-    n_dummy = ("nmos", "VSS", 2, 4, 1)
     x = d.mos_group([p_dummy, "xmlsp1", "xmlsp2", "xmlsp2", "xmlsp1", p_dummy], x, 0)
     x = d.resistors(series("xrlsp1") + series("xrlsp2"), x, 0)
     x = d.cap("xclsp1", x, 0)
     x = d.cap("xclsp2", x, 0)
-
-    # PMOS pair and split tail
+    x = d.resistors(["VSS", ("xr1", 0), ("xr1r", 0), ("xr1r", 1), ("xr1", 1), "VSS"], x, 0)
     x = d.mos_group([("pmos", "VDD", 6, 0.5, 1), "xmp1", "xmp2", "xmp2", "xmp1", ("pmos", "VDD", 6, 0.5, 1)], x, 0)
     x = d.mos_group([p_dummy, "xmtp1", "xmtp2", "xmtp2", "xmtp1", p_dummy], x, 0)
-    x = d.resistors(series("xrdp") + series("xrdn"), x, 0)
+    x = d.resistors(series("xrdp"), x, 0)
 
-    # NMOS pair and split tail
-    x = d.mos_group([("nmos", "VSS", 4, 0.5, 1), "xmn1", "xmn2", "xmn2", "xmn1", ("nmos", "VSS", 4, 0.5, 1)], x, 0)
-    x = d.mos_group([n_dummy, "xmtn1", "xmtn2", "xmtn2", "xmtn1", n_dummy], x, 0)
+    # controls and steering
+    x = d.mos_group(["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"], x, 0)
+    x = d.mos_group(["xmcin", "xmein", "xmsn2"], x, 0)
+    x = d.mos_group(["xmsp1"], x, 0, "IIN")
 
-    # level shifts, NMOS side
-    x = d.mos_group([n_dummy, "xmlsn1", "xmlsn2", "xmlsn2", "xmlsn1", n_dummy], x, 0)
-    x = d.resistors(series("xrlsn1") + series("xrlsn2"), x, 0)
+    # diodes beside their replicas in one orientation, then the booster
+    x = d.mos_group(["xmsn1", "xdn", "xmnr"], x, 0)
+    x = d.mos_group(["xdp"], x, 0, "X")
+    x = d.mos_group(["xmpr"], x, 0, "Y")
+    x = d.cap("xcc1", x, 0)
+    x = d.resistors(series("xrb"), x, 0)
+    x = d.mos_group(["xbar", "xba"], x, 0)
+    x = d.resistors(series("xrbo"), x, 0)
+    x = d.cap("xcc2", x, 0)
+    x = d.cap("xcc3", x, 0)
+    x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
+    x = d.mos_group(["xblr", "xbl"], x, 0)
+
+    # NMOS side: R2 and R2', shift resistors and caps, pair and split tail, shift sinks ABBA
+    n_dummy = ("nmos", "VSS", 2, 4, 1)
+    x = d.resistors(["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"], x, 0)
     x = d.cap("xclsn1", x, 0)
     x = d.cap("xclsn2", x, 0)
+    x = d.resistors(series("xrlsn1") + series("xrlsn2"), x, 0)
+    x = d.mos_group([("nmos", "VSS", 4, 0.5, 1), "xmn1", "xmn2", "xmn2", "xmn1", ("nmos", "VSS", 4, 0.5, 1)], x, 0)
+    x = d.mos_group([n_dummy, "xmtn1", "xmtn2", "xmtn2", "xmtn1", n_dummy], x, 0)
+    x = d.resistors(series("xrdn"), x, 0)
+    x = d.mos_group([n_dummy, "xmlsn1", "xmlsn2", "xmlsn2", "xmlsn1", n_dummy], x, 0)
 
     d.route()
     return d
