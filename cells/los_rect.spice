@@ -67,11 +67,11 @@ xrbi rb_8 rb_9 VSS rhigh w=0.5u l=76.91u b=0
 xrbj rb_9 rb_10 VSS rhigh w=0.5u l=76.91u b=0
 xrbk rb_10 rb_11 VSS rhigh w=0.5u l=76.91u b=0
 xrbl rb_11 AI VSS rhigh w=0.5u l=76.91u b=0
-xcc1 X AI cap_cmim w=10u l=10u     $ 150 fF
+xcc1 AI X cap_cmim w=10u l=10u     $ 150 fF
 * the stab bench breaks the booster loop across xrbo (a low impedance into the coupling caps)
 xrbo AO AOC VSS rppd w=2u l=1.6u b=0     $ ~200 ohm: its pole with the caps lies above 10 GHz
-xcc2 AOC VGP cap_cmim w=12u l=12u     $ 216 fF against about 15 fF of gate
-xcc3 AOC VGN cap_cmim w=12u l=12u
+xcc2 VGP AOC cap_cmim w=12u l=12u     $ 216 fF against about 15 fF of gate; bottom plate on the driven side
+xcc3 VGN AOC cap_cmim w=12u l=12u
 
 * R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide, two segments each
 xr1a RP r1_1 VSS rppd w=4u l=15.36u b=0
@@ -142,8 +142,8 @@ xrlsn2b rlsn2_1 rlsn2_2 VSS rppd w=3u l=77.78u b=0
 xrlsn2c rlsn2_2 rlsn2_3 VSS rppd w=3u l=77.78u b=0
 xrlsn2d rlsn2_3 rlsn2_4 VSS rppd w=3u l=77.78u b=0
 xrlsn2e rlsn2_4 GN2 VSS rppd w=3u l=77.78u b=0
-xclsn1 RN GN1 cap_cmim w=10u l=10u                                         $ 150 fF, keeps the signal at 10 MHz
-xclsn2 RNR GN2 cap_cmim w=10u l=10u                                        $ 150 fF, keeps the signal at 10 MHz
+xclsn1 GN1 RN cap_cmim w=10u l=10u                                         $ 150 fF, keeps the signal at 10 MHz
+xclsn2 GN2 RNR cap_cmim w=10u l=10u                                        $ 150 fF, keeps the signal at 10 MHz
 
 * PMOS pair, split tail
 xmp1 OUTN GP1 SP1 VDD sg13_lv_pmos w=24u l=0.5u ng=4 ad=8.16p as=8.16p pd=48.68u ps=48.68u     $ 20 uA, moderate inversion

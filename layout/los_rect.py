@@ -37,8 +37,11 @@ GROUP_GAP = 3.0           # ring to ring, wells of different nets (NW.b1)
 RES_GAP = 1.0             # poly body to poly body of resistor segments
 RES_TIER = 0.8            # raised joints of interdigitated chains, above or below the pads
 CAP_GAP = 3.0
-DRAIN_BAR = 0.85          # drain bar centre above the active, clear of the gate contact (M1.b)
-SOURCE_BAR = 0.55         # source bar centre below the active, clear of the gate ends
+CAP_TABS_TOP = 10.0       # caps hang below the row so that their tabs end level with the MOS rings
+DRAIN_BAR = 0.55          # drain bar centre above the active, clear of the gate ends
+SOURCE_BAR = 0.90         # source bar centre below the active, clear of the gate contact (M1.b)
+PIN_OUT = 0.6             # drain and source straps beyond the device and its gate contact
+MOS_LEFT = GATE_CONTACT_X + PIN_OUT + 0.3 + 0.3
 BAR = 0.30
 CHANNEL_GAP = 2.0
 TRACK_GAP = 2.0           # end to end on one track
@@ -119,18 +122,19 @@ RES = {
 CAP = {
     "xcvgnr": ("VGNR", "VSS", 20),
     "xcvgpb": ("VGPB", "VSS", 20),
-    "xcc1": ("X", "AI", 10),
-    "xcc2": ("AOC", "VGP", 12),
-    "xcc3": ("AOC", "VGN", 12),
+    "xcc1": ("AI", "X", 10),
+    "xcc2": ("VGP", "AOC", 12),
+    "xcc3": ("VGN", "AOC", 12),
     "xclsp1": ("GP1", "RP", 10),
     "xclsp2": ("GP2", "RPR", 10),
-    "xclsn1": ("RN", "GN1", 10),
-    "xclsn2": ("RNR", "GN2", 10),
+    "xclsn1": ("GN1", "RN", 10),
+    "xclsn2": ("GN2", "RNR", 10),
 }
 
 PORTS = "VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB".split()
 PROBED = "AO AOC X GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
-FAST = "X AO AOC AI VGP VGN IIN".split()
+FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
+GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr"}
 
 
 def um(value):
@@ -171,17 +175,29 @@ class Drawing:
     def pin(self, x, y, net, level=1):
         self.pins.append((x, y, net, level))
 
-    # MOS: one PCell; drains joined above, sources below, gates by a poly bar with a contact at the right
-    def mos(self, kind, nets, w, l, ng, x, y):
+    # MOS: one PCell; drains joined above, sources below. The poly bar that joins the gates lies on the
+    # source side, so no drain metal crosses it. The gate contact sits beside the source strap (the
+    # booster: AI away from AO) or, for the diodes and their replicas, beside the drain strap (VGP and
+    # VGN away from X); either way a gate and the node it moves against take no coupling.
+    def mos(self, kind, nets, w, l, ng, x, y, gate_by_drain=False):
         drain, gate, source = nets
+        x += MOS_LEFT
         cell = self.pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
         finger = w / ng
         strips = [b for b in self.shapes_of(cell, METAL1) if b[1] >= -1e-6 and b[3] <= finger + 1e-6]
         gates = self.shapes_of(cell, GATPOLY)
         right = max(b[2] for b in self.shapes_of(cell, ACTIV))
-        bar0 = y + finger + GATE_END - 0.06
-        gx = x + right + GATE_CONTACT_X
-        self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
+        bar0 = y - GATE_END + 0.06 - POLY_BAR
+        if gate_by_drain:
+            gx = x + right + GATE_CONTACT_X
+            self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
+            drain_x = gx + PIN_OUT + 0.3
+            source_x = x - PIN_OUT
+        else:
+            gx = x - GATE_CONTACT_X
+            self.box(GATPOLY, gx, bar0, x + gates[-1][2], bar0 + POLY_BAR)
+            drain_x = x + right + PIN_OUT
+            source_x = gx - PIN_OUT - 0.3
         gy = bar0 + POLY_BAR / 2
         self.pcell("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 2, "vn_rows": 2}, gx, gy)
         self.pin(gx, gy, gate)
@@ -193,11 +209,13 @@ class Drawing:
             self.box(METAL1, cx - 0.08, y + finger - 0.1, cx + 0.08, drain_y)
         for cx in sources:
             self.box(METAL1, cx - 0.08, source_y, cx + 0.08, y + 0.1)
-        self.box(METAL1, drains[0] - 0.08, drain_y - BAR / 2, drains[-1] + 0.08, drain_y + BAR / 2)
-        self.box(METAL1, sources[0] - 0.08, source_y - BAR / 2, sources[-1] + 0.08, source_y + BAR / 2)
-        self.pin(drains[0], drain_y, drain)
-        self.pin(sources[0], source_y, source)
-        return gx + 0.35 - x, drain_y + BAR / 2 - y
+        self.box(METAL1, min(drains[0], drain_x) - 0.15, drain_y - BAR / 2, max(drains[-1], drain_x) + 0.15,
+                 drain_y + BAR / 2)
+        self.box(METAL1, min(sources[0], source_x) - 0.15, source_y - BAR / 2, max(sources[-1], source_x) + 0.15,
+                 source_y + BAR / 2)
+        self.pin(drain_x, drain_y, drain)
+        self.pin(source_x, source_y, source)
+        return drain_x + 0.3 - (x - MOS_LEFT), drain_y + BAR / 2 - y
 
     def ring(self, x0, y0, x1, y1, net, well):
         tap = "ntap1" if well else "ptap1"
@@ -218,8 +236,7 @@ class Drawing:
     # a row of MOS units inside one guard ring; returns the x after the ring
     def mos_group(self, units, x, y, well_net=None):
         kind = MOS[units[0]][0] if units[0] in MOS else units[0][0]
-        inner = x + TAP + RING_GAP + 0.31
-        cursor, height = inner, 0
+        cursor, height = x + TAP + RING_GAP, 0
         for unit in units:
             if isinstance(unit, tuple):
                 kind, rail, w, l, ng = unit
@@ -228,10 +245,11 @@ class Drawing:
                 kind, terminals, w, l, ng, count = MOS[unit]
                 nets = terminals.split()[:3]
                 w, ng = w / count, ng // count
-            dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + SOURCE_BAR + BAR)
+            dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + SOURCE_BAR + BAR,
+                              unit in GATE_BY_DRAIN)
             cursor += dx + DEVICE_GAP
             height = max(height, dy)
-        x1 = cursor - DEVICE_GAP + 0.31 + RING_GAP + TAP
+        x1 = cursor - DEVICE_GAP + RING_GAP + TAP
         y1 = y + TAP + RING_GAP + SOURCE_BAR + BAR + height + RING_GAP + TAP
         net = well_net or ("VDD" if kind == "pmos" else "VSS")
         self.ring(x, y, x1, y1, net, kind == "pmos")
@@ -289,9 +307,11 @@ class Drawing:
             self.box(METAL1, cx + w / 2 - 0.15, py, cx + w / 2 + 0.15, ty)
         self.box(METAL1, ax + w / 2 - 0.15, ty - 0.15, bx + w / 2 + 0.15, ty + 0.15)
 
-    # MIM: bottom plate reached by a Metal5 tab, top plate by a TopMetal1 tab, both down to Metal2
+    # MIM: bottom plate reached by a Metal5 tab, top plate by a TopMetal1 tab, both down to Metal2;
+    # the channel starts above the tabs, so the caps hang down to keep every strap short
     def cap(self, name, x, y):
         top, bottom, side = CAP[name]
+        y = y + CAP_TABS_TOP - (side + 0.6 + 4.0)
         cell = self.pcell("cmim", {"w": um(side), "l": um(side)}, x, y)
         plate = self.shapes_of(cell, (126, 0))[0]
         right = x + plate[2]
@@ -319,13 +339,22 @@ class Drawing:
         rows, track = [], {}
         for net in order:
             low, high = spans[net]
-            for i, taken in enumerate(rows):
-                if all(high + TRACK_GAP < a or low - TRACK_GAP > b for a, b in taken):
-                    break
-            else:
-                i = len(rows)
+
+            def clear(i):
+                if any(not (high + TRACK_GAP < a or low - TRACK_GAP > b) for a, b, _ in rows[i]):
+                    return False
+                near = [r for j in (i - 1, i + 1) if 0 <= j < len(rows) for r in rows[j]]
+                return all((net not in FAST and n not in FAST) or high + TRACK_GAP < a or low - TRACK_GAP > b
+                           for a, b, n in near)
+
+            i = next((i for i in range(len(rows)) if clear(i)), None)
+            if i is None:
                 rows.append([])
-            rows[i].append((low, high))
+                i = len(rows) - 1
+                if not clear(i):
+                    rows.append([])
+                    i += 1
+            rows[i].append((low, high, net))
             track[net] = ceiling + i * TRACK_PITCH
         half = VIA / 2
         for x, y, net, level in self.pins:
@@ -386,17 +415,17 @@ def draw():
     x = d.mos_group(["xmcin", "xmein", "xmsn2"], x, 0)
     x = d.mos_group(["xmsp1"], x, 0, "IIN")
 
-    # diodes beside their replicas in one orientation, then the booster
-    x = d.mos_group(["xmsn1", "xdn", "xmnr"], x, 0)
-    x = d.mos_group(["xdp"], x, 0, "X")
+    # diodes beside their replicas in one orientation, then the booster loop in its order
+    x = d.mos_group(["xmsn1", "xmnr", "xdn"], x, 0)
     x = d.mos_group(["xmpr"], x, 0, "Y")
+    x = d.mos_group(["xdp"], x, 0, "X")
+    x = d.cap("xcc2", x, 0)
+    x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
+    x = d.cap("xcc3", x, 0)
+    x = d.resistors(series("xrbo"), x, 0)
+    x = d.mos_group(["xbar", "xba"], x, 0)
     x = d.cap("xcc1", x, 0)
     x = d.resistors(series("xrb"), x, 0)
-    x = d.mos_group(["xbar", "xba"], x, 0)
-    x = d.resistors(series("xrbo"), x, 0)
-    x = d.cap("xcc2", x, 0)
-    x = d.cap("xcc3", x, 0)
-    x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
     x = d.mos_group(["xblr", "xbl"], x, 0)
 
     # NMOS side: R2 and R2', shift resistors and caps, pair and split tail, shift sinks ABBA
