@@ -1,6 +1,7 @@
 # LOS detector macro (IHP SG13G2): build and test targets.
 
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
 BUILD    := build
 RTL      := rtl/los_cal.sv rtl/los_cal_cosim.sv
 
@@ -24,6 +25,21 @@ $(BUILD)/los_thrhold.vvp: rtl/los_cal.sv benches/rtl/los_thrhold_cosim.sv | $(BU
 $(BUILD):
 	mkdir -p $@
 
+# Drawn rectifier core (klayout.db on the kit's PCells), its own rule check and its picture.
+.PHONY: layout rules picture
+layout: $(BUILD)/gds/los_rect.gds
+
+$(BUILD)/gds/los_rect.gds: layout/los_rect.py
+	$(PYTHON_EXE) layout/los_rect.py $@
+
+rules: layout
+	python3 layout/check_rules.py $(BUILD)/gds/los_rect.gds los_rect
+
+picture: doc/los_rect_layout.png
+
+doc/los_rect_layout.png: layout/plot.py $(BUILD)/gds/los_rect.gds
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/los_rect.gds $@
+
 # Self-checking Icarus bench of the calibration logic.
 rtl-test:
 	sh tests/rtl/run.sh
@@ -34,14 +50,15 @@ clean:
 # ---- tests: the project's own (bench scripts, RTL), then the sign-off, whole.
 # The sign-off's last line is its verdict; only SIGNOFF PASS is signed off.
 .PHONY: test unit signoff
-test: all unit rtl-test signoff
+test: all unit rtl-test rules signoff
 	@echo "---- signoff/pending (rows and parts not met or not built yet)"
 	@cat signoff/pending
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all layout
+	signoff run signoff/rect.toml
 	signoff run signoff/los.toml
 
 # ---- design review F3: the threshold's sensitivity to the IIN source's resistance. The thr
