@@ -67,10 +67,11 @@ xrbi rb_8 rb_9 VSS rhigh w=0.5u l=76.91u b=0
 xrbj rb_9 rb_10 VSS rhigh w=0.5u l=76.91u b=0
 xrbk rb_10 rb_11 VSS rhigh w=0.5u l=76.91u b=0
 xrbl rb_11 AI VSS rhigh w=0.5u l=76.91u b=0
+* MIM bottom plates (second node) on the low-impedance side
 xcc1 AI X cap_cmim w=10u l=10u     $ 150 fF
 * the stab bench breaks the booster loop across xrbo (a low impedance into the coupling caps)
 xrbo AO AOC VSS rppd w=2u l=1.6u b=0     $ ~200 ohm: its pole with the caps lies above 10 GHz
-xcc2 VGP AOC cap_cmim w=12u l=12u     $ 216 fF against about 15 fF of gate; bottom plate on the driven side
+xcc2 VGP AOC cap_cmim w=12u l=12u     $ 216 fF against about 15 fF of gate
 xcc3 VGN AOC cap_cmim w=12u l=12u
 
 * R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide, two segments each

@@ -17,7 +17,7 @@ METAL2 = (10, 0)
 METAL3 = (30, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
-TEXT_LAYER = {1: (8, 25), 2: (10, 25), 3: (30, 25)}
+METAL3_TEXT = (30, 25)
 
 # kit rules (um)
 VIA = 0.19                # V1.a, V2.a
@@ -175,10 +175,9 @@ class Drawing:
     def pin(self, x, y, net, level=1):
         self.pins.append((x, y, net, level))
 
-    # MOS: one PCell; drains joined above, sources below. The poly bar that joins the gates lies on the
-    # source side, so no drain metal crosses it. The gate contact sits beside the source strap (the
-    # booster: AI away from AO) or, for the diodes and their replicas, beside the drain strap (VGP and
-    # VGN away from X); either way a gate and the node it moves against take no coupling.
+    # MOS: drains joined above, sources below, gates by a poly bar on the source side. The gate strap
+    # goes beside the source strap, or for the diodes beside the drain strap, so that no gate runs
+    # beside the node it moves against (AI and AO, VGP and X): that coupling is multiplied by the gain.
     def mos(self, kind, nets, w, l, ng, x, y, gate_by_drain=False):
         drain, gate, source = nets
         x += MOS_LEFT
@@ -258,7 +257,6 @@ class Drawing:
 
     # resistor segments side by side; order lists (name, segment index) or a dummy rail name
     def resistors(self, order, x, y):
-        pitch = {}
         columns = []
         cursor = x
         for item in order:
@@ -267,7 +265,7 @@ class Drawing:
             self.pcell(model, {"w": um(w), "l": um(l), "b": 0}, cursor, y)
             columns.append((item, cursor, w, l))
             cursor += w + RES_GAP
-        for name in {c[0][0] for c in columns if isinstance(c[0], tuple)}:
+        for name in dict.fromkeys(c[0][0] for c in columns if isinstance(c[0], tuple)):
             model, ends, w, l, count = RES[name]
             start, end = ends.split()
             segs = sorted((c for c in columns if isinstance(c[0], tuple) and c[0][0] == name), key=lambda c: c[0][1])
@@ -283,7 +281,6 @@ class Drawing:
                     nx = segs[k + 1][1]
                     adjacent = abs(nx - cx) < cw + RES_GAP + 0.01
                     self.res_joint(cx, nx, cw, second, adjacent, second > y)
-            pitch[name] = segs
         for item, cx, cw, cl in columns:
             if not isinstance(item, tuple):
                 self.res_end(cx, cw, y - 0.28, item, True, 0)
@@ -370,7 +367,7 @@ class Drawing:
             self.box(METAL3, low - 0.3, ty - M3_TRACK / 2, high + 0.3, ty + M3_TRACK / 2)
             if net in PORTS or net in PROBED:
                 text = db.DText(net, db.DTrans(db.DVector(low, ty)))
-                self.top.shapes(self.layer(TEXT_LAYER[3])).insert(text)
+                self.top.shapes(self.layer(METAL3_TEXT)).insert(text)
 
 
 def order_dummy_of(order):
