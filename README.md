@@ -1,29 +1,33 @@
 # LOS detector, IHP SG13G2
 
 A loss-of-signal detector hard macro for the receiver of an optical link, on the IHP SG13G2
-kit (sg13_lv MOS, rppd resistors, cap_cmim capacitors), 1.08 to 1.32 V, -20 to 100 C. It
-watches the receiver's signal current (10 to 500 MHz) and raises LOS when the signal's peak
-falls below a programmed threshold (20 to 80 uA peak in 16 codes, 40 uA nominal), with 3 dB
-of hysteresis. At enable, a calibration in SystemVerilog nulls the offset of the rectifier and
-comparator by a binary search of a 6-bit trim DAC.
+kit (sg13_lv MOS, rppd and rhigh resistors, cap_cmim capacitors), 1.08 to 1.32 V, -20 to
+100 C. It watches the receiver's signal current (10 to 500 MHz) and raises LOS when the
+signal's peak falls below a programmed threshold (20 to 80 uA peak in 16 codes, 40 uA nominal),
+with 3 dB of hysteresis. At enable, a calibration in SystemVerilog nulls the offset of the
+rectifier and comparator by a binary search of a 6-bit trim DAC.
 
 The technique is a floating-current-source (FCS) full-wave rectifier ("Minimum component high
 frequency current mode rectifier", J. Fundam. Appl. Sci., 2017, sections 2 and 5): two MOS
-diodes steer the half-waves of the input current into two grounded rppd resistors; an NMOS and
-a PMOS differential pair, each with its own split, degenerated tail, compare them with matched
-reference resistors that carry the threshold and trim currents, and sum into shared drains.
-Each pair's gates are cap_cmim-coupled across an rppd level shift that carries a DC current,
-so the rectified mean reaches the pairs and each pair sits at its own level.
+diodes steer the half-waves of the input current into two grounded rppd resistors, and an NMOS
+and a PMOS differential pair, each with its own split, degenerated tail, compare them with
+matched reference resistors that carry the threshold and trim currents, and sum into shared
+drains. Each pair's gates are cap_cmim-coupled across an rppd level shift that carries a DC
+current from a replica chain, so the rectified mean reaches the pairs and each pair sits at a
+level that follows VDD and both thresholds. An AC-coupled common-source booster drives both
+diode gates against the input node's swing, so the diodes carry the crossings at 500 MHz.
+doc/blocks.md is the reference manual of the blocks.
 
 ## Block diagram
 
 ```
  IIN ─┬─TG─ X ─┬─ Dp (PMOS) ──► RP ─R1─► VSS          positive half-wave
       │        └─ Dn (NMOS) ◄── RN ◄─R2─ VDD          negative half-wave
-      │        booster: AC-coupled inverter from X to both diode gates (crossing speed)
+      │        booster: NMOS common source on a PB load, AC-coupled from X to both diode gates
       └─TG─ XD  dummy rectifier (CAL = 1: the input is steered here; Dp, Dn stay at rest)
  RP  vs RPR (R1' + threshold, trim, replica Iq) ─► PMOS pair ┐ shared drains
  RNR vs RN  (R2' + threshold, replica Iq)       ─► NMOS pair ┘ OUTP / OUTN
+ level shifts: mirrors of replica chains (pair copy + tail diode across VDD), switched by EN
  OUTP/OUTN ─► los_filt (100k/100k to the rails, 2 pF across: tau 200 ns) ─► los_comp ─► SIG
  los_tdac: threshold (base + 4 bits) and hysteresis segment (HYS = HYST_EN and not SIG)
  los_odac: 6-bit offset-binary trim, 0.4 uA a code    los_bias: IREF 10 uA ─► NB, PB rails
@@ -33,10 +37,10 @@ so the rectified mean reaches the pairs and each pair sits at its own level.
 | cell | file | what it is |
 |---|---|---|
 | los_bias | cells/los_bias.spice | IREF input (cascoded diode), NB and PB mirror rails, EN |
-| los_rect | cells/los_rect.spice | input steering, class-AB diodes with replica and booster, R1 R1' R2 R2', level shifts, both pairs |
+| los_rect | cells/los_rect.spice, layout/los_rect.py | input steering, class-AB diodes with replica and booster, R1 R1' R2 R2', level shifts, both pairs; drawn |
 | los_filt | cells/los_filt.spice | output common mode and the 200 ns averaging filter |
 | los_comp | cells/los_comp.spice | continuous-time comparator, hysteresis switched by HYON (off during calibration) |
-| los_tdac | cells/los_tdac.spice | threshold DAC with the rectifier's own map, hysteresis segment |
+| los_tdac | cells/los_tdac.spice (typed out by cells/los_tdac.py) | threshold DAC with the rectifier's own map, hysteresis segment |
 | los_odac | cells/los_odac.spice | trim DAC |
 | los_analog | cells/los_analog.spice | the level above the six leaves, with the hysteresis gate |
 | los_cal | rtl/los_cal.sv | calibration and release logic (synthesisable SystemVerilog) |

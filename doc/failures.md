@@ -277,3 +277,23 @@ schematic.
     crossing with 3 to 6 degrees of margin, and one 2772 um rhigh put 130 fF of its own
     capacitance on AO (flat -5.8 dB). Not taken: a precharge of the T during CAL and a faster
     booster loop are the next steps. D1 stays open (signoff/pending).
+44. **Threshold map after the new replica.** With Dp's rest current tracking the replica the
+    class-AB deficit fell (flat, 50 MHz, tt: mean 7.80 / 19.77 / 44.84 uA at codes 0 / 5 / 15,
+    against 7.30 / 19.11 / 44.17 before), so the map of item 28 would have read low. The base
+    went from 13 to 14 fingers; then thr, schematic, commit f2820e4: assert -1.5 to +3.1 % and
+    hysteresis 2.95 to 3.11 dB over codes 0, 5, 15 at tt, ss_cold and ff_hot.
+45. **EN low left 13 to 20 uA in the macro.** top, commit f2820e4: 13.1 / 10.7 / 19.8 uA at tt /
+    ss_cold / ff_hot with the booster already off. Cause: the level-shift chains (about 10 uA
+    each) and the filter's 100 kohm loads (12 uA at tt) were not switched. Fix: EN switches at
+    the top of each chain and at the shared ends of the filter's loads: 5.1 uA at ff_hot (commit
+    8ff5a58), most of it kit-cell and mirror leakage.
+46. **The segmented schematic and the extracted core are slow.** After los_rect was drawn, its
+    schematic showed each long resistor as its layout's segments (64 resistor instances against
+    18) and los.toml simulated the extraction (1346 capacitors). flat at tt on the segmented
+    schematic took 6 min 43 s (about 2 min 10 s before, the machine loaded alike within a
+    third), and on the extraction more than 15 minutes at each crossing (make crossings, commit
+    117928f, stopped). Each rppd and rhigh instance is a model with its own internal nodes, so
+    the segments multiply the solver's work. Fix for now: the schematic shows each resistor as
+    one device again (LVS merges the layout's series segments, within 1 % of each length), and
+    los.toml simulates the schematic; the drawn core is signed off in signoff/rect.toml. Open
+    (signoff/pending, rect_extracted).
