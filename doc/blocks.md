@@ -94,6 +94,31 @@ Each pair has a split tail of 2 x 20 uA with a 15 kohm rppd between the sources,
 code-15 half-wave within 1 % of linear. The level-shift sinks are 40 to 80 um2 and the shift
 resistors 3 um wide, for an offset before trim well inside the trim range.
 
+### Layout
+
+los_rect is drawn by layout/los_rect.py on the kit's PCells (`make layout` writes
+build/gds/los_rect.gds). The devices stand in one row of groups in signal order, each group in
+its own guard ring with substrate or well ties: the pairs and their split tails in
+common-centroid order (ABBA) with dummies at both ends, Dp and Dn beside their replica copies in
+one orientation, and R1/R1' and R2/R2' interdigitated with end dummies. Every long rppd and
+rhigh is drawn as equal series segments, which LVS merges into the schematic's single device.
+The nets run on Metal2 straps and Metal3 channel tracks below the row, and the fast nets of the
+booster loop (X, AI, AO, AOC) have tracks of their own. Every port, and the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
+SN1, SN2), carry a label on Metal3 in the top cell.
+
+| figure (signoff run signoff/rect.toml, commit 4d1e672) | value |
+|---|---|
+| DRC (the kit's deck) | 0 errors |
+| LVS | match |
+| area | 146,220 um2 |
+| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted, tt | -0.20 dB |
+
+The row of groups is 1.53 mm long and 96 um high, which is why the area is large against the devices'.
+A folded floorplan is the next step. doc/los_rect_layout.png shows the cell
+(`make picture`).
+
+![los_rect layout](los_rect_layout.png)
+
 ## los_filt
 
 The filter loads each output with 100 kohm to each rail, which sets the common mode at VDD/2
