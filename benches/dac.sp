@@ -12,7 +12,7 @@
 *
 * Printed (name = number):
 *   unit_n_ua, unit_p_ua          measured bias units
-*   tdac_err_pct_max              worst |error| of I_T/2 against (13 + 4 code, less 1 for each
+*   tdac_err_pct_max              worst |error| of I_T/2 against (14 + 4 code, less 1 for each
 *                                 of THR2 and THR3) x 7/22 units (the map in los_tdac), codes 0..15, both sides, HYS = 0, at 0.15 V
 *   tdac_err_pct_max_ends         the same at RPR = 0 / 0.35 V and RNR = VDD / VDD - 0.35 V
 *   tdac_compl_pct                worst |I(end) / I(0.15 V) - 1| over codes and ends
@@ -252,7 +252,7 @@ if sumv < 1e29
   let iphi = itp[48,63]
   let inhi = itn[48,63]
   let code = vector(16)
-  let ideal = (13 + 4*code - (floor(code/4) - 2*floor(code/8)) - (code gt 7))*7/22*unit_n_ua
+  let ideal = (14 + 4*code - (floor(code/4) - 2*floor(code/8)) - (code gt 7))*7/22*unit_n_ua
   let errp = 100*(ipm/ideal - 1)
   let errn = 100*(inm/ideal - 1)
   let e1 = vecmax(abs(errp))

@@ -4,7 +4,7 @@ weight a row of WEIGHTS on each side. Run from the project root after changing a
 
 from pathlib import Path
 
-# weight, fingers of u (7/22 uA), output switch width (um)
+# weight, fingers of u (7/22 uA), output switch width (um); benches/dac.sp checks the same map
 WEIGHTS = [
     ("tb", 14, 4),
     ("t0", 4, 1),

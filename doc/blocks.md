@@ -176,7 +176,7 @@ made by width in this kit. Every weight is a count of identical fingers of u:
 
 | weight | fingers of u, per side | switched by |
 |---|---|---|
-| threshold base | 13 | THR_EN |
+| threshold base | 14 | THR_EN |
 | threshold bits 0 to 3 | 4, 8, 15, 31 | THR[3:0] and THR_EN |
 | hysteresis base | 5 | HYS and THR_EN |
 | hysteresis bits 0 to 3 | 2, 3, 7, 13 | THR[3:0], HYS and THR_EN |
@@ -190,7 +190,7 @@ referred to that mean, the assert level at code c sets the threshold current to
 I_T(c) = M(20 + 4c) + h, and the deassert level sets I_T(c) + H(c) = M(1.414 (20 + 4c)) - h.
 M is about (2/pi) A less the class-AB deficit, which is close to twice the diodes' rest current
 and so scales with the replica's Iq. The weights were tuned on the thr bench at tt
-(doc/failures.md, items 15 and 28).
+(doc/failures.md, items 15, 28 and 44).
 
 Every mirror is cascoded, so each output mirror runs at the drain voltage of its reference. PBT
 is a wide-swing cascoded diode, NBT is stacked under a cascode diode, and the NB feed's cascode
