@@ -47,96 +47,88 @@ doc/blocks.md is the reference manual of the blocks.
 
 ## Results
 
-First cut, on the schematic: every leaf is its hand-written SPICE netlist; nothing is drawn or
-extracted yet. The table is spec/table.md of the sign-off run `signoff run signoff/los.toml -j 8`
-on commit 4ccf822 (the benches and cells of this commit are the same), as it printed it; its
-verdict was SIGNOFF OPEN. Corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C, worst-case
-resistors and capacitors), ff_hot (ff, 1.32 V, 100 C, best case); mismatch: 8 fixed-seed
-samples at tt. Every row marked missed or not measured is on signoff/pending with its reason.
+The core los_rect is drawn and signed off alone (signoff/rect.toml): zero DRC errors, an LVS
+match and its extracted block's 500 MHz row. The whole-circuit sign-off (signoff/los.toml) still
+simulates every leaf as its hand-written schematic, because the extracted core made each deck
+several times slower (doc/failures.md, item 46; signoff/pending, rect_extracted). `make test`
+prints both sign-off tables. The figures below are from the runs named with them, on the
+schematic unless they say extracted, and the cells of those commits simulate as this commit's
+(later changes touched comments, the plate order of cap_cmim, which its model does not see, and
+the benches' own checks).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| whole circuit at typical: calibrates, LOS low during a 10 MHz burst at twice the threshold, high before and after | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
-| whole circuit at every corner: calibrates, LOS low during the burst, high before and after | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
-| assert threshold against programmed, codes 5 (40 uA) and 15 (80 uA), 50 MHz, after calibration | at least -10, at most 10 | -7.1899 | % | ss_cold code=15 | -7.1899 | 1.7863 | met on the schematic |
-| the same, in a fixed-seed mismatch run at typical | at least -10, at most 10 | 3.1246 | % | tt code=5 sample 5 | -1.9795 | 3.1246 | met on the schematic |
-| assert threshold at code 0 (20 uA): reported | at least -10, at most 10 | -9.1057 | % | ss_cold code=0 | -9.1057 | -2.9337 | met on the schematic (stretch) |
-| stretch: 5% threshold accuracy under mismatch, codes 5 and 15 | at least -5, at most 5 | 3.1246 | % | tt code=5 sample 5 | -1.9795 | 3.1246 | met on the schematic (stretch) |
-| 20 log of deassert over assert current, codes 5 and 15 | at least 2, at most 4 | 3.2344 | dB | ff_hot code=5 | 2.814 | 3.2344 | met on the schematic |
-| input-referred offset after calibration | at least -2, at most 2 | 0.43313 | uA | tt | -0.35764 | 0.43313 | met on the schematic |
-| input-referred offset after calibration, fixed-seed mismatch run | at least -2, at most 2 | 0.3462 | uA | tt sample 7 | 0.076858 | 0.3462 | met on the schematic |
-| input-referred offset before trim: reported, against the trim range | at least -12, at most 12 | 7.9222 | uA | tt sample 6 | -2.0538 | 7.9222 | met on the schematic (stretch) |
-| averaged rectified output at 500 MHz against 10 MHz, 40 uA peak, extracted once drawn | at least -1.5, at most 1.5 | -0.30291 | dB | tt | -0.30291 | -0.30291 | met on the schematic |
-| LOS falls within 1 us of burst onset | at most 1 | 0.18607 | us | tt | 0.088952 | 0.18607 | met on the schematic |
-| LOS rises within 2 us of loss | at most 2 | 0.20153 | us | ss_cold | 0.081478 | 0.20153 | met on the schematic |
-| trim code that the RTL calibration ends on, against the best code found by a sweep in the same run | at least -1, at most 1 | -1 | LSB | tt | -1 | 1 | met on the schematic |
-| 20 MHz clock cycles from enable to calibration done, on transistors | at most 200 | 160.01 | cycles | ss_cold | 160 | 160.01 | met on the schematic |
-| logic bench: worst code error over its offset cases | at least -1, at most 1 |  | LSB |  |  |  | not measured |
-| logic bench: most cycles from enable to done | at most 200 |  | cycles |  |  |  | not measured |
-| VDD current after calibration, no input, from a transient | at most 1 | 0.30167 | mA | tt | 0.30167 | 0.30167 | met on the schematic |
-| real-number model's assert threshold against the transistors', code 5, same corner | at least -5, at most 5 |  | % |  |  |  | not measured |
-| self-checking bench around the model: failed checks | at most 0 |  | count |  |  |  | not measured |
-| Icarus reset test: output bits unknown after reset | at most 0 |  | count |  |  |  | not measured |
-| stock OpenROAD flow: routing violations after detailed route | at most 0 |  | count |  |  |  | not measured |
-| worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| design review F1: 10 MHz at twice the code-5 threshold held 20 us after deassert, SIG stays high (LOS low) | at least 1 | 1 | pass | tt | 1 | 1 | met on the schematic |
-| design review F4: calibration with 160 uA at 50 MHz present ends within 1 LSB of the best code without it | at least -1, at most 1 | -1 | LSB | tt | -1 | -1 | met on the schematic |
-| design review F5: least Vds - Vdsat over the rectifier's diodes, pairs and tails at rest | at least 50 | -100.04 | mV | ff_hot | -100.04 | 111.97 | missed on the schematic |
-| design review F6: worst threshold-DAC current against its map in bias units (the budget's DAC-ratio share) | at most 1.5 | 1.5243 | % | ff_hot | 0.44684 | 1.5243 | missed on the schematic |
-| second review, case 3: hysteresis at code 0 (20 uA), where a 41 % segment of the reduced current gave 1.9 dB | at least 2, at most 4 | 4.1539 | dB | ff_hot code=0 | 2.9412 | 4.1539 | missed on the schematic |
-| second review, case 2: the comparator's own hysteresis with HYON = 0 (the whole calibration) | at most 1 | 0.22344 | mV | ss_cold | 0.21304 | 0.22344 | met on the schematic |
-| the comparator's own hysteresis in operation, against ripple chatter | at least 8, at most 14 | 10.053 | mV | ff_hot | 10.053 | 11.814 | met on the schematic |
+| figure (limit) | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | +3.1 / +1.8 / +0.5 % | -1.5 / -1.0 / -1.3 % | +0.8 / +1.5 / +0.8 % | thr, commit f2820e4 |
+| hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 2.95 / 3.02 / 2.96 dB | 2.99 / 3.04 / 2.96 dB | 3.11 / 3.09 / 2.98 dB | thr, commit f2820e4 |
+| whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top, commit f2820e4 |
+| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.188 / 0.141 us | 0.200 / 0.168 us | 0.175 / 0.121 us | top, commit f2820e4 |
+| supply current after calibration (1 mA at tt) | 0.345 mA | 0.300 mA | 0.399 mA | top, commit f2820e4 |
+| supply current with EN low (project 10 uA) | | | 5.06 uA | top, commit 8ff5a58 |
+| calibration: cycles, trim code | 186, 32 | 186, 30 | 186, 32 | top, commit f2820e4 |
+| 500 MHz against 10 MHz (1.5 dB) | +1.00 dB | +0.38 dB | -0.37 dB | flat, commit f97393f |
+| booster loop: phase / gain margin (45 deg / 10 dB) | 61.8 / 55.0 | 57.5 / 55.8 | 64.0 / 54.1 | stab, commit f97393f |
+| least headroom, rest, balances and peaks (project 50 mV) | 83.5 mV | 74.9 mV | 57.3 mV | head, commit f97393f |
+| threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, commit 201bd46 |
+| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | -0.20 dB | | | rect, extracted, commit 4d1e672 |
 
-Notes on the figures (same run unless named):
+At tt the flat, stab and head figures were the same on commit 8ff5a58, after the filter's loads
+got their EN switches. The calibration ended on the best code of its sweep at tt, ss_cold and
+ff_hot on commit 3c49601, before the rectifier's corner changes (doc/failures.md, item 39). The EN-low current at tt and ss_cold, and every row's mismatch samples,
+are in the sign-off table that `make test` prints.
 
-- Calibration: the search keeps a trim bit while SIG = 1, so it ends up to 1 LSB (0.4 uA
-  input-referred) to one side of the null: residual offset 0.43 uA at tt, final code 33 against
-  a sweep best of 34 (doc/failures.md, item 29); 160 clock cycles at every corner.
-- Threshold at tt: code 0 -4.08 % / 3.09 dB, code 5 -0.43 % / 3.00 dB, code 15 -0.29 % /
-  2.89 dB (assert error / hysteresis, 50 MHz).
-- Source resistance (design review F3): `make sens200k`, code 5 at tt with a 200 kohm source:
-  assert -0.07 % against -0.44 % with 1 Mohm (commit c3c2e59, a recorded run, not a gate).
-- Rectifier deficit (design review F2, bench flat): the mean rectified current over the ideal
-  (2/pi) x peak at tt is 0.56 / 0.57 / 0.44 at code 0 (10 / 50 / 500 MHz), 0.74 / 0.75 / 0.71
-  at code 5 and 0.86 / 0.87 / 0.90 at code 15. At 500 MHz it falls to 0.15 / 0.29 / 0.61
-  (codes 0 / 5 / 15) at ss_cold, where flat's 500 MHz drop is -8.7 dB (the locked flatness row
-  is set at tt only), and rises to 0.54 / 0.83 / 0.96 at ff_hot (+1.4 dB).
-- Supply current 0.30 mA at tt after calibration, no input (limit 1 mA).
+### Records outside CI
 
-Time per bench at tt (design review F11: at most 4 min of CPU per deck), from the same run,
-each run on one core with 8 runs sharing the 8 cores (ngspice's own analysis time; for the
-block benches the run's wall time). cal, calsig, steady, flat, dac and comp shared the machine
-with three more trial runs, so theirs read high:
+`make crossings` runs each block's shortest bench and thr at code 5 at the crossings of the
+specification's ranges (benches/records.toml). Run on commit 4d1e672, schematic; dac again on
+commit 201bd46, after its bench's map was corrected:
 
-| bench | top | thr (code 5) | offset | cal | calsig | steady | flat | dac | comp |
-|---|---|---|---|---|---|---|---|---|---|
-| s | 202 | 314 | 153 | 186 | 248 | 120 | 255 | 43 | 10 |
+| crossing | flat drop | stab PM / GM | head least | comp hysteresis on / off | dac error | thr code 5: assert, hysteresis |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 100 C | -0.88 dB | 62.1 deg / 56.8 dB | 8.9 mV, missed | 12.4 / 0.24 mV | 0.09 % | +0.60 %, 3.09 dB |
+| ff, 1.08 V, -20 C | +1.20 dB | 62.1 deg / 54.0 dB | 73.0 mV | 9.79 / 0.21 mV | 0.22 % | +0.68 %, 3.03 dB |
+| ff, 1.08 V, 100 C | -0.89 dB | 65.4 deg / 54.5 dB | 20.6 mV, missed | 10.2 / 0.22 mV | 0.84 % | +0.73 %, 3.12 dB |
+| ss_cold with bcs passives | +0.19 dB | 61.2 deg / 54.7 dB | 70.5 mV | 9.91 / 0.23 mV | 0.46 % | -2.55 %, 3.11 dB |
+| ff_hot with wcs passives | +0.17 dB | 61.7 deg / 55.3 dB | 47.6 mV, missed | stopped ('timestep too small') | 1.28 % | +1.59 %, 3.06 dB |
 
-thr takes 5.2 minutes, over the 4 minutes that the review set; the calibration alone is 8 us of
-its 15.5 us at a 0.5 ns step (a 1 ns step moved its figure by 0.29 %, doc/failures.md, item 31).
-The whole sign-off run took 1884 s on 8 cores (1682 s for the rows, 201 s for the fault),
-part of it shared with the trial runs; .ci/run prints the total of its own run.
+The three headroom misses and the comparator bench's stop are listed in signoff/pending
+(crossing_headroom, crossing_comp_stop).
 
-Known bench problem: ngspice sometimes stops a whole-circuit deck with 'timestep too small'
-where an output of the logic switches (the release, a LOS edge, a code step of the sweep), at
-about one run in 45 of a sign-off run, and which run depends on the deck's exact timing
-(doc/failures.md, items 32 to 35). The decks of this commit ran every run to the end; a change
-to a whole-circuit deck needs a whole sign-off run before it is kept.
+MISMATCH_CORNERS
+
+`make phases` runs top, offset, cal and calsig, and thr at code 5, at tt with EN moved by four
+sub-cycle delays and CLK stopped after RDY. On commit 220c2db all 20 runs ran to the end (thr
+163 to 167 s each, three runs sharing the machine). One run of thr alone takes 165 s at tt
+(design review F11 asks for at most 4 minutes).
+
+`make thr-check` compares thr's ramp levels with a bisection by held amplitudes (thrhold), at
+code 5 and tt. On commit 4d1e672: assert 40.735 against 40.680 uA (+0.136 %, limit 0.5 %),
+deassert 57.694 against 57.720 uA (-0.046 %).
+
+Known bench problem: earlier sign-off runs stopped a whole-circuit deck with 'timestep too small'
+where SIG switched, about one run in 45. The stop that `make phases` found was in the
+comparator's hysteresis loop, whose inner nets had no capacitance; they now carry estimated
+wire loads (doc/failures.md, item 41), and no run of `make phases` stopped since.
 
 ## Commands
 
-- `make` builds what the benches need: the Icarus images of the logic (build/los_cal.vvp) and
-  of the logic inside the bench's code sweeper (build/los_cal_sweep.vvp).
+- `make` builds what the benches need: the Icarus images of the logic and of the bench
+  wrappers around it (build/*.vvp).
+- `make layout` draws los_rect (build/gds/los_rect.gds, never committed); `make rules` checks
+  LU.b and the wide-metal spacings on it with layout/check_rules.py; `make picture` remakes
+  doc/los_rect_layout.png.
 - `make test` is the test command (it is what .ci/run calls): the project's own tests (the
-  bench scripts with pytest, the logic with Icarus), then `signoff run signoff/los.toml`,
-  then the pending list.
+  bench scripts and the rule check with pytest, the logic with Icarus), the rule check on
+  los_rect, then `signoff run signoff/rect.toml` and `signoff run signoff/los.toml`, then the
+  pending list.
+- Records outside CI: `make crossings`, `make mismatch-corners`, `make phases`,
+  `make thr-check` and `make sens200k` (results above, with their runs).
 
 `signoff` is a tool this project needs (it is on this machine's image, not in this repository):
-it runs the benches at the specification's corners and mismatch samples and holds each figure
-to the specification. Its last line is its verdict; only `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that everything that failed is on signoff/pending, which lists every row
-not met yet and every part not built yet, with its reason.
+it runs the benches at the specification's corners and mismatch samples, checks the drawn core
+(DRC, LVS, extraction) and holds each figure to the specification. Its last line is its
+verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is
+on signoff/pending, which lists every row not met yet and every part not built yet, with its
+reason.
 
 ## Pins and pin conditions
 
@@ -153,9 +145,10 @@ not met yet and every part not built yet, with its reason.
 
 ## Block ports changed from the plan
 
+- los_rect and los_filt have an EN input. The level-shift chains in los_rect and the filter's
+  100 kohm loads are the only currents not mirrored from NB or PB, so EN switches them.
 - los_filt has no VCM port: the output common mode is set inside the block by 100 kohm to each
-  rail on each output (a 50 kohm Thevenin load at VDD/2), with no amplifier, so there is no
-  common-mode level to bring in or out (cells/los_filt.spice gives the window this holds).
+  rail on each output (a 50 kohm Thevenin load at VDD/2), with no amplifier.
 - los_comp has a HYON input: its own hysteresis must be off during the trim search (second
   review, case 2); los_analog drives it from HYST_EN.
 - los_odac has no RN, RNR ports: the trim acts on the PMOS pair's references only (x * 0.4 uA
@@ -166,9 +159,11 @@ not met yet and every part not built yet, with its reason.
 
 ## Repository
 
-cells/ (one hand-written SPICE subcircuit a block), rtl/ (SystemVerilog), benches/ (plain
-ngspice decks; benches/include/ the shared rig; benches/post/ the one measurement script;
-benches/rtl/ the Verilog bench wrapper that sweeps the trim code after a calibration),
-signoff/ (configuration, the locked limits copied unchanged, the pending list), tests/ (own
-tests; tests/cases/ inputs written here, tests/faults/ planted faults), doc/ (design review
-table, failures log).
+cells/ (one hand-written SPICE subcircuit a block; los_tdac.spice is typed out by
+cells/los_tdac.py), layout/ (the klayout.db script of los_rect, its picture, the own rule
+check), rtl/ (SystemVerilog), benches/ (plain ngspice decks; benches/include/ the shared rig;
+benches/post/ the measurement scripts; benches/rtl/ the Verilog bench wrappers; records.toml
+the configuration of the records outside CI), signoff/ (configurations, the locked limits copied
+unchanged, the pending list), tests/ (own tests; tests/cases/ inputs written here,
+tests/faults/ planted faults), doc/ (block reference, design review table, failures log, the
+layout picture).
