@@ -135,6 +135,7 @@ PORTS = "VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB".split()
 PROBED = "AO AOC X GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
 FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
 GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr"}
+DRAIN_LEFT = {"xbl"}      # AO leaves at the end next to xba
 
 
 def um(value):
@@ -178,7 +179,7 @@ class Drawing:
     # MOS: drains joined above, sources below, gates by a poly bar on the source side. The gate strap
     # goes beside the source strap, or for the diodes beside the drain strap, so that no gate runs
     # beside the node it moves against (AI and AO, VGP and X): that coupling is multiplied by the gain.
-    def mos(self, kind, nets, w, l, ng, x, y, gate_by_drain=False):
+    def mos(self, kind, nets, w, l, ng, x, y, gate_by_drain=False, drain_left=False):
         drain, gate, source = nets
         x += MOS_LEFT
         cell = self.pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
@@ -192,6 +193,11 @@ class Drawing:
             self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
             drain_x = gx + PIN_OUT + 0.3
             source_x = x - PIN_OUT
+        elif drain_left:
+            gx = x + right + GATE_CONTACT_X
+            self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
+            drain_x = x - PIN_OUT
+            source_x = gx + PIN_OUT + 0.3
         else:
             gx = x - GATE_CONTACT_X
             self.box(GATPOLY, gx, bar0, x + gates[-1][2], bar0 + POLY_BAR)
@@ -214,7 +220,7 @@ class Drawing:
                  source_y + BAR / 2)
         self.pin(drain_x, drain_y, drain)
         self.pin(source_x, source_y, source)
-        return drain_x + 0.3 - (x - MOS_LEFT), drain_y + BAR / 2 - y
+        return max(drain_x, source_x) + 0.3 - (x - MOS_LEFT), drain_y + BAR / 2 - y
 
     def ring(self, x0, y0, x1, y1, net, well):
         tap = "ntap1" if well else "ptap1"
@@ -245,7 +251,7 @@ class Drawing:
                 nets = terminals.split()[:3]
                 w, ng = w / count, ng // count
             dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + SOURCE_BAR + BAR,
-                              unit in GATE_BY_DRAIN)
+                              unit in GATE_BY_DRAIN, unit in DRAIN_LEFT)
             cursor += dx + DEVICE_GAP
             height = max(height, dy)
         x1 = cursor - DEVICE_GAP + RING_GAP + TAP
@@ -420,10 +426,10 @@ def draw():
     x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
     x = d.cap("xcc3", x, 0)
     x = d.resistors(series("xrbo"), x, 0)
-    x = d.mos_group(["xbar", "xba"], x, 0)
     x = d.cap("xcc1", x, 0)
     x = d.resistors(series("xrb"), x, 0)
-    x = d.mos_group(["xblr", "xbl"], x, 0)
+    x = d.mos_group(["xbar", "xba"], x, 0)
+    x = d.mos_group(["xbl", "xblr"], x, 0)
 
     # NMOS side: R2 and R2', shift resistors and caps, pair and split tail, shift sinks ABBA
     n_dummy = ("nmos", "VSS", 2, 4, 1)
