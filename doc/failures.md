@@ -297,3 +297,28 @@ schematic.
     one device again (LVS merges the layout's series segments, within 1 % of each length), and
     los.toml simulates the schematic; the drawn core is signed off in signoff/rect.toml. Open
     (signoff/pending, rect_extracted).
+
+## Layout of los_rect
+
+The runs below are `signoff sim signoff/rect.toml rect` on the extracted block alone (NB and PB
+from bench-side mirror diodes), on the layout branch's commits named.
+
+47. **The first extraction lost the 500 MHz mean.** rect at tt, commit 11c3659: -24.6 dB. X
+    carried 172 fF of wiring and AO 282 fF. Cause: one Metal2 strap per source and drain finger,
+    running up to a channel above the 78 um resistor segments, so long straps ran side by side.
+    Fix: one strap a terminal and the channel below the resistors' tops: -1.66 dB.
+48. **A denser placement in loop order made it worse** (-2.25, then -2.77 dB). Cause: tracks of
+    nodes that swing against each other (AI, VGP, X) ran side by side, and drain metal crossed
+    the gate bars; the booster's loop gain multiplies that coupling. Fix: the fast nets have
+    tracks of their own with a free track each side, gate contacts sit away from the node each
+    gate moves against, and the caps hang below the row: -0.20 dB, then +0.13 dB at tt and
+    -1.44 dB at ff_hot once xbl's drain and xcc1 moved next to the booster (commit 7d14945).
+49. **DRC and LVS on the way.** The first DRC runs found Metal1 notches at ring corners,
+    TopMetal1 notches at the caps' tabs, contact spacing where ring pieces meet and pSD gaps;
+    the first LVS runs found interleaved rhigh joints shorted (fixed by an ABBA order) and a
+    pair copy given its own well. Each was fixed in the script.
+50. **The extracted core in the whole circuit at ff_hot.** flat on the extracted los_rect
+    (layout of commit 704a94f): -0.48 dB at tt, -2.61 dB at ff_hot (limit 1.5 dB). The later
+    layout improved the block's own figure at ff_hot from -2.00 to -1.44 dB; flat on it was not
+    run, because the extraction made each run more than 15 minutes (item 46). Open with
+    rect_extracted in signoff/pending.
