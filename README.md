@@ -69,7 +69,7 @@ the benches' own checks).
 | booster loop: phase / gain margin (45 deg / 10 dB) | 61.8 / 55.0 | 57.5 / 55.8 | 64.0 / 54.1 | stab, commit f97393f |
 | least headroom, rest, balances and peaks (project 50 mV) | 83.5 mV | 74.9 mV | 57.3 mV | head, commit f97393f |
 | threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, commit 201bd46 |
-| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | -0.20 dB | | | rect, extracted, commit 4d1e672 |
+| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.13 dB | | | rect, extracted, commit cbc95b0 |
 
 At tt the flat, stab and head figures were the same on commit 8ff5a58, after the filter's loads
 got their EN switches. The calibration ended on the best code of its sweep at tt, ss_cold and

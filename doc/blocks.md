@@ -106,12 +106,12 @@ The nets run on Metal2 straps and Metal3 channel tracks below the row, and the f
 booster loop (X, AI, AO, AOC) have tracks of their own. Every port, and the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
 SN1, SN2), carry a label on Metal3 in the top cell.
 
-| figure (signoff run signoff/rect.toml, commit 4d1e672) | value |
+| figure (signoff run signoff/rect.toml, commit cbc95b0) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
-| area | 146,220 um2 |
-| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted, tt | -0.20 dB |
+| area | 146,290 um2 |
+| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted, tt | +0.13 dB |
 
 The row of groups is 1.53 mm long and 96 um high, which is why the area is large against the devices'.
 A folded floorplan is the next step. doc/los_rect_layout.png shows the cell
