@@ -93,7 +93,21 @@ commit 201bd46, after its bench's map was corrected:
 The three headroom misses and the comparator bench's stop are listed in signoff/pending
 (crossing_headroom, crossing_comp_stop).
 
-MISMATCH_CORNERS
+`make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch samples
+at ss_cold and ff_hot (commit 7d1feb4, schematic):
+
+| run | ss_cold, 8 samples | ff_hot, 8 samples |
+|---|---|---|
+| assert error, code 5 (10 %) | -4.49 to -0.43 % | -0.55 to +2.64 % (7 ran) |
+| assert error, code 15 (10 %) | -4.24 to -0.78 % | -0.99 to +1.20 % (5 ran) |
+| hysteresis, codes 5 and 15 (2 to 4 dB) | 2.95 to 3.12 dB | 2.98 to 3.12 dB |
+| offset after calibration (2 uA) | +0.09 to +0.36 uA | -0.24 to +0.16 uA (7 ran) |
+| offset before trim (12 uA trim range) | -6.28 to +2.98 uA | -5.56 to +3.96 uA (7 ran) |
+
+Every sample that ran is inside the specification's limits. Five of the 48 runs stopped with
+'timestep too small' and gave no figure, all at ff_hot: thr code 5 sample 1 at 9.12 us (near the
+release), thr code 15 samples 2, 5 and 6 at 11.54 to 14.23 us (on the ramps), and offset sample 4
+at 0.54 us. They are listed in signoff/pending (mismatch_stops).
 
 `make phases` runs top, offset, cal and calsig, and thr at code 5, at tt with EN moved by four
 sub-cycle delays and CLK stopped after RDY. On commit 220c2db all 20 runs ran to the end (thr
@@ -107,7 +121,8 @@ deassert 57.694 against 57.720 uA (-0.046 %).
 Known bench problem: earlier sign-off runs stopped a whole-circuit deck with 'timestep too small'
 where SIG switched, about one run in 45. The stop that `make phases` found was in the
 comparator's hysteresis loop, whose inner nets had no capacitance; they now carry estimated
-wire loads (doc/failures.md, item 41), and no run of `make phases` stopped since.
+wire loads (doc/failures.md, item 41), and no run of `make phases` stopped since. The stops
+at ff_hot in `make mismatch-corners` show that another cause remains.
 
 ## Commands
 

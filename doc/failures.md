@@ -322,3 +322,8 @@ from bench-side mirror diodes), on the layout branch's commits named.
     layout improved the block's own figure at ff_hot from -2.00 to -1.44 dB; flat on it was not
     run, because the extraction made each run more than 15 minutes (item 46). Open with
     rect_extracted in signoff/pending.
+51. **'timestep too small' in mismatch samples at ff_hot.** make mismatch-corners, commit
+    7d1feb4: thr at ff_hot stopped in code 5 sample 1 (9.12 us, near the release) and in code 15
+    samples 2, 5 and 6 (11.54 to 14.23 us, on the ramps), and offset in sample 4 (0.54 us, during
+    the start wait), each with a step near 6e-22 s and 'cause unrecorded'; none of the 32 runs at
+    ss_cold stopped, nor any of 20 runs of make phases at tt. Not found yet; listed.
