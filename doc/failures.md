@@ -326,4 +326,6 @@ from bench-side mirror diodes), on the layout branch's commits named.
     7d1feb4: thr at ff_hot stopped in code 5 sample 1 (9.12 us, near the release) and in code 15
     samples 2, 5 and 6 (11.54 to 14.23 us, on the ramps), and offset in sample 4 (0.54 us, during
     the start wait), each with a step near 6e-22 s and 'cause unrecorded'; none of the 32 runs at
-    ss_cold stopped, nor any of 20 runs of make phases at tt. Not found yet; listed.
+    ss_cold stopped, nor any of 20 runs of make phases at tt. The sign-off run of commit 469f92a
+    (.ci/run on a clean clone) then stopped thr at tt code 5 sample 5 and offset at tt sample 1
+    the same way, so the two mismatch rows they feed could not be judged. Not found yet; listed.
