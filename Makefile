@@ -32,6 +32,16 @@ layout: $(BUILD)/gds/los_rect.gds
 $(BUILD)/gds/los_rect.gds: layout/los_rect.py
 	$(PYTHON_EXE) layout/los_rect.py $@
 
+# The drawn core as the whole-circuit benches simulate it: Magic's C-only extraction (through
+# the sign-off tool's extractor, the netlist it characterises), its MOS fingers merged.
+.PHONY: pex
+pex: $(BUILD)/pex/los_rect.spice
+
+$(BUILD)/pex/los_rect.spice: $(BUILD)/gds/los_rect.gds layout/pex_reduce.py cells/los_rect.spice
+	signoff extract signoff/rect.toml los_rect
+	mkdir -p $(dir $@)
+	python3 layout/pex_reduce.py $(BUILD)/extracted/los_rect.spice $@
+
 rules: layout
 	python3 layout/check_rules.py $(BUILD)/gds/los_rect.gds los_rect
 
@@ -57,7 +67,7 @@ test: all unit rtl-test rules signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: all layout
+signoff: all layout pex
 	signoff run signoff/rect.toml
 	signoff run signoff/los.toml
 

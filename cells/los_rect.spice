@@ -42,22 +42,22 @@ xmib VGPB NB VSS VSS sg13_lv_nmos w=6u l=4u ng=3 ad=2.04p as=2.04p pd=12.68u ps=
 xcvgpb VGPB VSS cap_cmim w=20u l=20u     $ 0.6 pF
 
 * DC feeds of the diode gates
-xrgp VGPB VGP VSS rhigh w=0.5u l=154u b=0     $ 0.5 Mohm x 216 fF: 1.5 MHz, 6x the booster input's corner (phase margin)
+xrgp VGPB VGP VSS rhigh w=0.5u l=154u b=0     $ 0.5 Mohm x 380 fF: 0.8 MHz, 4.6x the booster input's corner (phase margin)
 xrgn VGNR VGN VSS rhigh w=0.5u l=154u b=0
 
 * high-frequency booster
 * the replica biases xba's gate through xrb, not a resistor from AO: a feedback resistor would
 * look A times smaller at AI and move the coupling's corner up toward 10 MHz
-xba AO AI VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u     $ wide for gm/I at 40 uA
-xbl AO PB VDD VDD sg13_lv_pmos w=40u l=1u ng=40 ad=13.6p as=13.6p pd=80.68u ps=80.68u     $ 40 uA: flat 500 MHz at tt and the hot corners; 1 um fingers keep AO light
-xbar AIR AIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ xba x 5/40: the density of xba
+xba AO AI VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ wide for gm/I at 60 uA
+xbl AO PB VDD VDD sg13_lv_pmos w=60u l=1u ng=60 ad=20.4p as=20.4p pd=120.68u ps=120.68u     $ 60 uA: flat 500 MHz on the extracted core at ff_hot; 1 um fingers keep AO light
+xbar AIR AIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ xba x 5/60: the density of xba
 xblr AIR PB VDD VDD sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm: corner near 0.3 MHz
-xcc1 AI X cap_cmim w=10u l=10u     $ 150 fF
+xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm: corner near 0.18 MHz
+xcc1 AI X cap_cmim w=14u l=14u     $ 290 fF: keeps AI's swing against its drawn route and xba's gate
 * the stab bench breaks the booster loop across xrbo (a low impedance into the coupling caps)
 xrbo AO AOC VSS rppd w=2u l=1.6u b=0     $ ~200 ohm: its pole with the caps lies above 10 GHz
-xcc2 VGP AOC cap_cmim w=12u l=12u     $ 216 fF against about 15 fF of gate
-xcc3 VGN AOC cap_cmim w=12u l=12u
+xcc2 VGP AOC cap_cmim w=16u l=16u     $ 380 fF against 15 fF of gate and 10 fF of drawn route
+xcc3 VGN AOC cap_cmim w=16u l=16u
 
 * R1, R2 and their matched references R1', R2': 2 kohm rppd, 4 um wide
 xr1 RP VSS VSS rppd w=4u l=31u b=0
