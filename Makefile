@@ -76,7 +76,7 @@ signoff: all layout pex
 # its assert_err_pct with the sign-off's code-5 row. A recorded run for the datasheet, not a
 # gate (the pin condition is >= 1 Mohm).
 .PHONY: sens200k
-sens200k: all layout
+sens200k: all layout pex
 	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at rsrc=2e5 -j 1 --out $(BUILD)/sens200k
 
 # ---- records outside CI (results in the README with their run)
@@ -84,7 +84,7 @@ sens200k: all layout
 # (corners in benches/records.toml).
 CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 .PHONY: crossings mismatch-corners
-crossings: all layout | $(BUILD)
+crossings: all layout pex | $(BUILD)
 	signoff sim benches/records.toml flat stab head comp dac --corner $(CROSSINGS) -j 8 \
 	  --out $(BUILD)/crossings/blocks > $(BUILD)/crossings.log 2>&1; st=$$?; \
 	signoff sim benches/records.toml thr --corner $(CROSSINGS) --samples 0 --at code=5 -j 5 \
@@ -92,7 +92,7 @@ crossings: all layout | $(BUILD)
 	cat $(BUILD)/crossings.log; exit $$st
 
 # thr at codes 5 and 15 and offset, 8 fixed-seed mismatch samples at ss_cold and ff_hot.
-mismatch-corners: all layout | $(BUILD)
+mismatch-corners: all layout pex | $(BUILD)
 	signoff sim signoff/los.toml thr --corner ss_cold,ff_hot --samples 8 --at code=5,15 -j 8 \
 	  --out $(BUILD)/mismatch_corners/thr > $(BUILD)/mismatch_corners.log 2>&1; st=$$?; \
 	signoff sim signoff/los.toml offset --corner ss_cold,ff_hot --samples 8 -j 8 \
@@ -102,7 +102,7 @@ mismatch-corners: all layout | $(BUILD)
 # ---- thr's ramp levels against a held-amplitude search (thrhold), code 5 at tt; the assert
 # levels must agree within 0.5 %. A recorded run, not a gate.
 .PHONY: thr-check
-thr-check: all layout
+thr-check: all layout pex
 	signoff sim benches/records.toml thr thrhold --corner tt --samples 0 --at code=5 -j 2 --out $(BUILD)/thr_check
 	python3 benches/post/thrcheck.py $(BUILD)/thr_check/spec/thr/*/run.log $(BUILD)/thr_check/spec/thrhold/*/run.log
 
@@ -110,7 +110,7 @@ thr-check: all layout
 # after RDY (200 clock pulses); fails if any run stops. A recorded run, not a gate.
 PHASES_TEN := 0.3037e-6,0.3171e-6,0.3289e-6,0.3413e-6
 .PHONY: phases
-phases: all layout
+phases: all layout pex
 	-signoff sim signoff/los.toml top offset cal calsig --corner tt --samples 0 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases
 	-signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases_thr
 	python3 benches/post/phases.py $(BUILD)/phases $(BUILD)/phases_thr

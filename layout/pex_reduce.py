@@ -59,6 +59,10 @@ def reduce(text):
         t = ln.split()
         if not t or t[0].startswith("*"):
             continue
+        if t[0][0] in "Cc":
+            if len(t) != 4:
+                raise ValueError(f"unparsed capacitor: {ln}")
+            value(t[3])
         if not (t[0][0] in "Xx" and len(t) > 5 and t[5] in MOS):
             kept.append(ln)
             continue

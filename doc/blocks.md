@@ -69,11 +69,15 @@ los_tdac).
 
 ### Booster
 
-An NMOS common-source stage with a 40 uA PB current-source load senses X through 150 fF and
-drives both diode gates in antiphase through 216 fF, so the diodes, not the input node, carry
-the crossing at 500 MHz. A 1/8 replica biases its gate through 3 Mohm, and both diode gates take
-their DC through 0.5 Mohm from the replica levels. The two high-pass corners lie about six times
-apart, which keeps the phase margin at the loop's low-frequency unity-gain crossing. The stage
+An NMOS common-source stage with a 60 uA PB current-source load senses X through 290 fF and
+drives both diode gates in antiphase through 380 fF, so the diodes, not the input node, carry
+the crossing at 500 MHz. A 1/12 replica biases its gate through 3 Mohm, and both diode gates
+take their DC through 0.5 Mohm from the replica levels. The two high-pass corners (0.18 and
+0.8 MHz) lie 4.6 times apart, which keeps the phase margin at the loop's low-frequency
+unity-gain crossing. The current and the coupling caps are sized for the drawn core: each node
+of the loop carries 10 to 24 fF of route, which divides the coupled swing and slows the stage,
+and with 40 uA, 150 fF and 216 fF the extracted core's 500 MHz mean fell 2.1 dB at ff_hot
+(doc/failures.md, item 53). The stage
 takes its current from PB only, so it is off with EN low. The stab bench breaks the loop across
 xrbo, a 200 ohm rppd between the stage's output (AO) and the coupling caps (AOC).
 
@@ -106,12 +110,18 @@ The nets run on Metal2 straps and Metal3 channel tracks below the row, and the f
 booster loop (X, AI, AO, AOC) have tracks of their own. Every port, and the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
 SN1, SN2), carry a label on Metal3 in the top cell.
 
-| figure (signoff run signoff/rect.toml, commit cbc95b0) | value |
+| figure (signoff run signoff/rect.toml, commit f211cc6) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
-| area | 146,290 um2 |
-| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted, tt | +0.13 dB |
+| area | 150,170 um2 |
+| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted, tt | +0.77 dB |
+
+The whole-circuit benches (signoff/los.toml) simulate this core as Magic extracts it (C only),
+with each group of parallel fingers merged into one multiplied instance by
+layout/pex_reduce.py (`make pex`); every net, resistor segment and wiring capacitor stays. They
+run with KLU, whose ordering keeps the extraction's coupling capacitors from filling the
+factors (doc/failures.md, item 52).
 
 The row of groups is 1.53 mm long and 96 um high, which is why the area is large against the devices'.
 A folded floorplan is the next step. doc/los_rect_layout.png shows the cell

@@ -329,3 +329,30 @@ from bench-side mirror diodes), on the layout branch's commits named.
     ss_cold stopped, nor any of 20 runs of make phases at tt. The sign-off run of commit 469f92a
     (.ci/run on a clean clone) then stopped thr at tt code 5 sample 5 and offset at tt sample 1
     the same way, so the two mismatch rows they feed could not be judged. Not found yet; listed.
+
+## The extracted core in the whole circuit
+
+52. **The extraction's slowness was the solver's fill-in, not the resistor segments.** A 0.2 us
+    slice of flat's 500 MHz run at tt (one ngspice each, the machine shared alike): schematic
+    19 to 24 s; Magic's extraction 246 s, of which 199 s factoring the matrix, against 1.2 s on
+    the schematic. Sparse 1.3's ordering fills in across the extraction's coupling capacitors.
+    With KLU the same extraction took 75 s, nearly all of it evaluating 290 MOS fingers; with
+    the fingers merged into multiplied instances (layout/pex_reduce.py) 21 to 26 s. Merging the
+    series resistor segments as well saved about 9 % more and is not done. Item 46's reading
+    (the segments' internal nodes) was wrong. Fix: KLU for every bench (signoff/los.toml,
+    spice options) and the merged fingers; thr at tt code 5 then took 328 s against 291 s on
+    the schematic, side by side.
+53. **The drawn core lost about 1 to 1.7 dB at 500 MHz in the whole circuit.** flat on the
+    extracted core (commit 2b1c83c's layout, booster at 40 uA): -0.16 / -0.56 / -2.11 dB at
+    tt / ss_cold / ff_hot, against +1.00 / +0.38 / -0.37 dB on the schematic. At ff_hot, with
+    the wiring capacitors of some nets taken out of the extraction: X and IIN -0.59 dB, VGP and
+    VGN -0.49 dB, AI, AO, AOC and AIR -0.10 dB, all of them +0.57 dB. Runs that took out those
+    of RP, RN, RPR, RNR, of OUTP and OUTN, or of the level shifts' nets ran at 1.2 V by a slip
+    in the hand-run deck (ff, 100 C): each moved it less than 0.2 dB from -2.32 dB. Cause: 10 to 24 fF of route on each
+    node of the booster loop divides the coupled swing at AI and at the diode gates and slows
+    the booster. Attempts, on the extracted netlist edited by hand-run scripts: booster at
+    60 uA, -1.58 dB; at 80 uA, -1.73 dB; xcc1 at 14 um and xcc2, xcc3 at 16 um, -1.46 dB; both
+    the larger caps and 60 uA, -0.74 dB at ff_hot, +0.58 dB at tt, -0.24 dB at ss_cold. Fix:
+    both, drawn (commit f211cc6): flat -0.77 / +0.63 / -0.17 dB at ff_hot / tt / ss_cold on
+    the extraction; stab's least margins 54.2 deg and 35.4 dB at ss_cold; head's least 59.3 mV
+    at ff_hot (signoff sim of flat, stab and head on the working tree of that commit).
