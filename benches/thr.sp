@@ -24,8 +24,6 @@ bthr 0 IIN i={anom*v(env2)*sin(2*pi*fin*time)}
 
 .save v(LOS) v(RDY) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(env2)
 + v(xana.outp) v(xana.outn)
-* KLU gives the same figures with 5 % less CPU
-.option klu
 .tran 0.25n {tend} 0 0.5n
 
 * loaded filter: three 20 ns means at 40, 120 and 200 ns after each small step

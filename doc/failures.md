@@ -356,3 +356,18 @@ from bench-side mirror diodes), on the layout branch's commits named.
     both, drawn (commit f211cc6): flat -0.77 / +0.63 / -0.17 dB at ff_hot / tt / ss_cold on
     the extraction; stab's least margins 54.2 deg and 35.4 dB at ss_cold; head's least 59.3 mV
     at ff_hot (signoff sim of flat, stab and head on the working tree of that commit).
+54. **'timestep too small' at SIG's edges, made to repeat.** thr at tt, code 5, on the extracted
+    core (commit 4da630e) with the step limit raised from 0.5 to 2 ns stops every time, at the
+    deassert edge (11.697 us) and, once past it, at the assert edge (14.268 us), each with
+    'cause unrecorded' and a step of delmin / 8: Newton failed at the least step. Runs of that
+    deck (signoff sim, one each): the input bridge's delay at 20 ps, the DAC bridge's edges at
+    200 ps, itl4 = 50, cshunt = 0.1 fF, 1 Tohm on the ten hysteresis steering nodes of
+    los_tdac, or on all inner nets of los_tdac, los_comp, los_filt or los_analog: each stopped
+    at the same edge. The logic's output delay at 1 or 2 ns (so that no output cuts a step
+    back): past the first edge, stopped at the second. 1 Tohm on all inner nets of los_bias, on
+    one half of los_rect's, or on every node (ngspice's rshunt): no stop; 1 Tohm on one of
+    los_bias's two inner nets, or on the other half of los_rect's: past the first edge, stopped
+    at the second. So the stop hangs on the numbers near the edge, and what clears it in this
+    deck is not shown to remove the cause. Taken: rshunt = 1e12 in every bench, as it is
+    physical (below any junction's leakage) and cleared both edges here. Listed
+    (mismatch_stops) until make mismatch-corners runs without a stop.
