@@ -191,7 +191,8 @@ operating points at tt and at ss, 1.08 V, 100 C.
      - serious
      - Open. A bias loop through an rhigh T-network held the headroom in every sample but
        cost phase margin (47 degrees at ss_cold) and a 36 us settling after EN, and was not
-       taken (doc/failures.md, item 43); listed in signoff/pending (booster_bias).
+       taken (doc/failures.md, item 43); listed in signoff/pending (booster_bias). The
+       booster now runs at 60 uA from a 1/12 replica (item 53); its bias is still open loop.
      - None yet: flat at ss, 1.08 V, 100 C with mismatch samples is the run that shows it.
    * - D2
      - ff, 1.08 V, 100 C, bcs: the NMOS pair keeps 26 mV of headroom at rest, because the

@@ -48,13 +48,11 @@ doc/blocks.md is the reference manual of the blocks.
 ## Results
 
 The core los_rect is drawn and signed off alone (signoff/rect.toml): zero DRC errors, an LVS
-match and its extracted block's 500 MHz row. The whole-circuit sign-off (signoff/los.toml) still
-simulates every leaf as its hand-written schematic, because the extracted core made each deck
-several times slower (doc/failures.md, item 46; signoff/pending, rect_extracted). `make test`
-prints both sign-off tables. The figures below are from the runs named with them, on the
-schematic unless they say extracted, and the cells of those commits simulate as this commit's
-(later changes touched comments, the plate order of cap_cmim, which its model does not see, and
-the benches' own checks).
+match and its extracted block's 500 MHz row. The whole-circuit sign-off (signoff/los.toml)
+simulates that core as Magic extracts it (C only), its parallel fingers merged into multiplied
+instances by layout/pex_reduce.py (`make pex`), and the other leaves as their hand-written
+schematics. `make test` prints both sign-off tables. The figures below are from the runs named
+with them; "extracted" marks those that simulated the drawn core.
 
 | figure (limit) | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
@@ -79,19 +77,21 @@ are in the sign-off table that `make test` prints.
 ### Records outside CI
 
 `make crossings` runs each block's shortest bench and thr at code 5 at the crossings of the
-specification's ranges (benches/records.toml). Run on commit 4d1e672, schematic; dac again on
-commit 201bd46, after its bench's map was corrected:
+specification's ranges (benches/records.toml). Run on the extracted core: the blocks on commit
+4da630e, thr on commit 010bff5 (the same circuit, with rshunt in every bench):
 
 | crossing | flat drop | stab PM / GM | head least | comp hysteresis on / off | dac error | thr code 5: assert, hysteresis |
 |---|---|---|---|---|---|---|
-| ss, 1.08 V, 100 C | -0.88 dB | 62.1 deg / 56.8 dB | 8.9 mV, missed | 12.4 / 0.24 mV | 0.09 % | +0.60 %, 3.09 dB |
-| ff, 1.08 V, -20 C | +1.20 dB | 62.1 deg / 54.0 dB | 73.0 mV | 9.79 / 0.21 mV | 0.22 % | +0.68 %, 3.03 dB |
-| ff, 1.08 V, 100 C | -0.89 dB | 65.4 deg / 54.5 dB | 20.6 mV, missed | 10.2 / 0.22 mV | 0.84 % | +0.73 %, 3.12 dB |
-| ss_cold with bcs passives | +0.19 dB | 61.2 deg / 54.7 dB | 70.5 mV | 9.91 / 0.23 mV | 0.46 % | -2.55 %, 3.11 dB |
-| ff_hot with wcs passives | +0.17 dB | 61.7 deg / 55.3 dB | 47.6 mV, missed | stopped ('timestep too small') | 1.28 % | +1.59 %, 3.06 dB |
+| ss, 1.08 V, 100 C | -1.43 dB | 58.2 deg / 39.1 dB | 18.2 mV, missed | 12.4 / 0.24 mV | 0.09 % | +0.72 %, 3.11 dB |
+| ff, 1.08 V, -20 C | +0.87 dB | 57.9 deg / 39.4 dB | 76.9 mV | 9.79 / 0.21 mV | 0.22 % | +0.70 %, 3.04 dB |
+| ff, 1.08 V, 100 C | -1.24 dB | 62.6 deg / 42.4 dB | 24.7 mV, missed | 10.2 / 0.22 mV | 0.84 % | +0.87 %, 3.12 dB |
+| ss_cold with bcs passives | -0.35 dB | 56.9 deg / 37.1 dB | 73.3 mV | 9.91 / 0.23 mV | 0.46 % | -2.54 %, 3.12 dB |
+| ff_hot with wcs passives | -0.16 dB | 59.8 deg / 40.2 dB | 57.2 mV | stopped ('timestep too small') | 1.28 % | +1.54 %, 3.09 dB |
 
-The three headroom misses and the comparator bench's stop are listed in signoff/pending
-(crossing_headroom, crossing_comp_stop).
+The two headroom misses and the comparator bench's stop are listed in signoff/pending
+(crossing_headroom, crossing_comp_stop). The same crossings on the schematic with the earlier
+booster (commit 4d1e672) had flat within -0.89 to +1.20 dB and headroom misses of 8.9, 20.6 and
+47.6 mV at the first, third and last.
 
 `make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch samples
 at ss_cold and ff_hot (commit 7d1feb4, schematic):
@@ -119,18 +119,19 @@ code 5 and tt. On commit 4d1e672: assert 40.735 against 40.680 uA (+0.136 %, lim
 deassert 57.694 against 57.720 uA (-0.046 %).
 
 Known bench problem: earlier sign-off runs stopped a whole-circuit deck with 'timestep too small'
-where SIG switched, about one run in 45. The stop that `make phases` found was in the
-comparator's hysteresis loop, whose inner nets had no capacitance; they now carry estimated
-wire loads (doc/failures.md, item 41), and no run of `make phases` stopped since. The stops
-at ff_hot in `make mismatch-corners` show that another cause remains.
+where SIG switched, about one run in 45. A deck made to stop every time shows that the stop
+hangs on the numbers near the edge; 1 Tohm from every node to ground (rshunt, now in every
+bench) cleared it there, but that it removes the cause is not shown (doc/failures.md, item 54;
+signoff/pending, mismatch_stops).
 
 ## Commands
 
 - `make` builds what the benches need: the Icarus images of the logic and of the bench
   wrappers around it (build/*.vvp).
 - `make layout` draws los_rect (build/gds/los_rect.gds, never committed); `make rules` checks
-  LU.b and the wide-metal spacings on it with layout/check_rules.py; `make picture` remakes
-  doc/los_rect_layout.png.
+  LU.b and the wide-metal spacings on it with layout/check_rules.py; `make pex` extracts it
+  (the sign-off tool's extractor) and merges its fingers (build/pex/los_rect.spice, the netlist
+  that signoff/los.toml simulates); `make picture` remakes doc/los_rect_layout.png.
 - `make test` is the test command (it is what .ci/run calls): the project's own tests (the
   bench scripts and the rule check with pytest, the logic with Icarus), the rule check on
   los_rect, then `signoff run signoff/rect.toml` and `signoff run signoff/los.toml`, then the

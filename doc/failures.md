@@ -369,5 +369,13 @@ from bench-side mirror diodes), on the layout branch's commits named.
     los_bias's two inner nets, or on the other half of los_rect's: past the first edge, stopped
     at the second. So the stop hangs on the numbers near the edge, and what clears it in this
     deck is not shown to remove the cause. Taken: rshunt = 1e12 in every bench, as it is
-    physical (below any junction's leakage) and cleared both edges here. Listed
-    (mismatch_stops) until make mismatch-corners runs without a stop.
+    physical (below any junction's leakage) and cleared both edges here. It did not remove
+    the stops: the sign-off run of commit 010bff5 (.ci/run on a clean clone) stopped thr at
+    tt in three of its 16 mismatch samples (code 5 sample 8 at 14.26 us, code 15 samples 3
+    and 8 at 11.61 us), again at SIG's edges. Further runs of the repeating deck: LOS made a
+    register output (a copy of the logic for the test only), the DAC's hysteresis segment
+    held off, or the comparator's own hysteresis off: each still stopped, so neither the
+    logic's output path nor either hysteresis loop is the cause. The comparator's inner wire
+    loads at 10 fF (all, or only its output stage, or only its input side) or at 3 fF: no
+    stop; but with 3 fF the 16 samples at tt stopped in code 15 sample 6 (11.54 us). So each
+    change moves which runs stop. Listed (threshold_40_80_mismatch, mismatch_stops).
