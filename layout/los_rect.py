@@ -1,7 +1,15 @@
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
+
+# the kit's PCell library writes and removes fixed-name modules in the temp folder, so two
+# builds at once (the sign-off's fault copies) must not share it
+tempfile.tempdir = tempfile.mkdtemp(prefix="los_rect_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]

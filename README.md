@@ -93,6 +93,10 @@ The two headroom misses and the comparator bench's stop are listed in signoff/pe
 booster (commit 4d1e672) had flat within -0.89 to +1.20 dB and headroom misses of 8.9, 20.6 and
 47.6 mV at the first, third and last.
 
+The three records below ran on the schematic of los_rect with the earlier booster (40 uA,
+150 and 216 fF), before the whole-circuit benches simulated the extracted core; they were not
+run again on it.
+
 `make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch samples
 at ss_cold and ff_hot (commit 7d1feb4, schematic):
 
@@ -118,11 +122,14 @@ sub-cycle delays and CLK stopped after RDY. On commit 220c2db all 20 runs ran to
 code 5 and tt. On commit 4d1e672: assert 40.735 against 40.680 uA (+0.136 %, limit 0.5 %),
 deassert 57.694 against 57.720 uA (-0.046 %).
 
-Known bench problem: earlier sign-off runs stopped a whole-circuit deck with 'timestep too small'
-where SIG switched, about one run in 45. A deck made to stop every time shows that the stop
-hangs on the numbers near the edge; 1 Tohm from every node to ground (rshunt, now in every
-bench) cleared it there, but that it removes the cause is not shown (doc/failures.md, item 54;
-signoff/pending, mismatch_stops).
+Known bench problem: whole-circuit runs stop with 'timestep too small' at an edge of SIG in a
+few mismatch samples (three of the 16 thr samples in the sign-off run). A deck made to stop
+every time shows that each change to the circuit's numbers moves which runs stop, and that
+neither the logic's output path nor either hysteresis loop is the cause; the cause is not found
+(doc/failures.md, items 51 and 54; signoff/pending, mismatch_stops and
+threshold_40_80_mismatch). Every bench has rshunt (1 Tohm from every node to ground, below any
+junction's leakage): it cleared the deck that stopped every time, but not the sign-off run's
+stops.
 
 ## Commands
 
