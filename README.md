@@ -56,23 +56,25 @@ with them; "extracted" marks those that simulated the drawn core.
 
 | figure (limit) | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | +3.1 / +1.8 / +0.5 % | -1.5 / -1.0 / -1.3 % | +0.8 / +1.5 / +0.8 % | thr, commit f2820e4 |
-| hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 2.95 / 3.02 / 2.96 dB | 2.99 / 3.04 / 2.96 dB | 3.11 / 3.09 / 2.98 dB | thr, commit f2820e4 |
-| whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top, commit f2820e4 |
-| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.188 / 0.141 us | 0.200 / 0.168 us | 0.175 / 0.121 us | top, commit f2820e4 |
-| supply current after calibration (1 mA at tt) | 0.345 mA | 0.300 mA | 0.399 mA | top, commit f2820e4 |
-| supply current with EN low (project 10 uA) | | | 5.06 uA | top, commit 8ff5a58 |
-| calibration: cycles, trim code | 186, 32 | 186, 30 | 186, 32 | top, commit f2820e4 |
-| 500 MHz against 10 MHz (1.5 dB) | +1.00 dB | +0.38 dB | -0.37 dB | flat, commit f97393f |
-| booster loop: phase / gain margin (45 deg / 10 dB) | 61.8 / 55.0 | 57.5 / 55.8 | 64.0 / 54.1 | stab, commit f97393f |
-| least headroom, rest, balances and peaks (project 50 mV) | 83.5 mV | 74.9 mV | 57.3 mV | head, commit f97393f |
-| threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, commit 201bd46 |
-| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.13 dB | | | rect, extracted, commit cbc95b0 |
+| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.54 / +0.21 / -0.30 % | -1.31 / -0.89 / -1.26 % | +0.91 / +1.51 / +0.82 % | thr, sign-off run of commit 60efa56, extracted |
+| hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr, sign-off run of commit 60efa56, extracted |
+| whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top, sign-off run of commit 60efa56, extracted |
+| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.193 / 0.152 us | 0.232 / 0.176 us | 0.182 / 0.127 us | top, sign-off run of commit 60efa56, extracted |
+| supply current after calibration (1 mA at tt) | 0.365 mA | 0.320 mA | 0.420 mA | top, sign-off run of commit 60efa56, extracted |
+| supply current with EN low (project 10 uA) | 0.92 uA | 0.36 uA | 5.09 uA | top, sign-off run of commit 60efa56, extracted |
+| calibration: cycles, trim code | 186, 31 | 186, 30 | 186, 32 | top, sign-off run of commit 60efa56, extracted |
+| calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal, sign-off run of commit 60efa56, extracted |
+| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.01 to +0.32 uA | +0.008 uA | -0.0005 uA | offset, sign-off run of commit 60efa56, extracted |
+| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.63 dB | -0.17 dB | -0.76 dB | flat, sign-off run of commit 60efa56, extracted |
+| booster loop: phase / gain margin (45 deg / 10 dB) | 57.7 / 39.7 | 54.2 / 35.4 | 62.4 / 42.6 | stab, sign-off run of commit 60efa56, extracted |
+| least headroom, rest, balances and peaks (project 50 mV) | 85.3 mV | 86.3 mV | 59.3 mV | head, sign-off run of commit 60efa56, extracted |
+| threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, sign-off run of commit 60efa56 |
+| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.77 dB | | | rect, sign-off run of commit 60efa56, extracted |
 
-At tt the flat, stab and head figures were the same on commit 8ff5a58, after the filter's loads
-got their EN switches. The calibration ended on the best code of its sweep at tt, ss_cold and
-ff_hot on commit 3c49601, before the rectifier's corner changes (doc/failures.md, item 39). The EN-low current at tt and ss_cold, and every row's mismatch samples,
-are in the sign-off table that `make test` prints.
+The sign-off run of commit 60efa56 is .ci/run on a clean clone with an empty HOME: SIGNOFF PASS
+for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml, 1536 s on 8 cores. Three of its
+16 thr mismatch samples at tt stopped (see the known bench problem below); the other rows, and
+every row's mismatch samples, are in the sign-off table that `make test` prints.
 
 ### Records outside CI
 
@@ -93,9 +95,9 @@ The two headroom misses and the comparator bench's stop are listed in signoff/pe
 booster (commit 4d1e672) had flat within -0.89 to +1.20 dB and headroom misses of 8.9, 20.6 and
 47.6 mV at the first, third and last.
 
-The three records below ran on the schematic of los_rect with the earlier booster (40 uA,
-150 and 216 fF), before the whole-circuit benches simulated the extracted core; they were not
-run again on it.
+The two records below ran on the schematic of los_rect with the earlier booster (40 uA,
+150 and 216 fF), before the whole-circuit benches simulated the extracted core; `make phases`
+was run again on the extracted core (below), `make mismatch-corners` was not.
 
 `make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch samples
 at ss_cold and ff_hot (commit 7d1feb4, schematic):
@@ -119,8 +121,9 @@ sub-cycle delays and CLK stopped after RDY. On commit 220c2db all 20 runs ran to
 (design review F11 asks for at most 4 minutes).
 
 `make thr-check` compares thr's ramp levels with a bisection by held amplitudes (thrhold), at
-code 5 and tt. On commit 4d1e672: assert 40.735 against 40.680 uA (+0.136 %, limit 0.5 %),
-deassert 57.694 against 57.720 uA (-0.046 %).
+code 5 and tt. On commit 60efa56, extracted core: assert 40.083 against 40.080 uA (+0.008 %,
+limit 0.5 %), deassert 57.153 against 57.120 uA (+0.058 %). On commit 4d1e672 (schematic):
++0.136 % and -0.046 %.
 
 Known bench problem: whole-circuit runs stop with 'timestep too small' at an edge of SIG in a
 few mismatch samples (three of the 16 thr samples in the sign-off run). A deck made to stop

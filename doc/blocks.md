@@ -110,7 +110,7 @@ The nets run on Metal2 straps and Metal3 channel tracks below the row, and the f
 booster loop (X, AI, AO, AOC) have tracks of their own. Every port, and the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
 SN1, SN2), carry a label on Metal3 in the top cell.
 
-| figure (signoff run signoff/rect.toml, commit f211cc6) | value |
+| figure (signoff run signoff/rect.toml, sign-off run of commit 60efa56) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |

@@ -379,3 +379,10 @@ from bench-side mirror diodes), on the layout branch's commits named.
     loads at 10 fF (all, or only its output stage, or only its input side) or at 3 fF: no
     stop; but with 3 fF the 16 samples at tt stopped in code 15 sample 6 (11.54 us). So each
     change moves which runs stop. Listed (threshold_40_80_mismatch, mismatch_stops).
+55. **Two fault builds at once broke the layout script.** The sign-off run of commit e220c36
+    (.ci/run on a clean clone) failed pair_unit_swapped because its copy's `make layout` died
+    importing the kit's PCell library: FileNotFoundError on /tmp/via_stack_code_pre.py. Cause:
+    the library writes and removes its preprocessed modules under fixed names in the temp
+    folder, and with booster_on_dummy now in signoff/rect.toml too, the two faults' builds ran
+    at once and shared it. Fix: layout/los_rect.py gives the library a private temp folder
+    (the GDS is the same, compared with KLayout's LayoutDiff).
