@@ -95,9 +95,9 @@ The two headroom misses and the comparator bench's stop are listed in signoff/pe
 booster (commit 4d1e672) had flat within -0.89 to +1.20 dB and headroom misses of 8.9, 20.6 and
 47.6 mV at the first, third and last.
 
-The two records below ran on the schematic of los_rect with the earlier booster (40 uA,
-150 and 216 fF), before the whole-circuit benches simulated the extracted core; `make phases`
-was run again on the extracted core (below), `make mismatch-corners` was not.
+The record below ran on the schematic of los_rect with the earlier booster (40 uA, 150 and
+216 fF), before the whole-circuit benches simulated the extracted core; it was not run again
+on it.
 
 `make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch samples
 at ss_cold and ff_hot (commit 7d1feb4, schematic):
@@ -116,9 +116,10 @@ release), thr code 15 samples 2, 5 and 6 at 11.54 to 14.23 us (on the ramps), an
 at 0.54 us. They are listed in signoff/pending (mismatch_stops).
 
 `make phases` runs top, offset, cal and calsig, and thr at code 5, at tt with EN moved by four
-sub-cycle delays and CLK stopped after RDY. On commit 220c2db all 20 runs ran to the end (thr
-163 to 167 s each, three runs sharing the machine). One run of thr alone takes 165 s at tt
-(design review F11 asks for at most 4 minutes).
+sub-cycle delays and CLK stopped after RDY. On commit 60efa56, extracted core, all 20 runs ran
+to the end (thr 194 to 213 s each, five runs sharing the machine); on commit 220c2db
+(schematic) too. One run of thr takes 223 s at tt on the extracted core in `make thr-check`, two
+runs sharing the machine (design review F11 asks for at most 4 minutes).
 
 `make thr-check` compares thr's ramp levels with a bisection by held amplitudes (thrhold), at
 code 5 and tt. On commit 60efa56, extracted core: assert 40.083 against 40.080 uA (+0.008 %,
