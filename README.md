@@ -95,25 +95,22 @@ The two headroom misses and the comparator bench's stop are listed in signoff/pe
 booster (commit 4d1e672) had flat within -0.89 to +1.20 dB and headroom misses of 8.9, 20.6 and
 47.6 mV at the first, third and last.
 
-The record below ran on the schematic of los_rect with the earlier booster (40 uA, 150 and
-216 fF), before the whole-circuit benches simulated the extracted core; it was not run again
-on it.
-
 `make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch samples
-at ss_cold and ff_hot (commit 7d1feb4, schematic):
+at ss_cold and ff_hot. On commit 9a3e7df (the circuit of 60efa56), extracted core:
 
 | run | ss_cold, 8 samples | ff_hot, 8 samples |
 |---|---|---|
-| assert error, code 5 (10 %) | -4.49 to -0.43 % | -0.55 to +2.64 % (7 ran) |
-| assert error, code 15 (10 %) | -4.24 to -0.78 % | -0.99 to +1.20 % (5 ran) |
-| hysteresis, codes 5 and 15 (2 to 4 dB) | 2.95 to 3.12 dB | 2.98 to 3.12 dB |
-| offset after calibration (2 uA) | +0.09 to +0.36 uA | -0.24 to +0.16 uA (7 ran) |
-| offset before trim (12 uA trim range) | -6.28 to +2.98 uA | -5.56 to +3.96 uA (7 ran) |
+| assert error, code 5 (10 %) | -1.84 to +0.84 % | -0.36 to +3.51 % |
+| assert error, code 15 (10 %) | -1.91 to -0.04 % (7 ran) | -0.28 to +2.14 % |
+| hysteresis, codes 5 and 15 (2 to 4 dB) | 2.97 to 3.09 dB | 2.97 to 3.14 dB |
+| offset after calibration (2 uA) | -0.12 to +0.07 uA | -0.30 to +0.08 uA (7 ran) |
+| offset before trim (12 uA trim range) | -3.94 to +2.03 uA | -4.33 to +2.88 uA (7 ran) |
 
-Every sample that ran is inside the specification's limits. Five of the 48 runs stopped with
-'timestep too small' and gave no figure, all at ff_hot: thr code 5 sample 1 at 9.12 us (near the
-release), thr code 15 samples 2, 5 and 6 at 11.54 to 14.23 us (on the ramps), and offset sample 4
-at 0.54 us. They are listed in signoff/pending (mismatch_stops).
+Every sample that ran is inside the specification's limits. Two of the 48 runs stopped with
+'timestep too small' and gave no figure: thr at ss_cold code 15 sample 7 at 14.36 us (on the
+assert ramp) and offset at ff_hot sample 5 at 0.52 us (in the start wait). They are listed in
+signoff/pending (mismatch_stops). On commit 7d1feb4 (schematic, earlier booster) five of the 48
+runs stopped, all at ff_hot, and every sample that ran was inside the limits.
 
 `make phases` runs top, offset, cal and calsig, and thr at code 5, at tt with EN moved by four
 sub-cycle delays and CLK stopped after RDY. On commit 60efa56, extracted core, all 20 runs ran
