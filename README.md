@@ -123,8 +123,9 @@ code 5 and tt. On commit 60efa56, extracted core: assert 40.083 against 40.080 u
 limit 0.5 %), deassert 57.153 against 57.120 uA (+0.058 %). On commit 4d1e672 (schematic):
 +0.136 % and -0.046 %.
 
-Known bench problem: whole-circuit runs stop with 'timestep too small' at an edge of SIG in a
-few mismatch samples (three of the 16 thr samples in the sign-off run). A deck made to stop
+Known bench problem: whole-circuit runs stop with 'timestep too small' in a few mismatch
+samples, most at an edge of SIG (three of the 16 thr samples in the sign-off run, two of the 48
+runs of `make mismatch-corners`). A deck made to stop
 every time shows that each change to the circuit's numbers moves which runs stop, and that
 neither the logic's output path nor either hysteresis loop is the cause; the cause is not found
 (doc/failures.md, items 51 and 54; signoff/pending, mismatch_stops and

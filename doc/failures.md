@@ -378,7 +378,9 @@ from bench-side mirror diodes), on the layout branch's commits named.
     logic's output path nor either hysteresis loop is the cause. The comparator's inner wire
     loads at 10 fF (all, or only its output stage, or only its input side) or at 3 fF: no
     stop; but with 3 fF the 16 samples at tt stopped in code 15 sample 6 (11.54 us). So each
-    change moves which runs stop. Listed (threshold_40_80_mismatch, mismatch_stops).
+    change moves which runs stop. make mismatch-corners on commit 9a3e7df then stopped two of
+    its 48 runs (thr at ss_cold code 15 sample 7 at 14.36 us; offset at ff_hot sample 5 at
+    0.52 us). Listed (threshold_40_80_mismatch, mismatch_stops).
 55. **Two fault builds at once broke the layout script.** The sign-off run of commit e220c36
     (.ci/run on a clean clone) failed pair_unit_swapped because its copy's `make layout` died
     importing the kit's PCell library: FileNotFoundError on /tmp/via_stack_code_pre.py. Cause:
