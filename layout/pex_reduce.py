@@ -1,15 +1,3 @@
-"""Merge the MOS fingers of Magic's C-only extraction into multiplied instances: the netlist
-that the whole-circuit benches simulate for a drawn core.
-
-    python3 layout/pex_reduce.py IN.spice OUT.spice
-
-Magic writes each drawn finger as its own transistor (290 in los_rect). Fingers that share
-drain and source (either way round), gate, bulk, model, w and l become one instance with
-m = their count; ad/as/pd/ps are the fingers' mean, so the summed junction area and perimeter
-stay as drawn. A finger whose four terminals are one net (a tied dummy) carries no current and
-is dropped. Every net, resistor segment, MIM and wiring capacitor stays as Magic wrote it.
-The output's first line says that this script wrote it.
-"""
 import re
 import sys
 from collections import OrderedDict
@@ -68,12 +56,13 @@ def reduce(text):
             continue
         n_fingers += 1
         d, g, s, b, model = t[1:6]
-        if len({d, g, s, b}) == 1:
+        if len({d, g, s, b}) == 1:  # tied dummy: carries no current
             n_tied += 1
             continue
         par = dict(p.split("=", 1) for p in t[6:])
         if "m" in par or "ng" in par or "nf" in par:
             raise ValueError(f"already multiplied: {ln}")
+        # fingers drawn either way round: the areas follow drain and source
         sd = tuple(sorted((d, s)))
         if sd != (d, s):
             par["ad"], par["as"] = par["as"], par["ad"]
@@ -83,6 +72,7 @@ def reduce(text):
     mos = []
     for i, ((model, (d, s), g, b, w, l), fingers) in enumerate(groups.items()):
         n = len(fingers)
+        # the fingers' mean, so m times it keeps the drawn totals
         mean = {k: sum(value(f[k]) for f in fingers) / n for k in ("ad", "as", "pd", "ps")}
         rest = " ".join(f"{k}={v}" for k, v in fingers[0].items() if k not in ("w", "l", "ad", "as", "pd", "ps"))
         mos.append(

@@ -68,7 +68,7 @@ with them; "extracted" marks those that simulated the drawn core.
 | 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.63 dB | -0.17 dB | -0.76 dB | flat, sign-off run of commit 60efa56, extracted |
 | booster loop: phase / gain margin (45 deg / 10 dB) | 57.7 / 39.7 | 54.2 / 35.4 | 62.4 / 42.6 | stab, sign-off run of commit 60efa56, extracted |
 | least headroom, rest, balances and peaks (project 50 mV) | 85.3 mV | 86.3 mV | 59.3 mV | head, sign-off run of commit 60efa56, extracted |
-| threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, sign-off run of commit 60efa56 |
+| threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, sign-off run of commit 60efa56, schematic (no los_rect in it) |
 | extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.77 dB | | | rect, sign-off run of commit 60efa56, extracted |
 
 The sign-off run of commit 60efa56 is .ci/run on a clean clone with an empty HOME: SIGNOFF PASS
@@ -79,8 +79,9 @@ every row's mismatch samples, are in the sign-off table that `make test` prints.
 ### Records outside CI
 
 `make crossings` runs each block's shortest bench and thr at code 5 at the crossings of the
-specification's ranges (benches/records.toml). Run on the extracted core: the blocks on commit
-4da630e, thr on commit 010bff5 (the same circuit, with rshunt in every bench):
+specification's ranges (benches/records.toml). Run on the extracted core (comp and dac hold no
+los_rect and are schematic): the blocks on commit 4da630e, thr on commit 010bff5 (the same
+circuit, with rshunt in every bench):
 
 | crossing | flat drop | stab PM / GM | head least | comp hysteresis on / off | dac error | thr code 5: assert, hysteresis |
 |---|---|---|---|---|---|---|

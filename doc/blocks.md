@@ -118,8 +118,11 @@ SN1, SN2), carry a label on Metal3 in the top cell.
 | rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted, tt | +0.77 dB |
 
 The whole-circuit benches (signoff/los.toml) simulate this core as Magic extracts it (C only),
-with each group of parallel fingers merged into one multiplied instance by
-layout/pex_reduce.py (`make pex`); every net, resistor segment and wiring capacitor stays. They
+with each group of parallel fingers (same drain and source either way round, gate, bulk, model,
+w and l) merged into one instance with m = their count by layout/pex_reduce.py (`make pex`).
+Its ad, as, pd and ps are the fingers' mean, so the drawn totals stay; fingers with all four
+terminals on one net carry no current and are dropped; every net, resistor segment and wiring
+capacitor stays. They
 run with KLU, whose ordering keeps the extraction's coupling capacitors from filling the
 factors (doc/failures.md, item 52).
 
