@@ -50,6 +50,11 @@ picture: doc/los_rect_layout.png
 doc/los_rect_layout.png: layout/plot.py $(BUILD)/gds/los_rect.gds
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/gds/los_rect.gds $@
 
+# los_cal through the kit's stock OpenROAD flow; results in build/flow.
+.PHONY: flow
+flow:
+	$(PYTHON_EXE) flow/run.py
+
 # Self-checking Icarus bench of the calibration logic.
 rtl-test:
 	sh tests/rtl/run.sh

@@ -41,6 +41,12 @@ def route_violations(metrics_text):
     return value
 
 
+def read_route_violations(path):
+    if not path.is_file():
+        raise FigureError(f"missing route metrics {path}")
+    return route_violations(path.read_text())
+
+
 def worst_slack_ns(sta_output):
     """The slack that the STA script prints, in ns (the kit's Liberty unit)."""
     values = []
@@ -75,12 +81,19 @@ def run_flow(env):
         return subprocess.run(command, cwd=WORK, env=env, stdout=log, stderr=subprocess.STDOUT).returncode
 
 
+def openroad(env):
+    bundled = pathlib.Path(env["FLOW_HOME"]).parent / "tools" / "install" / "OpenROAD" / "bin" / "openroad"
+    if env.get("OPENROAD_EXE"):
+        return env["OPENROAD_EXE"]
+    return str(bundled) if os.access(bundled, os.X_OK) else "openroad"
+
+
 def run_sta(env, results, corner, lib, path):
     script = WORK / f"sta_{corner}.tcl"
     script.write_text(STA_TCL.format(
         lib=lib, odb=results / "6_final.odb", sdc=FLOW_DIR / "los_cal.sdc",
         spef=results / "6_final.spef", path=path, report=WORK / f"sta_{corner}.rpt"))
-    done = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=WORK, env=env,
+    done = subprocess.run([openroad(env), "-no_init", "-exit", str(script)], cwd=WORK, env=env,
                           capture_output=True, text=True)
     (WORK / f"sta_{corner}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -104,10 +117,7 @@ def main():
         return 1
 
     try:
-        metrics = logs / "5_2_route.json"
-        if not metrics.exists():
-            raise FigureError(f"missing {metrics}")
-        violations = route_violations(metrics.read_text())
+        violations = read_route_violations(logs / "5_2_route.json")
         setup = run_sta(env, results, "slow", platform_lib / "sg13g2_stdcell_slow_1p08V_125C.lib", "max")
         hold = run_sta(env, results, "fast", platform_lib / "sg13g2_stdcell_fast_1p32V_m40C.lib", "min")
     except FigureError as error:
