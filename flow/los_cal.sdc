@@ -21,4 +21,6 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # en and sig are asynchronous to clk. en clears every register at once and its release
 # reaches the state through a two-flop synchroniser, so recovery and removal are not timed.
 # sig is sampled by its own two flops and reaches los through one gate with no clock.
+# The input delay only keeps check_setup clean; the false path overrides it.
+set_input_delay -clock clk 0.0 [get_ports {en sig}]
 set_false_path -from [get_ports {en sig}]
