@@ -2,7 +2,7 @@
 * writes dc sweeps as tables and prints the transient figures as "name = number"
 
 .param fin=50e6 afix=0 dacrun=1
-.param tstair=0.5e-6 tst=0.3e-6
+.param tstair=0.45e-6 tst=0.3e-6
 
 vsup vs 0 {vdd}
 rsup vs VDD 1
@@ -16,8 +16,7 @@ csrc IIN 0 40f
 venv env 0 pwl(0 {afix} {tst} {afix} {tst+1n} 10 {tst+tstair} 10 {tst+tstair+1n} 20
 + {tst+2*tstair} 20 {tst+2*tstair+1n} 28.28 {tst+3*tstair} 28.28 {tst+3*tstair+1n} 40
 + {tst+4*tstair} 40 {tst+4*tstair+1n} 56.57 {tst+5*tstair} 56.57 {tst+5*tstair+1n} 80
-+ {tst+6*tstair} 80 {tst+6*tstair+1n} 113.1 {tst+7*tstair} 113.1 {tst+7*tstair+1n} 140
-+ {tst+8*tstair} 140)
++ {tst+6*tstair} 80 {tst+6*tstair+1n} 113.1 {tst+7*tstair} 113.1)
 bin 0 IIN i=1e-6*v(env)*sin(2*pi*fin*time)
 
 * DAC codes 0 to 31, 30 ns each from 10 ns, as a binary count of 200 ps edges (bit 4 is
@@ -82,17 +81,17 @@ meas tran u0 avg vd from=2.04u to=2.06u
 meas tran u1 avg vd from=2.12u to=2.14u
 meas tran u2 avg vd from=2.20u to=2.22u
 
-* amplitude stair at 50 MHz, a step each 0.5 us after 0.3 us at rest
+* amplitude stair at 50 MHz, a step each 0.45 us after 0.3 us at rest
 alterparam tst = 0.3e-6
 alterparam dacrun = 0
 reset
-tran 0.25n 4.3u 0 0.5n
+tran 0.25n 3.45u 0 0.5n
 let vr = v(xana.rp) - v(xana.rn)
 meas tran vr_0 avg vr from=0.15u to=0.3u
 let c = 1
-while c < 9
-  let tb = 0.1u + 0.5u*c
-  let te = 0.3u + 0.5u*c
+while c < 8
+  let tb = 0.15u + 0.45u*c
+  let te = 0.3u + 0.45u*c
   meas tran vr_$&c avg vr from=$&tb to=$&te
   let c = c + 1
 end
@@ -112,7 +111,7 @@ let vr = v(xana.rp) - v(xana.rn)
 meas tran vr_f200 avg vr from=40n to=60n
 alterparam fin = 500e6
 reset
-tran 10p 60n 0 10p
+tran 20p 60n 0 20p
 let vr = v(xana.rp) - v(xana.rn)
 meas tran vr_f500 avg vr from=40n to=60n
 alterparam afix = 0

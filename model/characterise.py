@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-STAIR_UA = [10.0, 20.0, 28.28, 40.0, 56.57, 80.0, 113.1, 140.0]
+STAIR_UA = [10.0, 20.0, 28.28, 40.0, 56.57, 80.0, 113.1]
 FREQ_MHZ = [10.0, 50.0, 200.0, 500.0]
 STEP_NS = 80.0
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -151,7 +151,7 @@ def chain_parameters(folder, includes):
 
     p["tau_ns"] = time_constant_ns(*need(found, "u0", "u1", "u2"))
 
-    stair = need(found, *[f"vr_{k}" for k in range(9)])
+    stair = need(found, *[f"vr_{k}" for k in range(len(STAIR_UA) + 1)])
     means = [(v - stair[0]) / r_ohm * 1e6 for v in stair[1:]]
     p["gain"], p["iq_ua"] = fit_class_ab(STAIR_UA, means)
     p["fit_err_pct_max"] = max(abs(100.0 * (p["gain"] * class_ab_mean(a, p["iq_ua"]) / m - 1.0))
