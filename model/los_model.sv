@@ -14,29 +14,29 @@ module los_model (
     output logic [5:0] trim
 );
 
-  // parameters at tt, extracted core (model bench); +los_params=FILE replaces them
-  real gain         = 1.007;   // rectified mean against the class-AB law
-  real iq_ua        = 3.70;    // diode rest current of the class-AB law
+  // tt, extracted core: the model bench's run of commit 5f28580; +los_params=FILE replaces them
+  real gain          = 1.006;   // rectified mean against the class-AB law
+  real iq_ua         = 3.66;    // diode rest current of the class-AB law
   real fpoint_mhz [4] = '{10.0, 50.0, 200.0, 500.0};
-  real fgain      [4] = '{0.993, 1.000, 1.051, 1.083};
-  real ithr_ua    [16];        // threshold DAC by code
-  real ihys_ua    [16];        // hysteresis segment by code
-  real lsb_ua       = 0.4037;  // trim step
-  real offset_cal_ua = -0.265; // input-referred offset at code 32, CAL high
-  real offset_run_ua = -0.226; // the same with the input on the rectifier
-  real tau_ns       = 160.0;   // loaded filter
-  real trip_on_ua [2] = '{-0.89, 0.89};  // comparator trip points, HYON high (fall, rise)
-  real trip_off_ua[2] = '{-0.02, 0.02};  // HYON low
-  real delay_ns     = 17.5;    // comparator
+  real fgain      [4] = '{0.9913, 1.0, 1.0483, 1.0805};
+  real ithr_ua    [16] = '{  // threshold DAC by code
+      8.843, 11.374, 13.900, 16.430, 18.331, 20.865, 23.399, 25.932,
+      28.464, 30.998, 33.530, 36.062, 37.963, 40.495, 43.026, 45.558};
+  real ihys_ua    [16] = '{  // hysteresis segment by code
+      3.278, 4.507, 5.147, 6.408, 7.660, 8.910, 9.529, 10.781,
+      11.404, 12.660, 13.288, 14.546, 15.806, 17.066, 17.697, 18.957};
+  real lsb_ua        = 0.4037;  // trim step
+  real offset_cal_ua = -0.265;  // input-referred offset at code 32, CAL high
+  real offset_run_ua = -0.225;  // the same with the input on the rectifier
+  real tau_ns        = 159.8;   // loaded filter
+  real trip_on_ua [2] = '{-0.821, 0.945};  // comparator trip points, HYON high (fall, rise)
+  real trip_off_ua[2] = '{-0.020, 0.020};  // HYON low
+  real delay_ns      = 17.5;    // comparator
 
   real dt_ns = 1.0;            // integration step
 
   initial begin
     sig = 1'b0;
-    for (int c = 0; c < 16; c++) begin
-      ithr_ua[c] = 8.85 + 1.25 * c;
-      ihys_ua[c] = 3.3 + 0.55 * c;
-    end
     read_params();
   end
 
