@@ -24,3 +24,9 @@ vvp -n "$build/tb_sweep.vvp"
 iverilog -g2012 -Wall -s tb_thrhold -o "$build/tb_thrhold.vvp" \
     "$root/rtl/los_cal.sv" "$root/benches/rtl/los_thrhold_cosim.sv" "$root/tests/rtl/tb_thrhold.sv"
 vvp -n "$build/tb_thrhold.vvp"
+
+# The logic bench around the real-number model: its failed checks are a figure, not its exit code.
+sh "$root/tests/rtl/logic.sh" >"$build/logic.out"
+cat "$build/logic.out"
+grep -qx 'failures = 0' "$build/logic.out"
+grep -qx 'unknown_outputs = 0' "$build/logic.out"
