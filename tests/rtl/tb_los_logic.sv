@@ -52,16 +52,16 @@ module tb_los_logic;
     return x < 0 ? -x : x;
   endfunction
 
-  // watchers, live once EN is known
+  // watchers, live once EN is known; a run of unknown samples is one failed check
   logic watch = 1'b0;
+  int   unknown_before = 0;
 
   always @(negedge clk) begin
     int n;
-    n = unknown_bits();
-    if (watch && n != 0) begin
-      unknown_outputs += n;
-      fail("unknown output");
-    end
+    n = watch ? unknown_bits() : 0;
+    unknown_outputs += n;
+    if (n != 0 && unknown_before == 0) fail("unknown output");
+    unknown_before = n;
   end
 
   // nothing reaches LOS before RDY
