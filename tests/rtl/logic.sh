@@ -1,7 +1,4 @@
 #!/bin/sh
-# Logic bench: los_cal inside the real-number model, in Icarus. Prints its figures as
-# "name = number"; a failed check is the figure failures, so only a missing tool, a failed
-# compile or run, or a missing figure exits non-zero.
 set -u
 root=$(cd "$(dirname "$0")/../.." && pwd)
 work=${SIGNOFF_DIR:-$root/build/logic}
@@ -13,6 +10,8 @@ done
 mkdir -p "$work"
 iverilog -g2012 -Wall -s tb_los_logic -o "$work/tb_los_logic.vvp" \
     "$root/rtl/los_cal.sv" "$root/model/los_model.sv" "$root/tests/rtl/tb_los_logic.sv" || exit 1
+# A failed check is the figure failures, not an exit code: only a missing tool, a failed
+# compile or run, or a missing figure stops the script.
 vvp -n "$work/tb_los_logic.vvp" "$@" >"$work/logic.log" 2>&1
 status=$?
 cat "$work/logic.log"

@@ -126,7 +126,7 @@ module tb_los_logic;
 
   // one calibration at an offset; the code against the best the search can reach
   task automatic offset_case(input string name, input real offset_ua, input real phase_ns,
-                             input logic counted, output int code);
+                             output int code);
     int cycles, best, err;
     case_fail = 0;
     set_offset(offset_ua);
@@ -135,7 +135,7 @@ module tb_los_logic;
     code = int'(trim);
     err = code - best;
     if (abs_int(err) > 1) fail("code more than 1 LSB from the best");
-    if (counted && abs_int(err) > abs_int(worst_err)) worst_err = err;
+    if (abs_int(err) > abs_int(worst_err)) worst_err = err;
     $display("%-4s %-34s offset %7.3f uA  code %2d  best %2d  err %2d  cycles %3d",
              case_fail ? "FAIL" : "ok", name, offset_ua, code, best, err, cycles);
   endtask
@@ -198,20 +198,20 @@ module tb_los_logic;
 
   // near a code boundary: right with HYON low, wrong once the comparator keeps its hysteresis
   task automatic boundary_case();
-    int best, code, err;
+    int best, code, err, cycles;
     real offset_ua;
     thr = 4'd5;
     offset_ua = (37.0 - 32.0) * dut.lsb_ua + dut.trip_off_ua[0] - 0.01;
-    offset_case("just under a code boundary", offset_ua, 31.0, 1'b1, code);
+    offset_case("just under a code boundary", offset_ua, 31.0, code);
     offset_ua = (37.0 - 32.0) * dut.lsb_ua + dut.trip_off_ua[1] + 0.01;
-    offset_case("just over a code boundary", offset_ua, 23.0, 1'b1, code);
+    offset_case("just over a code boundary", offset_ua, 23.0, code);
 
     case_fail = 0;
     set_offset(offset_ua);
     best = best_code();
     dut.trip_off_ua[0] = dut.trip_on_ua[0];
     dut.trip_off_ua[1] = dut.trip_on_ua[1];
-    calibrate(23.0, code);
+    calibrate(23.0, cycles);
     dut.trip_off_ua[0] = trip_off0[0];
     dut.trip_off_ua[1] = trip_off0[1];
     code = int'(trim);
@@ -227,9 +227,9 @@ module tb_los_logic;
     int quiet, loud;
     thr = 4'd5;
     peak_ua = 0.0;
-    offset_case("reference, no input", 1.7, 29.0, 1'b1, quiet);
+    offset_case("reference, no input", 1.7, 29.0, quiet);
     peak_ua = 160.0;
-    offset_case("160 uA at 50 MHz during calibration", 1.7, 29.0, 1'b1, loud);
+    offset_case("160 uA at 50 MHz during calibration", 1.7, 29.0, loud);
     if (loud != quiet) fail("code moved by the input");
     #(8.0 * dut.tau_ns);
     if (los !== 1'b0) fail("LOS still high with 160 uA after RDY");
@@ -262,7 +262,7 @@ module tb_los_logic;
     #(4.0 * T_CLK) check_reset_values("200 ns after EN fell, no clock");
     $display("%-4s %-34s outputs reset with no clock", case_fail ? "FAIL" : "ok", name);
     peak_ua = 0.0;
-    offset_case({name, ", again"}, offset_ua, 41.0, 1'b1, code);
+    offset_case({name, ", again"}, offset_ua, 41.0, code);
   endtask
 
   // the clock stopped after RDY: LOS follows a 6 dB burst with no clock
@@ -272,7 +272,7 @@ module tb_los_logic;
     case_fail = 0;
     thr = 4'd5;
     set_offset(offset_cal0);
-    offset_case("before the clock stops", offset_cal0, 3.0, 1'b1, code);
+    offset_case("before the clock stops", offset_cal0, 3.0, code);
     repeat (4) @(posedge clk);
     clk_on = 1'b0;
     #(2.0 * T_CLK);
@@ -313,16 +313,16 @@ module tb_los_logic;
              "reset at power-up", unknown_outputs);
 
     // offsets across the trim range and beyond it
-    offset_case("offset -14 uA", -14.0, 5.0, 1'b1, code);
-    offset_case("offset -12.8 uA", -12.8, 12.5, 1'b1, code);
-    offset_case("offset -6 uA", -6.0, 24.9, 1'b1, code);
-    offset_case("offset -0.2 uA", -0.2, 37.0, 1'b1, code);
-    offset_case("offset 0", 0.0, 49.0, 1'b1, code);
-    offset_case("offset +0.2 uA", 0.2, 1.0, 1'b1, code);
-    offset_case("offset +6 uA", 6.0, 43.0, 1'b1, code);
-    offset_case("offset +12.4 uA", 12.4, 20.0, 1'b1, code);
-    offset_case("offset +14 uA", 14.0, 30.0, 1'b1, code);
-    offset_case("offset of the model", offset_cal0, 17.0, 1'b1, code);
+    offset_case("offset -14 uA", -14.0, 5.0, code);
+    offset_case("offset -12.8 uA", -12.8, 12.5, code);
+    offset_case("offset -6 uA", -6.0, 24.9, code);
+    offset_case("offset -0.2 uA", -0.2, 37.0, code);
+    offset_case("offset 0", 0.0, 49.0, code);
+    offset_case("offset +0.2 uA", 0.2, 1.0, code);
+    offset_case("offset +6 uA", 6.0, 43.0, code);
+    offset_case("offset +12.4 uA", 12.4, 20.0, code);
+    offset_case("offset +14 uA", 14.0, 30.0, code);
+    offset_case("offset of the model", offset_cal0, 17.0, code);
 
     boundary_case();
     release_levels_case(5);
