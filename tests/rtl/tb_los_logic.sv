@@ -306,10 +306,11 @@ module tb_los_logic;
     #10 en = 1'b0;
     #1;
     unknown_outputs += unknown_bits();
+    if (unknown_outputs != 0) fail("unknown output 1 ns after EN low at power-up");
     check_reset_values("1 ns after EN low at power-up");
     watch = 1'b1;
     thr = 4'd5;
-    $display("%-4s %-34s %0d unknown output bits", unknown_outputs ? "FAIL" : "ok",
+    $display("%-4s %-34s %0d unknown output bits", case_fail ? "FAIL" : "ok",
              "reset at power-up", unknown_outputs);
 
     // offsets across the trim range and beyond it
