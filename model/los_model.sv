@@ -35,10 +35,7 @@ module los_model (
 
   real dt_ns = 1.0;            // integration step
 
-  initial begin
-    sig = 1'b0;
-    read_params();
-  end
+  initial read_params();
 
   task automatic read_params();
     string path, name;
@@ -127,9 +124,9 @@ module los_model (
       decide = 1'b0;
   end
 
-  // comparator delay; EN low holds SIG low at once
-  always @(decide or en)
-    if (!en) sig <= 1'b0;
-    else sig <= #(delay_ns) decide;
+  // comparator delay; EN low holds SIG low at once, a decision still in flight too
+  logic delayed = 1'b0;
+  always @(decide) delayed <= #(delay_ns) decide;
+  assign sig = en & delayed;
 
 endmodule

@@ -1,9 +1,10 @@
 `timescale 1ns / 1ps
 module thr_case;
 
-  // the thr deck's timeline: calibration, a small step and a rising ramp, then the falling ramp
+  // the thr deck's timeline: calibration, a small step and a rising ramp, then the falling ramp,
+  // which goes on at the same slope down to zero, so a level far below its code still crosses
   localparam real T1 = 9800.0, T1S = 10200.0, T2 = 10460.0, T3 = 12460.0, T3S = 12860.0;
-  localparam real T4 = 13120.0, T5 = 15120.0, TEND = 14870.0;
+  localparam real T4 = 13120.0, T5 = 15120.0, TEND = 18120.0;
   localparam real A0 = 1.05, A1 = 1.15, A2 = 1.70, A3H = 1.35, A3 = 1.25, A4 = 0.75;
   localparam real TEN = 300.0, TCOMP = 30.0;
 
@@ -32,7 +33,8 @@ module thr_case;
     if (t < T3) return A1 + (A2 - A1) * (t - T2) / (T3 - T2);
     if (t < T3S) return A3H;
     if (t < T4) return A3;
-    return A3 + (A4 - A3) * (t - T4) / (T5 - T4);
+    return A3 + (A4 - A3) * (t - T4) / (T5 - T4) > 0.0
+           ? A3 + (A4 - A3) * (t - T4) / (T5 - T4) : 0.0;
   endfunction
 
   always #1 peak_ua = anom_ua * envelope($realtime);
