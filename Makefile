@@ -114,3 +114,58 @@ phases: all layout pex
 	-signoff sim signoff/los.toml top offset cal calsig --corner tt --samples 0 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases
 	-signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases_thr
 	python3 benches/post/phases.py $(BUILD)/phases $(BUILD)/phases_thr
+
+# ---- long records on transistors at tt (doc/records/*.csv, each headed by the run that made
+# it); every run that stops is a row with its message. The commit is read before the runs.
+RECORDS := doc/records
+RECORD_RUNS := $(BUILD)/records
+COLLECT := python3 benches/post/records.py
+STAMP := git rev-parse --short HEAD | tr -d '\n'; test -z "$$(git status --porcelain)" || printf '+changes'
+CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+TEMPS := -20,27,60,100
+SPOT_FREQS := 10e6,20e6,100e6
+.PHONY: records records-codes records-temp records-cal records-freq-spot plots
+records: records-codes records-temp records-cal records-freq-spot
+
+records-codes: all layout pex | $(BUILD)
+	mkdir -p $(RECORD_RUNS); stamp=$$($(STAMP)); \
+	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=$(CODES) -j 4 \
+	  --out $(RECORD_RUNS)/codes > $(RECORD_RUNS)/codes.log 2>&1; cat $(RECORD_RUNS)/codes.log; \
+	$(COLLECT) codes $(RECORD_RUNS)/codes $(RECORDS)/codes.csv --stamp "$$stamp" \
+	  --target records-codes --expect code=$(CODES)
+
+records-temp: all layout pex | $(BUILD)
+	mkdir -p $(RECORD_RUNS); stamp=$$($(STAMP)); \
+	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at temp=$(TEMPS) -j 4 \
+	  --out $(RECORD_RUNS)/temp > $(RECORD_RUNS)/temp.log 2>&1; cat $(RECORD_RUNS)/temp.log; \
+	$(COLLECT) temp $(RECORD_RUNS)/temp $(RECORDS)/temp.csv --stamp "$$stamp" \
+	  --target records-temp --expect temp_c=$(TEMPS)
+
+# sample 0 is the run without mismatch that signoff adds to the samples
+records-cal: all layout pex | $(BUILD)
+	mkdir -p $(RECORD_RUNS); stamp=$$($(STAMP)); \
+	signoff sim signoff/los.toml cal --corner tt --samples 8 -j 4 \
+	  --out $(RECORD_RUNS)/cal > $(RECORD_RUNS)/cal.log 2>&1; cat $(RECORD_RUNS)/cal.log; \
+	signoff sim signoff/los.toml offset --corner tt --samples 16 -j 4 \
+	  --out $(RECORD_RUNS)/offset > $(RECORD_RUNS)/offset.log 2>&1; cat $(RECORD_RUNS)/offset.log; \
+	$(COLLECT) cal $(RECORD_RUNS)/cal $(RECORDS)/cal.csv --stamp "$$stamp" \
+	  --target records-cal --expect sample=0,1,2,3,4,5,6,7,8 && \
+	$(COLLECT) offset $(RECORD_RUNS)/offset $(RECORDS)/offset.csv --stamp "$$stamp" \
+	  --target records-cal --expect sample=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16
+
+records-freq-spot: all layout pex | $(BUILD)
+	mkdir -p $(RECORD_RUNS); stamp=$$($(STAMP)); \
+	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at fin=$(SPOT_FREQS) -j 4 \
+	  --out $(RECORD_RUNS)/freq_spot > $(RECORD_RUNS)/freq_spot.log 2>&1; cat $(RECORD_RUNS)/freq_spot.log; \
+	$(COLLECT) freq $(RECORD_RUNS)/freq_spot $(RECORDS)/freq_spot.csv --stamp "$$stamp" \
+	  --target records-freq-spot --expect fin_hz=$(SPOT_FREQS)
+
+# plots from the recorded CSVs only; matplotlib goes into a venv under build/
+VENV := $(BUILD)/venv
+plots: $(VENV)/bin/matplotlib.stamp
+	$(VENV)/bin/python benches/post/plots.py $(RECORDS) doc
+
+$(VENV)/bin/matplotlib.stamp: | $(BUILD)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib
+	touch $@

@@ -6,6 +6,8 @@
 .param code=5
 .param anom={(20+4*code)*1e-6}
 .param fin=50e6
+* largest step: 1/40 of the input's period, 0.5 ns at 50 MHz and below
+.param tmax={min(0.5e-9, 1/(40*fin))}
 .param ten=0.3e-6
 * comparator delay, added to each ramp's lag
 .param tcomp=30e-9
@@ -24,7 +26,7 @@ bthr 0 IIN i={anom*v(env2)*sin(2*pi*fin*time)}
 
 .save v(LOS) v(RDY) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) v(env2)
 + v(xana.outp) v(xana.outn)
-.tran 0.25n {tend} 0 0.5n
+.tran 0.25n {tend} 0 {tmax}
 
 * loaded filter: three 20 ns means at 40, 120 and 200 ns after each small step
 .meas tran u0 avg par('v(xana.outp)-v(xana.outn)') from='t1s+40n' to='t1s+60n'
