@@ -116,11 +116,12 @@ phases: all layout pex
 	python3 benches/post/phases.py $(BUILD)/phases $(BUILD)/phases_thr
 
 # ---- long records on transistors at tt (doc/records/*.csv, each headed by the run that made
-# it); every run that stops is a row with its message. The commit is read before the runs.
+# it); every run that stops is a row with its message. The commit is read before the runs and,
+# as with git describe --dirty, untracked files do not mark it changed.
 RECORDS := doc/records
 RECORD_RUNS := $(BUILD)/records
 COLLECT := python3 benches/post/records.py
-STAMP := git rev-parse --short HEAD | tr -d '\n'; test -z "$$(git status --porcelain)" || printf '+changes'
+STAMP := git rev-parse --short HEAD | tr -d '\n'; test -z "$$(git status --porcelain --untracked-files=no)" || printf '+changes'
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 TEMPS := -20,27,60,100
 SPOT_FREQS := 10e6,20e6,100e6
