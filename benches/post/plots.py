@@ -72,11 +72,11 @@ def threshold_against_code(records, doc):
 
 def threshold_against_frequency(records, doc):
     run, rows = read(records / "freq_spot.csv")
-    _, code_rows = read(records / "codes.csv")
+    code_run, code_rows = read(records / "codes.csv")
     spot = sorted([(float(row["fin_hz"]), float(row["assert_err_pct"])) for row in ok(rows)]
                   + [(50e6, float(row["assert_err_pct"])) for row in ok(code_rows) if float(row["code"]) == 5])
     fig, ax = figure("Assert threshold against frequency, code 5 (40 uA)")
-    caption = f"points: {SOURCE}, tt; {run} (50 MHz from records-codes){stops(rows, 'fin_hz')}"
+    caption = f"points: {SOURCE}, tt; {run}{stops(rows, 'fin_hz')}; 50 MHz: {code_run}"
 
     model_file = records / "freq_model.csv"
     if model_file.is_file():
