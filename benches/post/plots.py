@@ -35,7 +35,7 @@ def stops(rows, key):
 
 
 def figure(title):
-    fig, ax = plt.subplots(figsize=(6.0, 3.8), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.0, 3.8), dpi=90)
     ax.set_title(title, fontsize=10)
     ax.grid(True, linewidth=0.4, alpha=0.6)
     return fig, ax
@@ -53,7 +53,7 @@ def threshold_against_code(records, doc):
     run, rows = read(records / "codes.csv")
     good = ok(rows)
     codes = [float(row["code"]) for row in good]
-    fig, (ax, err) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=100, sharex=True, height_ratios=(2, 1))
+    fig, (ax, err) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=90, sharex=True, height_ratios=(2, 1))
     ax.set_title("Threshold against code, tt, 1.2 V, 27 C, 50 MHz", fontsize=10)
     ax.plot(codes, [float(row["assert_ua"]) for row in good], "o-", markersize=4, label="assert")
     ax.plot(codes, [float(row["deassert_ua"]) for row in good], "s-", markersize=4, label="deassert")
