@@ -31,6 +31,8 @@ def ok(rows):
 def stops(rows, key):
     """A caption's note of the runs that gave no figure."""
     lost = [row[key] for row in rows if row["status"] != "ok"]
+    if key == "fin_hz":
+        lost, key = [f"{float(f) / 1e6:g}" for f in lost], "MHz"
     return f", {len(lost)} of {len(rows)} runs stopped ({key} {', '.join(lost)})" if lost else ""
 
 
@@ -90,6 +92,7 @@ def threshold_against_frequency(records, doc):
     ax.plot([f / 1e6 for f, _ in spot], [e for _, e in spot], "ko", markersize=5, label="transistors, tt")
     ax.set_xscale("log")
     ax.set_xticks([10, 20, 50, 100, 200, 500], ["10", "20", "50", "100", "200", "500"])
+    ax.set_xlim(8, 600)
     ax.set_xlabel("input frequency (MHz)")
     ax.set_ylabel("assert error (%)")
     ax.legend(fontsize=8)

@@ -131,6 +131,8 @@ def collect(kind, out, expect):
 
 
 def text(value):
+    if isinstance(value, float) and value.is_integer() and abs(value) < 1e15:
+        return str(int(value))
     if isinstance(value, float):
         return f"{value:.6g}"
     return str(value)
