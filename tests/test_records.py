@@ -102,3 +102,13 @@ def test_missing_run_fails(copied, tmp_path):
 def test_missing_folder_fails(tmp_path):
     done = run("cal", tmp_path / "none", tmp_path / "c.csv", "--stamp", "x", "--target", "t")
     assert done.returncode == 2 and "no such folder" in done.stderr
+
+
+def test_unfinished_log_is_a_stopped_row(copied, tmp_path):
+    log = copied / "tt_code_5.0" / "run.log"
+    log.write_text(log.read_text().split("Total analysis")[0])
+    done = run("codes", copied.parents[1], tmp_path / "c.csv", "--stamp", "x", "--target", "t")
+    assert done.returncode == 0, done.stderr
+    _, rows = table(tmp_path / "c.csv")
+    row = next(row for row in rows if row["code"] == "5")
+    assert row["status"] == "stopped" and "before ngspice finished" in row["reason"] and row["assert_ua"] == ""
