@@ -130,8 +130,8 @@ STAMP := git rev-parse --short HEAD | tr -d '\n'; test -z "$$(git status --porce
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 TEMPS := -20,27,60,100
 SPOT_FREQS := 10e6,20e6,100e6
-.PHONY: records records-codes records-temp records-cal records-freq-spot plots
-records: records-codes records-temp records-cal records-freq-spot
+.PHONY: records records-codes records-temp records-cal records-freq-spot records-freq-model plots
+records: records-codes records-temp records-cal records-freq-spot records-freq-model
 
 records-codes: all layout pex | $(BUILD)
 	mkdir -p $(RECORD_RUNS); stamp=$$($(STAMP)); \
@@ -165,6 +165,15 @@ records-freq-spot: all layout pex | $(BUILD)
 	  --out $(RECORD_RUNS)/freq_spot > $(RECORD_RUNS)/freq_spot.log 2>&1; cat $(RECORD_RUNS)/freq_spot.log; \
 	$(COLLECT) freq $(RECORD_RUNS)/freq_spot $(RECORDS)/freq_spot.csv --stamp "$$stamp" \
 	  --target records-freq-spot --expect fin_hz=$(SPOT_FREQS)
+
+# threshold against frequency from the model, codes 0, 5 and 15, with the parameters that the
+# model bench takes at each corner
+records-freq-model: all layout pex | $(BUILD)
+	mkdir -p $(RECORD_RUNS); stamp=$$($(STAMP)); \
+	signoff sim signoff/los.toml model --corner tt,ss_cold,ff_hot -j 3 \
+	  --out $(RECORD_RUNS)/model > $(RECORD_RUNS)/model.log 2>&1; cat $(RECORD_RUNS)/model.log; \
+	python3 model/sweep.py $(foreach c,tt ss_cold ff_hot,$(c)=$(RECORD_RUNS)/model/spec/model/$(c)/los_params.txt) \
+	  --run "the model bench on commit $$stamp (make records-freq-model)" > $(RECORDS)/freq_model.csv
 
 # plots from the recorded CSVs only; matplotlib goes into a venv under build/
 VENV := $(BUILD)/venv

@@ -1,13 +1,3 @@
-// los_cal: offset calibration and release sequence of the LOS detector.
-//
-// EN low resets everything at once (asynchronous) to the calibration start state:
-// CAL = 1, THR_EN = HYST_EN = 0, TRIM = 32 (no trim), RDY = 0, LOS = 1.
-// EN rising is synchronised by two flops, then:
-//   settle N0 cycles -> binary search of TRIM, MSB first, Nk + 3 cycles a bit
-//   -> release CAL, THR_EN, HYST_EN together -> 10 cycles -> RDY = 1 and freeze.
-// Clock edges from EN rising to RDY rising: 2 (sync) + 40 + (116 + 18) + 10 = 186
-// (187 when EN lands in the first flop's setup window). Limit 200.
-// LOS = 1 until RDY, then !SIG through one NAND (SIG unsynchronised: no added lag).
 `timescale 1ns / 1ps
 module los_cal (
     input  logic       clk,      // 20 MHz
@@ -56,9 +46,9 @@ module los_cal (
   logic       en_meta, en_sync;
   logic       sig_meta, sig_sync;
 
-  // Freeze after RDY: every register below is enabled by run. Written as an enable; the
-  // flow replaces it by the kit's clock gate (sg13g2_lgcp_1), so the clock stops (F8).
-  // Only EN low (asynchronous) leaves the frozen state.
+  // Frozen after RDY: every register below is enabled by run. Synthesis keeps the enable as
+  // a hold path on each flop (the platform leaves out the kit's clock gate), so the registers
+  // keep their values whether the clock runs or stops; only EN low leaves the frozen state.
   logic run;
   assign run = ~rdy;
 
