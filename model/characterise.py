@@ -106,18 +106,25 @@ def deck(body, includes):
     return f"{title}\n{head}\n{rest}"
 
 
-def ngspice(folder, name, text, errors_ok=()):
+def ngspice_start(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                         capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
+    log = open(folder / f"{name}.log", "w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                            stderr=subprocess.STDOUT, text=True)
+
+
+def ngspice_finish(folder, name, process):
+    code = process.wait()
+    log = (folder / f"{name}.log").read_text()
     bad = [l for l in log.splitlines()
-           if re.search(r"error|aborted|failed|timestep too small", l, re.I)
-           and not any(ok in l for ok in errors_ok)]
-    if run.returncode != 0 or bad:
-        raise BenchError(f"{name}: ngspice failed: " + "; ".join(bad[:3] or [f"exit {run.returncode}"]))
+           if re.search(r"error|aborted|failed|timestep too small", l, re.I)]
+    if code != 0 or bad:
+        raise BenchError(f"{name}: ngspice failed: " + "; ".join(bad[:3] or [f"exit {code}"]))
     return log
+
+
+def ngspice(folder, name, text):
+    return ngspice_finish(folder, name, ngspice_start(folder, name, text))
 
 
 def chain_parameters(folder, includes):
@@ -198,11 +205,12 @@ def model_thr(folder, params_path, code):
                          capture_output=True, text=True)
     found = figures(run.stdout)
     if run.returncode != 0 or "assert_ua" not in found:
-        raise BenchError(f"model thr case, code {code}: " + (run.stdout + run.stderr).strip()[-300:])
+        output = (run.stdout + run.stderr).strip()
+        raise BenchError(f"model thr case, code {code}: " + output[-300:])
     return found
 
 
-def transistor_thr(folder, includes):
+def transistor_thr_deck(folder, includes):
     """The thr deck at code 5 on the whole circuit, calibrated by the RTL through d_cosim."""
     text = (ROOT / "benches/thr.sp").read_text()
     logic = (ROOT / "benches/include/los_logic.sp").read_text().replace("$ROOT", str(ROOT))
@@ -219,8 +227,7 @@ def transistor_thr(folder, includes):
             lines.append(f".include {ROOT / 'benches' / line.split()[1]}")
         else:
             lines.append(line)
-    found = figures(ngspice(folder, "thr", "\n".join(lines) + "\n"))
-    return need(found, "assert_ua", "assert_err_pct")
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -228,28 +235,37 @@ def main():
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     spiceinit(folder)
 
-    p, gain_v_per_ua, common = chain_parameters(folder, includes + [ROOT / "cells/los_analog.spice"])
-    p.update(comp_parameters(folder, includes, gain_v_per_ua, common))
-    params_path = folder / "los_params.txt"
-    params_path.write_text("".join(f"{k} {v:.6g}\n" for k, v in p.items() if k != "fit_err_pct_max"))
-    for k, v in p.items():
-        print(f"{k} = {v:.6g}")
-    print(f"filter_gain_mv_per_ua = {gain_v_per_ua * 1e3:.6g}")
+    # the transistors' run is the longest: it goes alongside the block runs and the model
+    thr_run = ngspice_start(folder, "thr", transistor_thr_deck(folder, includes))
+    try:
+        chain_includes = includes + [ROOT / "cells/los_analog.spice"]
+        p, gain_v_per_ua, common = chain_parameters(folder, chain_includes)
+        p.update(comp_parameters(folder, includes, gain_v_per_ua, common))
+        params_path = folder / "los_params.txt"
+        params_path.write_text("".join(f"{k} {v:.6g}\n" for k, v in p.items()
+                                       if k != "fit_err_pct_max"))
+        for k, v in p.items():
+            print(f"{k} = {v:.6g}")
+        print(f"filter_gain_mv_per_ua = {gain_v_per_ua * 1e3:.6g}")
 
-    errors = []
-    for code in range(16):
-        found = model_thr(folder, params_path, code)
-        anom = 20.0 + 4.0 * code
-        errors.append(100.0 * (found["assert_ua"] / anom - 1.0))
-        print(f"model_assert_err_pct_{code} = {errors[-1]:.4f}")
-    model_assert = 20.0 + 4.0 * 5
-    model_assert *= 1.0 + errors[5] / 100.0
-    print(f"code_err_max_pct = {max(errors, key=abs):.4f}")
+        errors = []
+        for code in range(16):
+            found = model_thr(folder, params_path, code)
+            anom = 20.0 + 4.0 * code
+            errors.append(100.0 * (found["assert_ua"] / anom - 1.0))
+            print(f"model_assert_err_pct_{code} = {errors[-1]:.4f}")
+        model_assert = 20.0 + 4.0 * 5
+        model_assert *= 1.0 + errors[5] / 100.0
+        print(f"code_err_max_pct = {max(errors, key=abs):.4f}")
 
-    assert_ua, assert_err = transistor_thr(folder, includes + [])
-    print(f"model_assert_ua = {model_assert:.4f}")
-    print(f"transistor_assert_ua = {assert_ua:.4f}")
-    print(f"thr_diff_pct = {100.0 * (model_assert / assert_ua - 1.0):.4f}")
+        assert_ua, assert_err = need(figures(ngspice_finish(folder, "thr", thr_run)),
+                                     "assert_ua", "assert_err_pct")
+        print(f"model_assert_ua = {model_assert:.4f}")
+        print(f"transistor_assert_ua = {assert_ua:.4f}")
+        print(f"thr_diff_pct = {100.0 * (model_assert / assert_ua - 1.0):.4f}")
+    finally:
+        if thr_run.poll() is None:
+            thr_run.kill()
 
 
 if __name__ == "__main__":

@@ -388,3 +388,43 @@ from bench-side mirror diodes), on the layout branch's commits named.
     folder, and with booster_on_dummy now in signoff/rect.toml too, the two faults' builds ran
     at once and shared it. Fix: layout/los_rect.py gives the library a private temp folder
     (the GDS is the same, compared with KLayout's LayoutDiff).
+
+## Model, logic bench, flow and records
+
+56. **The chain's DC operating points were slow and some failed.** model/chain.sp, tt, first
+    cut: each `op` after an `alterparam` and `reset` fell back to gmin and source stepping
+    (2.2 s a point, 33 points 72 s), and a DC sweep of the DAC codes stopped at the first code
+    with HYST_EN high ('The operating point could not be simulated'), where the comparator
+    with its own hysteresis has two states. Fix: only the trim sweeps stay at DC (HYST_EN low,
+    17 points a state); the DAC codes are read in a transient, their pins a binary count of
+    pulse sources with 200 ps edges.
+57. **Pins from floor() in B sources stopped a transient.** The same transient with THR and
+    HYST_EN from `floor()` of a ramp stopped with 'timestep too small' on node vdd at 0.94 us:
+    a B source's output jumps with no breakpoint. Fix: pulse sources (item 56).
+58. **CAL never went high in the first trim sweeps.** `alter vcal dc = $&vdd` failed
+    ('&vdd: no such variable', a .param is not a control variable), so both sweeps ran with CAL
+    low and gave the same null. Fix: CAL from a B source of a 0/1 selector that the control
+    block alters.
+59. **Icarus stopped on a case statement over strings.** The model's parameter reader
+    (`case (name)` with string items) ended in 'VVP ERROR: %cmp/u operand width mismatch'.
+    Fix: an if chain with string equality.
+60. **A DAC slip gave the model bench no figure.** With the planted fault tdac_bit2_weight,
+    model bench at tt on a copy (commit 5f28580 and the patch): the model's thr case at code 4
+    never asserted before the thr deck's end, so the bench stopped with 'no crossing' and
+    model_codes was not measured. Fix: the model's falling ramp goes on at the same slope down
+    to zero (results at every code unchanged); the fault then reads -19.8 % at code 4.
+61. **The model bench's first cut took 6.3 minutes a corner.** Of the chain's 142 s at tt, the
+    50 MHz stair took 50 s and the 500 MHz run 35 s. Fix: seven amplitudes of 0.45 us and a
+    20 ps step at 500 MHz (chain about 110 s); the transistors' thr run (about 250 s) stays.
+62. **The logic bench hung at its first run** (more than 600 s, no output). Its clock was
+    `clk = clk_on ? ~clk : 0`, started unknown for the reset test, and the inverse of an
+    unknown stays unknown. Fix: `clk = clk_on && clk !== 1'b1`.
+63. **Hold repair added 41 delay cells to los_cal** (flow/run.py, first SDC: 197 cells,
+    3123 um2, hold slack 0.102 ns). Cause: 0.2 ns of hold uncertainty plus the 0.1 ns margin
+    and the 0.95 early derate on short paths at the fast corner. Fix: 0.05 ns of hold
+    uncertainty (the propagated tree carries the skew), 0.2 ns kept for setup: 156 cells, hold
+    slack 0.129 ns. check_setup then warned of en and sig with no input delay; they have a
+    zero input delay under their false path.
+64. **thr at 10 MHz stopped** (make records-freq-spot, commit 9259e7c, tt, code 5): 'timestep
+    too small', 'cause unrecorded' at 14.27 us, on the assert ramp where LOS rises. Listed
+    under mismatch_stops; the record keeps it as a row.
