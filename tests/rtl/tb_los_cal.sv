@@ -1,17 +1,3 @@
-// tb_los_cal: self-checking Icarus bench of los_cal against a behavioural offset.
-//
-// Analog stand-in: while CAL = 1, SIG = 1 when the trim has not yet removed the
-// input-referred offset, (TRIM - 32) * 0.4 uA < offset_ua, seen two clock cycles late
-// (the rectifier, filter and comparator lag), or, in the settling cases, through a
-// first-order lag of the filter's time constant at the slowest corner. While CAL = 0 the bench drives SIG itself
-// (0, 1 or a seeded chatter) to show that nothing reaches LOS before RDY.
-//
-// Checks per case: final code within 1 LSB of the ideal (the settling cases: exactly the
-// search's best code, with the null 0.05 LSB from a tested code), cycles EN rising -> RDY rising
-// <= 200, CAL/THR_EN/HYST_EN released together 10 cycles before RDY, LOS = 1 until RDY
-// (through the release), LOS = !SIG after RDY, registers frozen after RDY, reset values
-// right after EN falls (no clock needed), no unknown output after reset.
-// Prints one line per case, figures as "name = number", and last "N passed, N failed".
 `timescale 1ns / 1ps
 module tb_los_cal;
 
@@ -31,7 +17,9 @@ module tb_los_cal;
 
   always #(T_CLK / 2.0) clk = ~clk;
 
-  // ---- Behavioural analog ----
+  // behavioural analog: while CAL is high SIG = 1 until the trim removes the offset, seen two
+  // cycles late (or through the filter's lag in the settling cases); after the release the
+  // bench drives SIG itself
   real        offset_ua = 0.0;
   logic [5:0] trim_d1 = 6'd32, trim_d2 = 6'd32;  // two cycles of analog lag
   int         sig_mode = 0;                      // after release: 0, 1, 2 = chatter

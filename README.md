@@ -16,7 +16,8 @@ drains. Each pair's gates are cap_cmim-coupled across an rppd level shift that c
 current from a replica chain, so the rectified mean reaches the pairs and each pair sits at a
 level that follows VDD and both thresholds. An AC-coupled common-source booster drives both
 diode gates against the input node's swing, so the diodes carry the crossings at 500 MHz.
-doc/blocks.md is the reference manual of the blocks.
+doc/datasheet.md is the datasheet (pins, operation, electrical characteristics, plots),
+doc/blocks.md the reference manual of the blocks and doc/model.md that of the real-number model.
 
 ## Block diagram
 
@@ -70,13 +71,34 @@ with them; "extracted" marks those that simulated the drawn core.
 | least headroom, rest, balances and peaks (project 50 mV) | 85.3 mV | 86.3 mV | 59.3 mV | head, sign-off run of commit 60efa56, extracted |
 | threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, sign-off run of commit 60efa56, schematic (no los_rect in it) |
 | extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.77 dB | | | rect, sign-off run of commit 60efa56, extracted |
+| model against transistors, assert at code 5 (5 %) | +0.90 % | +0.01 % | +0.54 % | model, model bench run of commit 5f28580, extracted |
+| model's assert error, worst of 16 codes (project 10 %) | +3.41 % | -1.70 % | +3.65 % | model, model bench run of commit 5f28580 |
+| logic bench: failed checks, code error, cycles, unknown outputs after reset (0, 1 LSB, 200, 0) | 0, 0, 186, 0 | | | logic, commit 88e90a0 |
+| stock OpenROAD flow: route violations, setup slack (slow), hold slack (fast) (0, 0, 0) | 0, 38.61 ns, 0.129 ns | | | flow, commit fdf03f6 |
 
 The sign-off run of commit 60efa56 is .ci/run on a clean clone with an empty HOME: SIGNOFF PASS
 for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml, 1536 s on 8 cores. Three of its
 16 thr mismatch samples at tt stopped (see the known bench problem below); the other rows, and
 every row's mismatch samples, are in the sign-off table that `make test` prints.
 
+Four planted faults, each a patch in tests/faults/ that the sign-off applies to a copy, must be
+caught: booster_on_dummy (the booster's input capacitor on the dummy rectifier's node, row
+rect_flatness) and pair_unit_swapped (a pair finger's gate on the wrong side of the
+common-centroid array in the layout script, LVS) in signoff/rect.toml; tdac_bit2_weight (the
+threshold DAC's bit-2 weight typed with bit 1's finger count, row dac_ratio) and
+hyst_en_not_reset (HYST_EN left out of the logic's reset branch, row logic_bench) in
+signoff/los.toml. The DAC slip also moves the model: its bench, run by hand at tt on a copy
+of commit 3dac8ee with the patch applied, read the model's worst assert error as -19.8 %
+(code 4, against +3.4 % without it), and the transistors' thr run at code 5 no longer
+asserted before the deck's end.
+
 ### Records outside CI
+
+The long records on transistors (threshold against code, temperature and frequency, calibration
+and offset over mismatch samples) and the model's threshold against frequency at each corner
+are in doc/records/*.csv, each headed by the run that made it, and in the datasheet's tables
+and plots. `make records` remakes them (about an hour on four cores) and `make plots` the
+plots.
 
 `make crossings` runs each block's shortest bench and thr at code 5 at the crossings of the
 specification's ranges (benches/records.toml). Run on the extracted core (comp and dac hold no
@@ -143,11 +165,16 @@ stops.
   (the sign-off tool's extractor) and merges its fingers (build/pex/los_rect.spice, the netlist
   that signoff/los.toml simulates); `make picture` remakes doc/los_rect_layout.png.
 - `make test` is the test command (it is what .ci/run calls): the project's own tests (the
-  bench scripts and the rule check with pytest, the logic with Icarus), the rule check on
+  bench and record scripts, the model's characterisation, the flow's readers and the rule
+  check with pytest, the logic with Icarus), the rule check on
   los_rect, then `signoff run signoff/rect.toml` and `signoff run signoff/los.toml`, then the
   pending list.
+- `make flow` runs los_cal through the kit's stock OpenROAD flow (flow/, results in
+  build/flow).
 - Records outside CI: `make crossings`, `make mismatch-corners`, `make phases`,
-  `make thr-check` and `make sens200k` (results above, with their runs).
+  `make thr-check` and `make sens200k` (results above, with their runs); `make records`
+  (`records-codes`, `records-temp`, `records-cal`, `records-freq-spot`, `records-freq-model`)
+  and `make plots` (the datasheet's records and plots; matplotlib goes into a venv under build/).
 
 `signoff` is a tool this project needs (it is on this machine's image, not in this repository):
 it runs the benches at the specification's corners and mismatch samples, checks the drawn core
@@ -156,18 +183,10 @@ verdict; only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 on signoff/pending, which lists every row not met yet and every part not built yet, with its
 reason.
 
-## Pins and pin conditions
+## Pins
 
-| pin | dir | condition (datasheet; every bench uses it) |
-|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V; benches feed VDD through 1 ohm |
-| IIN | in, current | from a Norton source of >= 1 Mohm || 20 fF (a receiver mirror output), no DC; 20 fF of route |
-| IREF | in, current | 10 uA from >= 20 Mohm || 50 fF; the pin sits at 0.44 to 0.75 V |
-| EN | in | CMOS; low = reset, bias off |
-| CLK | in | 20 MHz CMOS; stopped inside after RDY |
-| THR[3:0] | in | threshold code: assert level 20 + 4 x code uA peak |
-| LOS | out | 1 = loss of signal (1 until RDY); loads up to one kit gate and 20 fF |
-| RDY | out | 1 = calibrated; same load |
+The pins and their conditions are in doc/datasheet.md; every bench drives the macro through
+them.
 
 ## Block ports changed from the plan
 
@@ -186,10 +205,11 @@ reason.
 ## Repository
 
 cells/ (one hand-written SPICE subcircuit a block; los_tdac.spice is typed out by
-cells/los_tdac.py), layout/ (the klayout.db script of los_rect, its picture, the own rule
+cells/los_tdac.py), model/ (the real-number model, its thr case, and the block decks and script
+of its bench), flow/ (the stock OpenROAD flow's configuration and script), layout/ (the klayout.db script of los_rect, its picture, the own rule
 check), rtl/ (SystemVerilog), benches/ (plain ngspice decks; benches/include/ the shared rig;
 benches/post/ the measurement scripts; benches/rtl/ the Verilog bench wrappers; records.toml
 the configuration of the records outside CI), signoff/ (configurations, the locked limits copied
 unchanged, the pending list), tests/ (own tests; tests/cases/ inputs written here,
-tests/faults/ planted faults), doc/ (block reference, design review table, failures log, the
-layout picture).
+tests/faults/ planted faults), doc/ (datasheet, block and model reference, design review table,
+failures log, records and plots).

@@ -82,12 +82,62 @@ the RTL.
 | model's assert error, worst of 16 codes | | +3.41 % (code 3) | -1.70 % | +3.65 % | model, model bench run of commit 5f28580 |
 | model against transistors, assert level at code 5 | 5 % | +0.90 % | +0.01 % | +0.54 % | model bench run of commit 5f28580, extracted |
 
-### Frequency response
+### Threshold against code
+
+On transistors at tt, 50 MHz (make records-codes, commit bd2698b, extracted; 16 of 16 runs
+ended):
+
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| assert (uA) | 19.89 | 24.30 | 28.59 | 32.81 | 35.94 | 40.08 | 44.21 | 48.31 | 52.40 | 56.47 | 60.53 | 64.59 | 67.64 | 71.70 | 75.73 | 79.76 |
+| deassert (uA) | 28.33 | 34.63 | 39.82 | 45.98 | 51.06 | 57.15 | 62.23 | 68.29 | 73.33 | 79.37 | 84.40 | 90.40 | 95.47 | 101.49 | 106.47 | 112.50 |
+| error (%) | -0.54 | +1.25 | +2.11 | +2.54 | -0.16 | +0.21 | +0.48 | +0.64 | +0.76 | +0.84 | +0.89 | +0.92 | -0.54 | -0.42 | -0.35 | -0.30 |
+| hysteresis (dB) | 3.07 | 3.08 | 2.88 | 2.93 | 3.05 | 3.08 | 2.97 | 3.01 | 2.92 | 2.96 | 2.89 | 2.92 | 2.99 | 3.02 | 2.96 | 2.99 |
+
+The steps from code 3 to 4 and from 11 to 12 are about 3.1 uA rather than 4 uA, because the
+DAC's bit 2 (15 fingers of its unit) is heavier than bits 0 and 1 together (12 fingers) by less
+than the map asks for at those codes. The error stays inside 2.6 %.
+
+![threshold against code](plot_threshold_code.png)
+
+### Threshold against temperature
+
+Code 5 at the tt process and 1.2 V (make records-temp, commit e270e59, extracted; 4 of 4 ended):
+
+| temperature | -20 C | 27 C | 60 C | 100 C |
+|---|---|---|---|---|
+| assert (uA) | 40.32 | 40.08 | 40.64 | 40.47 |
+| deassert (uA) | 57.18 | 57.15 | 57.80 | 57.76 |
+| error (%) | +0.79 | +0.21 | +1.60 | +1.18 |
+| hysteresis (dB) | 3.04 | 3.08 | 3.06 | 3.09 |
+
+![threshold against temperature](plot_threshold_temperature.png)
+
+### Threshold against frequency
 
 The rectified mean at 500 MHz against 10 MHz (40 uA peak) is +0.63 dB at tt, -0.17 dB at
-ss_cold and -0.76 dB at ff_hot (flat, extracted, sign-off run of commit 60efa56; limit 1.5 dB
-at tt). A higher mean lowers the assert level by the same ratio, so at 500 MHz the threshold
-lies about 7 % below its 10 MHz value at tt and up to 8 % above it at ff_hot.
+ss_cold and -0.76 dB at ff_hot on the whole circuit (flat, extracted, sign-off run of commit
+60efa56; limit 1.5 dB at tt). A higher mean lowers the assert level, so the threshold falls
+with frequency at tt.
+
+Code 5, assert error (model: make records-freq-model from the model bench's run of commit
+5f28580; transistors: make records-freq-spot, commit 9259e7c, and records-codes at 50 MHz):
+
+| frequency | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz | 500 MHz |
+|---|---|---|---|---|---|---|
+| model, tt | +3.96 % | +2.31 % | +1.11 % | -1.07 % | -3.02 % | -5.42 % |
+| model, ss_cold | +1.78 % | +0.40 % | -0.57 % | -1.80 % | -2.90 % | +0.75 % |
+| model, ff_hot | +4.85 % | +2.90 % | +1.53 % | -0.60 % | -2.50 % | +4.30 % |
+| transistors, tt | stopped | +1.31 % | +0.21 % | -0.91 % | | |
+
+At low frequency the filter passes more of the rectified signal's ripple, so the comparator
+trips on the ripple's peaks and the assert level rises. The model takes its 200 and 500 MHz
+points from short runs of the rectifier that start at rest (40 to 60 ns); at ff_hot its 500 MHz
+mean reads 0.36 dB under its 10 MHz mean, against 0.76 dB on the whole circuit, so its 500 MHz
+figures are optimistic there. The transistor run at 10 MHz stopped with 'timestep too small'
+(doc/failures.md, item 64).
+
+![threshold against frequency](plot_threshold_frequency.png)
 
 ### Response times
 
@@ -108,6 +158,13 @@ With a 10 MHz burst 6 dB above the code-5 threshold:
 | calibration code against the best code of a sweep | 1 LSB | 0 | +1 | 0 | cal, extracted, sign-off run of commit 60efa56 |
 | calibration time | 200 cycles | 186 cycles | 186 cycles | 186 cycles | top, extracted, sign-off run of commit 60efa56 |
 | trim step, input-referred | | 0.404 uA | | | model bench run of commit 5f28580 |
+
+Over 16 mismatch samples at tt (make records-cal, commit 02e982b, extracted; 17 of 17 ended)
+the offset before trim spreads from -4.75 to +3.24 uA and the offset after calibration from
+-0.008 to +0.322 uA. Over 8 samples of the cal bench the calibration ended on the sweep's best
+code every time, in 186 cycles, on codes 22 to 38.
+
+![offset before and after trim](plot_offset.png)
 
 ### Supply current
 
@@ -134,3 +191,36 @@ the noise that the signal's large swing adds in the diodes.
 | los_cal, placed and routed | 2,453 um2 of cells, 156 cells (25 flops), on a 131 x 131 um die | the stock OpenROAD flow (bench flow) on commit fdf03f6 |
 
 The other analog blocks are not drawn yet.
+
+![los_rect layout](los_rect_layout.png)
+
+## Calibration logic
+
+The calibration logic is verified inside the real-number model by a self-checking testbench in
+Icarus (bench logic, tests/rtl/tb_los_logic.sv). Offsets from -14 to +14 uA, both ends of the
+trim range and beyond them, end on the best code that the search can reach, in 186 clock
+cycles. RDY follows the release of CAL, THR_EN and HYST_EN by 10 cycles. The comparator's own
+hysteresis is off during calibration, because HYST_EN is low; with the HYON-high trip points
+held during the search, a null near a code boundary ends 2 LSB away, which the bench checks is
+seen. A 160 uA input present during calibration leaves the code unchanged. EN low in any state
+returns every output to its reset value at once without a clock, and the next enable
+calibrates correctly. After RDY the clock may be stopped and LOS still follows the input. From
+power-up with every input unknown, no output bit is unknown once EN is low.
+
+| figure | limit | value | source and run |
+|---|---|---|---|
+| failed checks | 0 | 0 | logic, commit 88e90a0 |
+| worst code error | 1 LSB | 0 | logic, commit 88e90a0 |
+| most cycles from EN to RDY | 200 | 186 | logic, commit 88e90a0 |
+| output bits unknown after reset | 0 | 0 | logic, commit 88e90a0 |
+| routing violations | 0 | 0 | flow, commit fdf03f6 |
+| worst setup slack, slow corner, 5 % derate | 0 | 38.61 ns | flow, commit fdf03f6 |
+| worst hold slack, fast corner, 5 % derate | 0 | 0.129 ns | flow, commit fdf03f6 |
+
+The logic is placed and routed by the kit's stock OpenROAD flow (flow/, `make flow`). The flow
+repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a
+5 % derate, early and late, on cells and nets. EN and SIG are asynchronous and are not timed,
+because each enters through its own two-flop synchroniser; EN also clears the registers
+directly, and SIG reaches LOS through one gate. The outputs are timed against a 10 ns output
+delay. The registers hold after RDY through their enables (the platform does not use the kit's
+clock gate), so the clock keeps running into them unless it is stopped outside.

@@ -428,3 +428,10 @@ from bench-side mirror diodes), on the layout branch's commits named.
 64. **thr at 10 MHz stopped** (make records-freq-spot, commit 9259e7c, tt, code 5): 'timestep
     too small', 'cause unrecorded' at 14.27 us, on the assert ramp where LOS rises. Listed
     under mismatch_stops; the record keeps it as a row.
+65. **The repeating stop deck against the LTE tolerance.** The deck of item 54 (thr at tt, code
+    5, extracted core, largest step 2 ns; the sign-off run of commit 60efa56's run.sp) run by
+    hand, one ngspice each: with trtol 1 (xtrtol unset, what XSPICE sets by itself) it ran to
+    the end in 233 s, but assert_err_pct read +1.68 % against +0.21 % with 0.5 ns and trtol 7;
+    with trtol 1 and 1 ns, +1.15 % in 245 s; with xtrtol = 2 and 2 ns it stopped at 11.73 us
+    as before. A tighter LTE tolerance moves the stop, but at no saving in CPU against the
+    0.5 ns step and with a larger error, so it is not taken. The cause is still not found.
