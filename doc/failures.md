@@ -435,3 +435,13 @@ from bench-side mirror diodes), on the layout branch's commits named.
     with trtol 1 and 1 ns, +1.15 % in 245 s; with xtrtol = 2 and 2 ns it stopped at 11.73 us
     as before. A tighter LTE tolerance moves the stop, but at no saving in CPU against the
     0.5 ns step and with a larger error, so it is not taken. The cause is still not found.
+66. **The stops are not in the bridge or the co-simulation.** Item 65's 2 ns deck no longer
+    stops on the circuit of commit 60efa56 (it ran to the end in 110 s, with assert_err_pct
+    +3.74 % against +0.21 % at 0.5 ns). The sign-off run's thr at tt, code 5, sample 8
+    (its run.sp, by hand) stops every time, at 14.2584 us with a step of 6.25e-22 s. Runs of
+    that deck, one ngspice each: the logic's input bridge fed after 9.7 us from a level held at
+    0 (SIG, its buffer and every load unchanged) stopped at the same time; d_cosim's delay at
+    1 ns stopped at the same time; the logic's input buffer fed from such a level in place of
+    SIG (one gate's load taken off SIG) ran to the end. So the bridge, d_cosim and the logic do
+    not cause the stop; the analog solution at SIG's edge does, and the load on SIG moves it.
+    Not found further.
