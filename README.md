@@ -57,29 +57,31 @@ with them; "extracted" marks those that simulated the drawn core.
 
 | figure (limit) | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
-| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.54 / +0.21 / -0.30 % | -1.31 / -0.89 / -1.26 % | +0.91 / +1.51 / +0.82 % | thr, sign-off run of commit 60efa56, extracted |
-| hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr, sign-off run of commit 60efa56, extracted |
-| whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top, sign-off run of commit 60efa56, extracted |
-| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.193 / 0.152 us | 0.232 / 0.176 us | 0.182 / 0.127 us | top, sign-off run of commit 60efa56, extracted |
-| supply current after calibration (1 mA at tt) | 0.365 mA | 0.320 mA | 0.420 mA | top, sign-off run of commit 60efa56, extracted |
-| supply current with EN low (project 10 uA) | 0.92 uA | 0.36 uA | 5.09 uA | top, sign-off run of commit 60efa56, extracted |
-| calibration: cycles, trim code | 186, 31 | 186, 30 | 186, 32 | top, sign-off run of commit 60efa56, extracted |
-| calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal, sign-off run of commit 60efa56, extracted |
-| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.01 to +0.32 uA | +0.008 uA | -0.0005 uA | offset, sign-off run of commit 60efa56, extracted |
-| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.63 dB | -0.17 dB | -0.76 dB | flat, sign-off run of commit 60efa56, extracted |
-| booster loop: phase / gain margin (45 deg / 10 dB) | 57.7 / 39.7 | 54.2 / 35.4 | 62.4 / 42.6 | stab, sign-off run of commit 60efa56, extracted |
-| least headroom, rest, balances and peaks (project 50 mV) | 85.3 mV | 86.3 mV | 59.3 mV | head, sign-off run of commit 60efa56, extracted |
-| threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, sign-off run of commit 60efa56, schematic (no los_rect in it) |
-| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.77 dB | | | rect, sign-off run of commit 60efa56, extracted |
-| model against transistors, assert at code 5 (5 %) | +0.90 % | +0.01 % | +0.54 % | model, model bench run of commit 5f28580, extracted |
-| model's assert error, worst of 16 codes (project 10 %) | +3.41 % | -1.70 % | +3.65 % | model, model bench run of commit 5f28580 |
-| logic bench: failed checks, code error, cycles, unknown outputs after reset (0, 1 LSB, 200, 0) | 0, 0, 186, 0 | | | logic, commit 88e90a0 |
-| stock OpenROAD flow: route violations, setup slack (slow), hold slack (fast) (0, 0, 0) | 0, 38.61 ns, 0.129 ns | | | flow, commit fdf03f6 |
+| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.54 / +0.21 / -0.30 % | -1.31 / -0.89 / -1.26 % | +0.91 / +1.51 / +0.82 % | thr, sign-off run of commit 1ccb0ef, extracted |
+| hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr, sign-off run of commit 1ccb0ef, extracted |
+| whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top, sign-off run of commit 1ccb0ef, extracted |
+| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.193 / 0.152 us | 0.232 / 0.176 us | 0.182 / 0.127 us | top, sign-off run of commit 1ccb0ef, extracted |
+| supply current after calibration (1 mA at tt) | 0.365 mA | 0.320 mA | 0.420 mA | top, sign-off run of commit 1ccb0ef, extracted |
+| supply current with EN low (project 10 uA) | 0.92 uA | 0.36 uA | 5.09 uA | top, sign-off run of commit 1ccb0ef, extracted |
+| calibration: cycles, trim code | 186, 31 | 186, 30 | 186, 32 | top, sign-off run of commit 1ccb0ef, extracted |
+| calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal, sign-off run of commit 1ccb0ef, extracted |
+| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.01 to +0.32 uA | +0.008 uA | -0.0005 uA | offset, sign-off run of commit 1ccb0ef, extracted |
+| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.63 dB | -0.17 dB | -0.76 dB | flat, sign-off run of commit 1ccb0ef, extracted |
+| booster loop: phase / gain margin (45 deg / 10 dB) | 57.7 / 39.7 | 54.2 / 35.4 | 62.4 / 42.6 | stab, sign-off run of commit 1ccb0ef, extracted |
+| least headroom, rest, balances and peaks (project 50 mV) | 85.3 mV | 86.3 mV | 59.3 mV | head, sign-off run of commit 1ccb0ef, extracted |
+| threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac, sign-off run of commit 1ccb0ef, schematic (no los_rect in it) |
+| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.77 dB | | | rect, sign-off run of commit 1ccb0ef, extracted |
+| model against transistors, assert at code 5 (5 %) | +0.90 % | +0.33 % | +0.01 % | model, sign-off run of commit 1ccb0ef, extracted |
+| model's assert error, worst of 16 codes (project 10 %) | +3.41 % | -1.70 % | +3.65 % | model, sign-off run of commit 1ccb0ef |
+| logic bench: failed checks, code error, cycles, unknown outputs after reset (0, 1 LSB, 200, 0) | 0, 0, 186, 0 | | | logic, sign-off run of commit 1ccb0ef |
+| stock OpenROAD flow: route violations, setup slack (slow), hold slack (fast) (0, 0, 0) | 0, 38.61 ns, 0.129 ns | | | flow, sign-off run of commit 1ccb0ef |
 
-The sign-off run of commit 60efa56 is .ci/run on a clean clone with an empty HOME: SIGNOFF PASS
-for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml, 1536 s on 8 cores. Three of its
-16 thr mismatch samples at tt stopped (see the known bench problem below); the other rows, and
-every row's mismatch samples, are in the sign-off table that `make test` prints.
+The sign-off run of commit 1ccb0ef is .ci/run on a clean clone with an empty HOME: SIGNOFF PASS
+for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml (33 of 34 rows met, all four faults
+caught), 1548 s on 8 cores. Three of its 16 thr mismatch samples at tt stopped (see the known
+bench problem below), so the row threshold_40_80_mismatch could not be judged; the other rows,
+and every row's mismatch samples, are in the sign-off table that `make test` prints. The
+circuit is the one of commit 60efa56, whose sign-off run gave the same figures.
 
 Four planted faults, each a patch in tests/faults/ that the sign-off applies to a copy, must be
 caught: booster_on_dummy (the booster's input capacitor on the dummy rectifier's node, row
@@ -148,13 +150,13 @@ limit 0.5 %), deassert 57.153 against 57.120 uA (+0.058 %). On commit 4d1e672 (s
 
 Known bench problem: whole-circuit runs stop with 'timestep too small' in a few mismatch
 samples, most at an edge of SIG (three of the 16 thr samples in the sign-off run, two of the 48
-runs of `make mismatch-corners`). A deck made to stop
-every time shows that each change to the circuit's numbers moves which runs stop, and that
-neither the logic's output path nor either hysteresis loop is the cause; the cause is not found
-(doc/failures.md, items 51 and 54; signoff/pending, mismatch_stops and
-threshold_40_80_mismatch). Every bench has rshunt (1 Tohm from every node to ground, below any
-junction's leakage): it cleared the deck that stopped every time, but not the sign-off run's
-stops.
+runs of `make mismatch-corners`, the 10 MHz run of `make records-freq-spot`). The sign-off
+run's code-5 sample 8 stops every time when run alone. Holding the logic's input bridge after
+calibration, or a longer d_cosim delay, leaves that stop where it is, so the bridge, the
+co-simulation and the logic do not cause it; taking one gate's load off SIG clears it. The cause
+in the analog solution at SIG's edge is not found (doc/failures.md, items 51, 54, 65 and 66;
+signoff/pending, mismatch_stops and threshold_40_80_mismatch). Every bench has rshunt (1 Tohm
+from every node to ground, below any junction's leakage).
 
 ## Commands
 

@@ -76,11 +76,11 @@ the RTL.
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| assert error, codes 0 / 5 / 15 | 10 % | -0.54 / +0.21 / -0.30 % | -1.31 / -0.89 / -1.26 % | +0.91 / +1.51 / +0.82 % | thr, extracted, sign-off run of commit 60efa56 |
-| assert error, codes 5 and 15, 8 mismatch samples each | 10 % | -1.44 to +1.86 % (13 of 16 ran) | -1.91 to +0.84 % (15 of 16 ran) | -0.36 to +3.51 % | thr, extracted; tt: sign-off run of commit 60efa56; ss_cold, ff_hot: make mismatch-corners on commit 9a3e7df |
-| hysteresis, codes 0 / 5 / 15 | 2 to 4 dB | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr, extracted, sign-off run of commit 60efa56 |
-| model's assert error, worst of 16 codes | | +3.41 % (code 3) | -1.70 % | +3.65 % | model, model bench run of commit 5f28580 |
-| model against transistors, assert level at code 5 | 5 % | +0.90 % | +0.01 % | +0.54 % | model bench run of commit 5f28580, extracted |
+| assert error, codes 0 / 5 / 15 | 10 % | -0.54 / +0.21 / -0.30 % | -1.31 / -0.89 / -1.26 % | +0.91 / +1.51 / +0.82 % | thr, extracted, sign-off run of commit 1ccb0ef |
+| assert error, codes 5 and 15, 8 mismatch samples each | 10 % | -1.44 to +1.86 % (13 of 16 ran) | -1.91 to +0.84 % (15 of 16 ran) | -0.36 to +3.51 % | thr, extracted; tt: sign-off run of commit 1ccb0ef; ss_cold, ff_hot: make mismatch-corners on commit 9a3e7df |
+| hysteresis, codes 0 / 5 / 15 | 2 to 4 dB | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr, extracted, sign-off run of commit 1ccb0ef |
+| model's assert error, worst of 16 codes | 10 % (project) | +3.41 % (code 3) | -1.70 % | +3.65 % | model, sign-off run of commit 1ccb0ef |
+| model against transistors, assert level at code 5 | 5 % | +0.90 % | +0.33 % | +0.01 % | model, sign-off run of commit 1ccb0ef, extracted |
 
 ### Threshold against code
 
@@ -145,18 +145,18 @@ With a 10 MHz burst 6 dB above the code-5 threshold:
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| LOS falls after the burst's onset | 1 us | 0.193 us | 0.232 us | 0.182 us | top, extracted, sign-off run of commit 60efa56 |
-| LOS rises after the burst's end | 2 us | 0.152 us | 0.176 us | 0.127 us | top, extracted, sign-off run of commit 60efa56 |
+| LOS falls after the burst's onset | 1 us | 0.193 us | 0.232 us | 0.182 us | top, extracted, sign-off run of commit 1ccb0ef |
+| LOS rises after the burst's end | 2 us | 0.152 us | 0.176 us | 0.127 us | top, extracted, sign-off run of commit 1ccb0ef |
 
 ### Offset and calibration
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| offset after calibration | 2 uA | +0.18 uA | +0.008 uA | -0.0005 uA | offset, extracted, sign-off run of commit 60efa56 |
-| offset after calibration, 8 mismatch samples | 2 uA | -0.01 to +0.32 uA | -0.12 to +0.07 uA | -0.30 to +0.08 uA (7 ran) | offset, extracted; tt: sign-off run of commit 60efa56; ss_cold, ff_hot: make mismatch-corners on commit 9a3e7df |
+| offset after calibration | 2 uA | +0.18 uA | +0.008 uA | -0.0005 uA | offset, extracted, sign-off run of commit 1ccb0ef |
+| offset after calibration, 8 mismatch samples | 2 uA | -0.01 to +0.32 uA | -0.12 to +0.07 uA | -0.30 to +0.08 uA (7 ran) | offset, extracted; tt: sign-off run of commit 1ccb0ef; ss_cold, ff_hot: make mismatch-corners on commit 9a3e7df |
 | offset before trim, 8 mismatch samples | trim range -12.8 to +12.4 uA | -3.97 to +2.72 uA | -3.94 to +2.03 uA | -4.33 to +2.88 uA (7 ran) | same runs |
-| calibration code against the best code of a sweep | 1 LSB | 0 | +1 | 0 | cal, extracted, sign-off run of commit 60efa56 |
-| calibration time | 200 cycles | 186 cycles | 186 cycles | 186 cycles | top, extracted, sign-off run of commit 60efa56 |
+| calibration code against the best code of a sweep | 1 LSB | 0 | +1 | 0 | cal, extracted, sign-off run of commit 1ccb0ef |
+| calibration time | 200 cycles | 186 cycles | 186 cycles | 186 cycles | top, extracted, sign-off run of commit 1ccb0ef |
 | trim step, input-referred | | 0.404 uA | | | model bench run of commit 5f28580 |
 
 Over 16 mismatch samples at tt (make records-cal, commit 02e982b, extracted; 17 of 17 ended)
@@ -170,15 +170,15 @@ code every time, in 186 cycles, on codes 22 to 38.
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| VDD current after calibration, no input | 1 mA at tt | 0.365 mA | 0.320 mA | 0.420 mA | top, extracted, sign-off run of commit 60efa56 |
-| VDD current with EN low | | 0.92 uA | 0.36 uA | 5.09 uA | top, extracted, sign-off run of commit 60efa56 |
+| VDD current after calibration, no input | 1 mA at tt | 0.365 mA | 0.320 mA | 0.420 mA | top, extracted, sign-off run of commit 1ccb0ef |
+| VDD current with EN low | | 0.92 uA | 0.36 uA | 5.09 uA | top, extracted, sign-off run of commit 1ccb0ef |
 
 ### Noise
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise at rest (no
 input, THR_EN and HYST_EN low, trim code 32, tt): 539 uV rms across the filter's outputs over
 1 kHz to 1 GHz (bench noise, `signoff sim benches/records.toml noise --corner tt` on commit
-5f28580). With the filter's gain of 6.07 mV per uA of rectified mean (model bench run of commit
+1ccb0ef). With the filter's gain of 6.07 mV per uA of rectified mean (model bench run of commit
 5f28580), that is 0.089 uA rms referred to the rectified mean, against the comparator's own
 hysteresis of about +-0.9 uA and the code-0 threshold's mean of 8.8 uA. The estimate leaves out
 the noise that the signal's large swing adds in the diodes.
@@ -187,7 +187,7 @@ the noise that the signal's large swing adds in the diodes.
 
 | block | area | source |
 |---|---|---|
-| los_rect, drawn | 150,170 um2 (1.53 mm x 96 um) | layout/los_rect.py, sign-off run of commit 60efa56 |
+| los_rect, drawn | 150,170 um2 (1.53 mm x 96 um) | layout/los_rect.py, sign-off run of commit 1ccb0ef |
 | los_cal, placed and routed | 2,453 um2 of cells, 156 cells (25 flops), on a 131 x 131 um die | the stock OpenROAD flow (bench flow) on commit fdf03f6 |
 
 The other analog blocks are not drawn yet.
@@ -209,13 +209,13 @@ power-up with every input unknown, no output bit is unknown once EN is low.
 
 | figure | limit | value | source and run |
 |---|---|---|---|
-| failed checks | 0 | 0 | logic, commit 88e90a0 |
-| worst code error | 1 LSB | 0 | logic, commit 88e90a0 |
-| most cycles from EN to RDY | 200 | 186 | logic, commit 88e90a0 |
-| output bits unknown after reset | 0 | 0 | logic, commit 88e90a0 |
-| routing violations | 0 | 0 | flow, commit fdf03f6 |
-| worst setup slack, slow corner, 5 % derate | 0 | 38.61 ns | flow, commit fdf03f6 |
-| worst hold slack, fast corner, 5 % derate | 0 | 0.129 ns | flow, commit fdf03f6 |
+| failed checks | 0 | 0 | logic, sign-off run of commit 1ccb0ef |
+| worst code error | 1 LSB | 0 | logic, sign-off run of commit 1ccb0ef |
+| most cycles from EN to RDY | 200 | 186 | logic, sign-off run of commit 1ccb0ef |
+| output bits unknown after reset | 0 | 0 | logic, sign-off run of commit 1ccb0ef |
+| routing violations | 0 | 0 | flow, sign-off run of commit 1ccb0ef |
+| worst setup slack, slow corner, 5 % derate | 0 | 38.61 ns | flow, sign-off run of commit 1ccb0ef |
+| worst hold slack, fast corner, 5 % derate | 0 | 0.129 ns | flow, sign-off run of commit 1ccb0ef |
 
 The logic is placed and routed by the kit's stock OpenROAD flow (flow/, `make flow`). The flow
 repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a
