@@ -445,3 +445,18 @@ from bench-side mirror diodes), on the layout branch's commits named.
     SIG (one gate's load taken off SIG) ran to the end. So the bridge, d_cosim and the logic do
     not cause the stop; the analog solution at SIG's edge does, and the load on SIG moves it.
     Not found further.
+67. **The charge floor of the truncation error.** On item 66's deck (sign-off run of commit
+    1ccb0ef, thr at tt, code 5, sample 8, by hand), one option changed each run: itl4 = 500,
+    gmin = 1e-11, method = trap, reltol = 1e-4 and vntol = 1e-5 each stopped at the same
+    14.2584 us; abstol = 1e-10, chgtol = 1e-13 and trtol 1 each ran to the end. abstol = 1e-10
+    then still stopped thr at tt code 15 sample 3 (at 14.3028 us). chgtol = 1e-13 (a charge
+    floor of 0.1 pC in the truncation error, 10 fC by default) ran every stop known: tt code 5
+    sample 8 (+1.30 %), tt code 15 samples 3 (+0.23 %) and 8 (+0.28 %), ss_cold code 15
+    sample 7 of make mismatch-corners (-0.46 %; without it, stopped at 14.3593 us), offset at
+    ff_hot sample 5 of make mismatch-corners, and thr at 10 MHz of make records-freq-spot (to
+    the end; its lag measure then fails, because a 20 ns mean does not span the 10 MHz
+    ripple). At tt without mismatch it moves assert_err_pct by 0.0008 % at code 5 (+0.2068
+    against +0.2077 %) and hyst_db by 0.0009 dB. Cause, as far as shown: the femto-farad
+    nodes of the kit cells at SIG's edges set the truncation error's tolerance at the default
+    floor, which cuts the step until Newton fails. Fix: chgtol = 1e-13 in the whole-circuit
+    rig (benches/include/rig.sp); the block benches keep the default.
