@@ -96,7 +96,9 @@ set num_threads=1
 * the sentinel 1e30 (a failed measure keeps the old value) and checked after.
 set nfail = 0
 * ---------------- run A: hysteresis loop, HYON = 1 ----------------
-tran 1n 6.6u 0 5n
+* largest step 1 ns: with 5 ns the step into SIG's falling edge stopped the run at ff_hot with
+* wcs passives ('timestep too small' on vddc)
+tran 1n 6.6u 0 1n
 let vpin = v(inp) - v(inn)
 let tu1 = 1e30
 let td1 = 1e30

@@ -460,3 +460,12 @@ from bench-side mirror diodes), on the layout branch's commits named.
     nodes of the kit cells at SIG's edges set the truncation error's tolerance at the default
     floor, which cuts the step until Newton fails. Fix: chgtol = 1e-13 in the whole-circuit
     rig (benches/include/rig.sp); the block benches keep the default.
+68. **The comparator bench's stop at ff_hot with wcs passives.** benches/comp.sp stopped there
+    at 5.8425 us, SIG's falling edge in run A, with 'trouble with node vddc' (items 26 and the
+    crossings). Runs of that bench at that crossing (signoff sim, one each): 100 pF in place of
+    the 10 pF decoupling, reltol 1e-3, abstol 1e-10 and chgtol 1e-13 each stopped at the same
+    time; method = trap, or run A's largest step at 1 ns in place of 5 ns, ran to the end with
+    the same figures (hysteresis 12.176 mV with HYON high, 0.237 mV low). Cause: run A's 5 ns
+    step ran into the edge with Gear's second order. Fix: 1 ns in run A. At tt, ss_cold,
+    ff_hot and the five crossings the bench then ran to the end, and the corners' figures
+    moved by at most 0.002 mV (hysteresis 10.960 / 11.910 / 10.126 mV with HYON high).
