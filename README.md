@@ -113,10 +113,12 @@ circuit, with rshunt in every bench):
 | ff, 1.08 V, -20 C | +0.87 dB | 57.9 deg / 39.4 dB | 76.9 mV | 9.79 / 0.21 mV | 0.22 % | +0.70 %, 3.04 dB |
 | ff, 1.08 V, 100 C | -1.24 dB | 62.6 deg / 42.4 dB | 24.7 mV, missed | 10.2 / 0.22 mV | 0.84 % | +0.87 %, 3.12 dB |
 | ss_cold with bcs passives | -0.35 dB | 56.9 deg / 37.1 dB | 73.3 mV | 9.91 / 0.23 mV | 0.46 % | -2.54 %, 3.12 dB |
-| ff_hot with wcs passives | -0.16 dB | 59.8 deg / 40.2 dB | 57.2 mV | stopped ('timestep too small') | 1.28 % | +1.54 %, 3.09 dB |
+| ff_hot with wcs passives | -0.16 dB | 59.8 deg / 40.2 dB | 57.2 mV | 12.18 / 0.24 mV (see below) | 1.28 % | +1.54 %, 3.09 dB |
 
-The two headroom misses and the comparator bench's stop are listed in signoff/pending
-(crossing_headroom, crossing_comp_stop). The same crossings on the schematic with the earlier
+The two headroom misses are listed in signoff/pending (crossing_headroom). The comparator
+bench stopped at ff_hot with wcs passives until its run A took a 1 ns largest step (commit
+8b7dc24, doc/failures.md item 68); it then ran at every corner and crossing, the figure in the
+table is from that run, and the other crossings' figures moved by at most 0.01 mV. The same crossings on the schematic with the earlier
 booster (commit 4d1e672) had flat within -0.89 to +1.20 dB and headroom misses of 8.9, 20.6 and
 47.6 mV at the first, third and last.
 
