@@ -42,11 +42,6 @@ clos LOS 0 20f
 xlrdy rdyl RDY VDD 0 sg13g2_inv_1
 crdy RDY 0 20f
 
-* chgtol 0.1 pC in place of 10 fC: with the default, some mismatch samples stopped with
-* 'timestep too small' at SIG's edges, where the truncation error of femto-farad nodes cuts the
-* step (doc/failures.md, item 67); the filter's charge, 1.2 pC, stays above the new floor
-.option chgtol=1e-13
-
 * ngspice lowers trtol from 7 to 1 for the whole circuit when an XSPICE device (the d_cosim
 * bridge, in every deck that includes this rig) is in it; xtrtol keeps the default of 7
 * (doc/failures.md: the same figures to 4 digits at tt, thr and top, with 30 % fewer solver

@@ -155,8 +155,10 @@ samples, most at an edge of SIG (three of the 16 thr samples in the sign-off run
 runs of `make mismatch-corners`, the 10 MHz run of `make records-freq-spot`). The sign-off
 run's code-5 sample 8 stops every time when run alone. Holding the logic's input bridge after
 calibration, or a longer d_cosim delay, leaves that stop where it is, so the bridge, the
-co-simulation and the logic do not cause it; taking one gate's load off SIG clears it. The cause
-in the analog solution at SIG's edge is not found (doc/failures.md, items 51, 54, 65 and 66;
+co-simulation and the logic do not cause it; taking one gate's load off SIG clears it. Solver
+settings move the stops rather than remove them: chgtol 0.1 pC ran all five known stops, but
+its sign-off run (commit 2e204e8) stopped two other runs, and it was taken out. The cause in the
+analog solution at SIG's edge is not found (doc/failures.md, items 51, 54 and 65 to 67;
 signoff/pending, mismatch_stops and threshold_40_80_mismatch). Every bench has rshunt (1 Tohm
 from every node to ground, below any junction's leakage).
 

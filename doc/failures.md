@@ -458,8 +458,12 @@ from bench-side mirror diodes), on the layout branch's commits named.
     ripple). At tt without mismatch it moves assert_err_pct by 0.0008 % at code 5 (+0.2068
     against +0.2077 %) and hyst_db by 0.0009 dB. Cause, as far as shown: the femto-farad
     nodes of the kit cells at SIG's edges set the truncation error's tolerance at the default
-    floor, which cuts the step until Newton fails. Fix: chgtol = 1e-13 in the whole-circuit
-    rig (benches/include/rig.sp); the block benches keep the default.
+    floor, which cuts the step until Newton fails. Taken into the whole-circuit rig, it did not
+    hold: the sign-off run of commit 2e204e8 (.ci/run on a clean clone) measured 15 of the 16
+    thr mismatch samples at tt (-1.45 to +1.77 %, the three that had stopped among them) but
+    stopped thr at tt code 15 sample 6 (14.3634 us) and top at ss_cold (11.0304 us), which
+    failed the locked rows function, deassert_time, assert_time and supply_en_low there. Like
+    every change before it, it moves which runs stop. Reverted; the cause is not found.
 68. **The comparator bench's stop at ff_hot with wcs passives.** benches/comp.sp stopped there
     at 5.8425 us, SIG's falling edge in run A, with 'trouble with node vddc' (items 26 and the
     crossings). Runs of that bench at that crossing (signoff sim, one each): 100 pF in place of
