@@ -81,7 +81,10 @@ for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml (33 of 34 rows met, 
 caught), 1548 s on 8 cores. Three of its 16 thr mismatch samples at tt stopped (see the known
 bench problem below), so the row threshold_40_80_mismatch could not be judged; the other rows,
 and every row's mismatch samples, are in the sign-off table that `make test` prints. The
-circuit is the one of commit 60efa56, whose sign-off run gave the same figures.
+circuit is the one of commit 60efa56, whose sign-off run gave the same figures. The last run,
+on commit 14afe07 (the comparator bench's 1 ns step of run A, then documents only), gave the
+same figures again, its comparator hysteresis within 0.002 mV, in 1566 s: SIGNOFF PASS for
+rect, SIGNOFF OPEN for los on the same three stopped samples.
 
 Four planted faults, each a patch in tests/faults/ that the sign-off applies to a copy, must be
 caught: booster_on_dummy (the booster's input capacitor on the dummy rectifier's node, row

@@ -120,8 +120,9 @@ ss_cold and -0.76 dB at ff_hot on the whole circuit (flat, extracted, sign-off r
 60efa56; limit 1.5 dB at tt). A higher mean lowers the assert level, so the threshold falls
 with frequency at tt.
 
-Code 5, assert error (model: make records-freq-model from the model bench's run of commit
-5f28580; transistors: make records-freq-spot, commit 9259e7c, and records-codes at 50 MHz):
+Code 5, assert error (model: model/sweep.py, the recipe of make records-freq-model, on the
+parameters of the model bench's run of commit 5f28580; transistors: make records-freq-spot,
+commit 9259e7c, and records-codes at 50 MHz):
 
 | frequency | 10 MHz | 20 MHz | 50 MHz | 100 MHz | 200 MHz | 500 MHz |
 |---|---|---|---|---|---|---|
