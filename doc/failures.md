@@ -473,3 +473,12 @@ from bench-side mirror diodes), on the layout branch's commits named.
     step ran into the edge with Gear's second order. Fix: 1 ns in run A. At tt, ss_cold,
     ff_hot and the five crossings the bench then ran to the end, and the corners' figures
     moved by at most 0.002 mV (hysteresis 10.960 / 11.910 / 10.126 mV with HYON high).
+69. **Raising the output common mode for the crossings' headroom (not taken).** Bench head
+    (benches/records.toml) on a copy of commit e4bf171 with los_filt's two upper resistors at
+    182 um (about 93 kohm) against 196 um below, which raises OUTP and OUTN by about 20 mV:
+    least headroom 34.3 mV at ff, 1.08 V, 100 C (24.7 mV before; the NMOS pair at rest), 18.0
+    mV at ss, 1.08 V, 100 C (18.2 mV; the PMOS tail at the code-15 peak, which the common mode
+    does not reach), 67.5 mV at ss_cold (86.3 mV), 93.3 / 83.9 mV at tt / ff_hot, and 91.3,
+    68.2 and 57.0 mV at the other three crossings. Both misses stay and ss_cold loses margin,
+    so it is not taken. The ss crossing needs more tail room on the PMOS side (its level
+    shift), the ff crossing a common mode that follows the tails' imbalance.
