@@ -108,9 +108,9 @@ def deck(body, includes):
 
 def ngspice_start(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
-    log = open(folder / f"{name}.log", "w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                            stderr=subprocess.STDOUT, text=True)
+    with open(folder / f"{name}.log", "w") as log:
+        return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, text=True)
 
 
 def ngspice_finish(folder, name, process):
@@ -193,21 +193,26 @@ def comp_parameters(folder, includes, gain_v_per_ua, common):
     }
 
 
-def model_thr(folder, params_path, code):
-    image = folder / "thr_case.vvp"
-    if not image.exists():
-        sources = [ROOT / "model/los_model.sv", ROOT / "rtl/los_cal.sv", ROOT / "model/thr_case.sv"]
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
-                               capture_output=True, text=True)
-        if build.returncode != 0:
-            raise BenchError("iverilog: " + build.stderr.strip())
-    run = subprocess.run(["vvp", "-n", str(image), f"+los_params={params_path}", f"+code={code}"],
-                         capture_output=True, text=True)
+def build_thr_case(folder):
+    """The model's thr case as an Icarus image in folder."""
+    image = Path(folder) / "thr_case.vvp"
+    sources = [ROOT / "model/los_model.sv", ROOT / "rtl/los_cal.sv", ROOT / "model/thr_case.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(s) for s in sources],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError("iverilog: " + build.stderr.strip())
+    return image
+
+
+def model_assert_ua(image, params_path, code, freq_mhz=50.0):
+    """The model's assert level on the thr deck's timeline, in uA."""
+    run = subprocess.run(["vvp", "-n", str(image), f"+los_params={params_path}", f"+code={code}",
+                          f"+freq_mhz={freq_mhz}"], capture_output=True, text=True)
     found = figures(run.stdout)
     if run.returncode != 0 or "assert_ua" not in found:
         output = (run.stdout + run.stderr).strip()
-        raise BenchError(f"model thr case, code {code}: " + output[-300:])
-    return found
+        raise BenchError(f"model thr case, code {code}, {freq_mhz} MHz: " + output[-300:])
+    return found["assert_ua"]
 
 
 def transistor_thr_deck(folder, includes):
@@ -248,18 +253,15 @@ def main():
             print(f"{k} = {v:.6g}")
         print(f"filter_gain_mv_per_ua = {gain_v_per_ua * 1e3:.6g}")
 
-        errors = []
-        for code in range(16):
-            found = model_thr(folder, params_path, code)
-            anom = 20.0 + 4.0 * code
-            errors.append(100.0 * (found["assert_ua"] / anom - 1.0))
-            print(f"model_assert_err_pct_{code} = {errors[-1]:.4f}")
-        model_assert = 20.0 + 4.0 * 5
-        model_assert *= 1.0 + errors[5] / 100.0
+        image = build_thr_case(folder)
+        levels = [model_assert_ua(image, params_path, code) for code in range(16)]
+        errors = [100.0 * (level / (20.0 + 4.0 * code) - 1.0) for code, level in enumerate(levels)]
+        for code, error in enumerate(errors):
+            print(f"model_assert_err_pct_{code} = {error:.4f}")
         print(f"code_err_max_pct = {max(errors, key=abs):.4f}")
+        model_assert = levels[5]
 
-        assert_ua, assert_err = need(figures(ngspice_finish(folder, "thr", thr_run)),
-                                     "assert_ua", "assert_err_pct")
+        assert_ua = need(figures(ngspice_finish(folder, "thr", thr_run)), "assert_ua")[0]
         print(f"model_assert_ua = {model_assert:.4f}")
         print(f"transistor_assert_ua = {assert_ua:.4f}")
         print(f"thr_diff_pct = {100.0 * (model_assert / assert_ua - 1.0):.4f}")
