@@ -10,7 +10,7 @@ module thr_case;
 
   int   code = 5;
   real  freq_mhz = 50.0;
-  real  anom_ua, env, peak_ua = 0.0;
+  real  anom_ua, peak_ua = 0.0;
   logic clk = 1'b0, en = 1'b0;
   logic los, rdy, sig, cal, thr_en, hyst_en;
   logic [5:0] trim;
@@ -27,14 +27,15 @@ module thr_case;
   always #25 clk = ~clk;
 
   function automatic real envelope(input real t);
+    real falling;
     if (t < T1) return 0.0;
     if (t < T1S) return A0;
     if (t < T2) return A1;
     if (t < T3) return A1 + (A2 - A1) * (t - T2) / (T3 - T2);
     if (t < T3S) return A3H;
     if (t < T4) return A3;
-    return A3 + (A4 - A3) * (t - T4) / (T5 - T4) > 0.0
-           ? A3 + (A4 - A3) * (t - T4) / (T5 - T4) : 0.0;
+    falling = A3 + (A4 - A3) * (t - T4) / (T5 - T4);
+    return falling > 0.0 ? falling : 0.0;
   endfunction
 
   always #1 peak_ua = anom_ua * envelope($realtime);
