@@ -77,7 +77,8 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - serious
      - The RTL releases CAL, THR_EN and HYST_EN, waits 10 cycles, then raises RDY.
      - ``top.works`` needs LOS high from EN to the burst; the Icarus bench
-       (tests/rtl/tb_los_cal.sv) checks LOS stays 1 through the release.
+       (tests/rtl/tb_los_cal.sv) and the logic bench (row ``logic_bench``) check that LOS
+       stays 1 through the release and that RDY follows it by 10 cycles.
    * - F9
      - The threshold split summed to 8.5 %; R1 against R1' at 1 um width gives 1.5 % sigma.
      - serious
@@ -108,7 +109,9 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - serious
      - los_comp has a HYON input, driven by HYST_EN, which is 0 through the whole search;
        with HYON = 0 its hysteresis is 0.2 mV (comparator block bench).
-     - Locked rows ``calibration_transistors`` (bench cal) at every corner.
+     - Locked rows ``calibration_transistors`` (bench cal) at every corner, and
+       ``logic_bench``: with the HYON-high trip points held in the search, a null near a code
+       boundary ends 2 LSB away, and the bench checks that this is seen.
    * - R3
      - Adding 41 % of the reduced DAC current gives 1.9 dB at code 0 (limit 2 dB).
      - serious
@@ -199,7 +202,8 @@ operating points at tt and at ss, 1.08 V, 100 C.
        NB tails carry 0.7 uA more than the PB tails and the outputs sit 35 mV under VDD/2.
      - minor
      - Open, listed in signoff/pending (crossing_headroom): centre the output common mode by
-       matching the NB and PB tails.
+       matching the NB and PB tails. A common mode raised by 20 mV in los_filt left both
+       crossing misses and cut ss_cold's margin (doc/failures.md, item 69).
      - ``make crossings`` (bench head at ff_hot_low).
    * - D3
      - The Dp gate-level stack floors at ss_cold and leaves the replica's Iq source in
