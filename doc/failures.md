@@ -1,7 +1,7 @@
 # Design failures
 
-Each entry: what failed, where it was seen (the run), the cause, and the fix. Runs named
-"probe" were hand runs of one block at one corner during design; they are not in CI.
+Each entry gives what failed, the run that showed it, the cause and the fix. Runs named
+"probe" were runs of one block at one corner during design, outside CI.
 
 ## Rectifier (los_rect)
 
@@ -156,60 +156,59 @@ Each entry: what failed, where it was seen (the run), the cause, and the fix. Ru
     digital edge through the same bridge and buffers as the search's. Then cal at ss_cold:
     code_err_lsb +1 (final 30, best 29); offset at tt 0.433 uA (0.434 before) and at tt sample
     1 0.225 uA (signoff sim, commit of this entry).
-31. **The sign-off run took 53 minutes on 8 cores (the limit of a CI run is 30).** Same run as
-    item 30: 3204 s for the spec rows. Each thr run took 440-540 s of CPU with 8 runs in
-    parallel, and calsig, listed last, ran alone for its last 10 minutes. Cause: ngspice lowers
-    trtol from 7 to 1 for the whole circuit whenever an XSPICE device is present (it printed
-    "Reducing trtol to 1 for xspice 'A' devices"), which cut the steps of every whole-circuit
-    deck. Fix (benches): `set xtrtol=7` in the whole-circuit decks. The thr deck at tt, code 5:
-    assert_err_pct -0.43797 % (trtol 1) and -0.43792 % (trtol 7), hyst_db 3.0013 and 2.9994
-    dB, 162 k and 117 k solver iterations; top at tt: t_deassert 0.18601 and 0.18595 us, idd
-    the same to 4 digits. Listing the benches longest first in signoff/los.toml did not
-    change the order of the runs: signoff runs them in the order of the rows. A larger
-    maximum step in thr is not taken: 1 ns moved assert_err_pct to -0.15 % (0.29 % from the
-    0.5 ns figure), and 2 ns stopped with 'timestep too small' at the assert crossing.
-32. **thr stopped with 'timestep too small' at the assert crossing, at ss_cold code 5 and at tt
-    code 15 sample 2.** Sign-off run after item 31's change (`signoff run`, 8 cores, trtol 7):
-    stopped at 15.46 and 15.14 us, where SIG falls and LOS rises, with steps of 6e-22 s. Cause,
-    as first read (item 33 completes it): the logic's output delay in d_cosim was 2 ps. When
-    the logic's output (LOS) comes more than that delay after the input event that caused it
-    (SIG), d_cosim cuts the analog step back to the event plus a third of the delay, and where
-    that breakpoint is refused it creeps forward in steps of a thousandth of the remaining
-    interval (ngspice's d_cosim code model), here far below the solver's least step. Whether a
-    run takes that path depends on where the solver's steps fall, so the same runs had passed
-    with trtol 1. Fix (benches): the logic's output delay is 100 ps, about a kit flop's clock
-    to output. Both runs then passed: ss_cold code 5 -6.43 % (trtol 1: -6.43 %), tt code 15
-    sample 2 -1.80 % (-1.79 %); tt code 5 -0.440 % (-0.438 % with 2 ps).
-33. **The 100 ps logic delay of item 32 did not end the 'timestep too small' stops.** thr at
-    tt, code 15, mismatch sample 7 stopped at 13.68 us, at the assert crossing, with a step of
-    6e-22 s (sign-off run on commit 936a12c); so had a trial of thr with a 0.7 ns maximum step
-    at the deassert crossing. Cause (read in ngspice's d_cosim code model): an output is sent
-    `delay` after the input that caused it, less the part of the current analog step already
-    past that input. While the delay is shorter than a step, that remainder can be a rounding
-    error above zero, which puts an event 1e-21 s ahead of the solver, or the step is cut back
-    (item 32's reading); either explains both stops, and which one each was is not known. Fix
-    (benches): the logic's output delay is 2.5 ns, longer than the largest maximum step of any
-    deck that runs the logic (2 ns), so every output lands at least 0.5 ns ahead. thr takes the
-    2.5 ns into its lag; top's LOS delays include it.
-34. **The 2.5 ns logic delay of item 33 did not end them either.** top at tt stopped at 9.686
-    us, where LOS falls, with a step of 1.25e-21 s (sign-off run on commit 44c17f5, stopped
-    there). The solver had cut its step to the least (1e-11 of the maximum step) and then by 8
-    again: a Newton failure at every step size, not a breakpoint. Trials of that deck, one change
-    each: the DAC bridge's edges at 1 ns (not 100 ps): passed, works = 1; the input bridge with
-    a band (0.35 to 0.65 of vdd): passed, but one clock cycle short (159), and a band makes the
-    bridge send an unknown state that a Verilog posedge counts, so it is not taken; trtol 1:
-    stopped earlier, at 7.83 us, at the release. Fix (benches): the logic's DAC bridges have 1 ns
-    edges into the kit buffers, which make the real edges; thr counts half an edge into its lag.
-    The cause inside ngspice is not known; the evidence is one trial a change.
-35. **Items 33 and 34 taken back; the stops stay open.** With the 2.5 ns delay and 1 ns edges,
-    the next sign-off run (commit ee45f45) stopped thr at tt, code 5, sample 6 at 7.83 us, at
-    the release (CAL, THR_EN and HYST_EN switch together), with a step of 6e-22 s; a trial of
-    top with reltol 1e-4 (the kit note's remedy) stopped at its LOS rising edge. Each stop falls
-    where an output of the logic switches, and each change to a deck's timing moves which run
-    stops, about one run in 45. The benches went back to those of commit 4ccf822 (100 ps delay,
-    100 ps edges, thr holds of 0.7 us), whose sign-off run ran every run to the end; ngspice
-    and Icarus repeat a run exactly, so the same decks pass again. The cause is not found; the
-    holds of 0.3 us in thr (6 % less CPU) wait for it.
+31. **Whole-circuit runs stop with 'timestep too small' and 'cause unrecorded' (an ngspice
+    defect).** A few whole-circuit runs stop with a step near 6e-22 s, most at an edge of SIG or
+    where an output of the logic switches. Every sign-off run since commit 010bff5 (.ci/run on a
+    clean clone), except that of commit 2e204e8 below, stops thr at tt in the same three of its
+    16 mismatch samples: code 5 sample 8 (14.26 us) and code 15 samples 3 and 8 (11.61 us).
+    Earlier sign-off runs (the first with xtrtol 7, then commits 936a12c, 44c17f5, ee45f45 and
+    469f92a), `make mismatch-corners` (commits 7d1feb4 and 9a3e7df), `make phases` (commit
+    3c49601) and `make records-freq-spot` (commit 9259e7c) stopped one to five runs each, among
+    them thr, top, offset and calsig.
+
+    Cause: a defect of ngspice 45 with OSDI devices, and the kit's PSP MOS are OSDI. It was
+    traced on the three thr samples with a build of the same release that prints every Newton
+    iteration. One 0.5 ns step spans SIG's whole flip (the comparator's last stage, the
+    hysteresis gate, the threshold DAC's hysteresis switches and the logic's input buffer switch
+    together). PSP as compiled has no voltage limiting and nodedamping acts only at the
+    operating point, so Newton wanders there and one attempt ends in NaN. ngspice then starts
+    every smaller retried step from that attempt's last iterate (CKTrhsOld), so every retry sees
+    NaN in all unknowns and the step falls to 1e-11 of its largest, where the run stops. A NaN
+    names no node, hence 'cause unrecorded'. A build of the same release that restarts each
+    retry from the last accepted solution (one copy in dctran.c after the step cut) ran all
+    three samples to the end (+1.30, +0.22 and +0.28 %, inside the spread of the samples that
+    ran) and changed nothing in runs without a Newton failure. Nothing in the circuit causes the
+    stops.
+
+    Tried, one change a run on the stopping decks and in sign-off runs: the logic's output delay
+    in d_cosim (2 ps, 100 ps, 1, 2 and 2.5 ns), the input bridge's delay (20 ps), the DAC
+    bridges' edges (200 ps, 1 ns), a band on the input bridge, the input bridge held after
+    calibration, LOS as a register output, either hysteresis loop off, wire loads on los_comp's
+    inner nets (1, 3 and 10 fF), 1 Tohm on the blocks' inner nets, rshunt, itl4 (50, 500), gmin
+    (1e-11), method (trap), reltol (1e-4), vntol (1e-5), abstol (1e-10), chgtol (1e-13), trtol 1
+    or xtrtol 2 in place of xtrtol 7, and the largest step of thr (0.7, 1 and 2 ns). Each only
+    moved which runs stop. chgtol 1e-13 (a charge floor of 0.1 pC in the truncation error) ran
+    every stop then known on its own deck, among them thr at ss_cold code 15 sample 7 of
+    `make mismatch-corners` (-0.46 %), and was first read as removing a cause at the femto-farad
+    nodes near SIG. It did not find or remove one. Its sign-off run (commit 2e204e8) ran the
+    three samples but stopped thr at tt code 15 sample 6 (14.36 us) and top at ss_cold (11.03
+    us), which failed four locked rows there, and commit 14afe07 took it out. With
+    `set xtrtol=7` taken out on commit 029093f, thr at tt ran all 16 samples (signoff sim, codes
+    5 and 15, -1.41 to +1.83 %), but `signoff run signoff/los.toml` with that change stopped the
+    nominal thr at ff_hot code 15 (11.62 us).
+
+    Fix: none is possible in the project, because the machine's ngspice cannot be changed. The
+    decks keep the settings under which the fewest runs stop and none at a nominal corner (the
+    logic's output delay of 100 ps, 100 ps DAC bridge edges, xtrtol 7 of item 70, rshunt = 1e12,
+    1 fF of estimated wire on each inner net of los_comp, and a 0.5 ns largest step in thr).
+    `make tool-reruns` reruns the stopped runs outside CI with a 0.25 ns largest step, which
+    resolves the flip. That step ran the three decks of the trace at 1.3 to 1.7 times the CPU,
+    within 0.2 points of the restarting build's figures. The rows whose runs stop carry a
+    pending reason that starts with 'tool:' (threshold_40_80_mismatch, mismatch_stops).
+32. Merged into item 31.
+33. Merged into item 31.
+34. Merged into item 31.
+35. Merged into item 31.
 
 ## Corners (second stage)
 
@@ -250,19 +249,11 @@ schematic.
     from the ramp against 40.200 uA from held amplitudes, +0.18 % (limit 0.5 %). The first
     measure, `avg v(xana.outp,xana.outn)`, was not found by ngspice; `par()` of the difference
     works.
-41. **'timestep too small' at the release in calsig.** `make phases`' runs (commit 3c49601):
-    calsig at tt with EN at 0.3413 us stopped at 9.10942 us with a step of 2.5e-21 s, where the
-    comparator flipped with its hysteresis just switched on; 19 other runs ended. Trials on that
-    run: 1 fF on the 11 bridge-driven nodes stopped at exactly the same time; 1 fF on o3, nint
-    and nintb only, or on the steering nodes only, ended; xtrtol = 1 ended at 2.2 times the
-    CPU. A deck of the logic, bridges and kit buffers alone with a smooth SIG made 2200 LOS
-    edges over 40 us with no stop. Cause: the comparator's hysteresis loop (o3, nint, g1, g2
-    into the steering switches) had no capacitance but its junctions, not the bridge. Fix
-    (los_comp): an estimated 1 fF of wire on every inner net until the cell is drawn.
+41. Merged into item 31.
 42. **thr's CPU.** One thr run alone takes 165 s at tt (limit 240 s, design review F11), with
     KLU 5 % faster and the same figures. A 0.6 ns maximum step (150 s) moved assert by +0.19 %,
     and stopping CLK after RDY (151 s) by -0.15 %, so neither was taken. Eight runs sharing
-    eight cores are slower (item 31's ratio suggests about 256 s).
+    eight cores are slower (item 70's ratio suggests about 256 s).
 43. **The booster's DC point under mismatch (design review D1), first attempt not taken.**
     The review found the booster's output set open loop by a 1/8 replica: 30 mismatch samples
     at tt put AO between 0.10 and 0.64 V, two of them with the gain device in triode, and a
@@ -322,13 +313,7 @@ from bench-side mirror diodes), on the layout branch's commits named.
     layout improved the block's own figure at ff_hot from -2.00 to -1.44 dB; flat on it was not
     run, because the extraction made each run more than 15 minutes (item 46). Open with
     rect_extracted in signoff/pending.
-51. **'timestep too small' in mismatch samples at ff_hot.** make mismatch-corners, commit
-    7d1feb4: thr at ff_hot stopped in code 5 sample 1 (9.12 us, near the release) and in code 15
-    samples 2, 5 and 6 (11.54 to 14.23 us, on the ramps), and offset in sample 4 (0.54 us, during
-    the start wait), each with a step near 6e-22 s and 'cause unrecorded'; none of the 32 runs at
-    ss_cold stopped, nor any of 20 runs of make phases at tt. The sign-off run of commit 469f92a
-    (.ci/run on a clean clone) then stopped thr at tt code 5 sample 5 and offset at tt sample 1
-    the same way, so the two mismatch rows they feed could not be judged. Not found yet; listed.
+51. Merged into item 31.
 
 ## The extracted core in the whole circuit
 
@@ -356,31 +341,7 @@ from bench-side mirror diodes), on the layout branch's commits named.
     both, drawn (commit f211cc6): flat -0.77 / +0.63 / -0.17 dB at ff_hot / tt / ss_cold on
     the extraction; stab's least margins 54.2 deg and 35.4 dB at ss_cold; head's least 59.3 mV
     at ff_hot (signoff sim of flat, stab and head on the working tree of that commit).
-54. **'timestep too small' at SIG's edges, made to repeat.** thr at tt, code 5, on the extracted
-    core (commit 4da630e) with the step limit raised from 0.5 to 2 ns stops every time, at the
-    deassert edge (11.697 us) and, once past it, at the assert edge (14.268 us), each with
-    'cause unrecorded' and a step of delmin / 8: Newton failed at the least step. Runs of that
-    deck (signoff sim, one each): the input bridge's delay at 20 ps, the DAC bridge's edges at
-    200 ps, itl4 = 50, cshunt = 0.1 fF, 1 Tohm on the ten hysteresis steering nodes of
-    los_tdac, or on all inner nets of los_tdac, los_comp, los_filt or los_analog: each stopped
-    at the same edge. The logic's output delay at 1 or 2 ns (so that no output cuts a step
-    back): past the first edge, stopped at the second. 1 Tohm on all inner nets of los_bias, on
-    one half of los_rect's, or on every node (ngspice's rshunt): no stop; 1 Tohm on one of
-    los_bias's two inner nets, or on the other half of los_rect's: past the first edge, stopped
-    at the second. So the stop hangs on the numbers near the edge, and what clears it in this
-    deck is not shown to remove the cause. Taken: rshunt = 1e12 in every bench, as it is
-    physical (below any junction's leakage) and cleared both edges here. It did not remove
-    the stops: the sign-off run of commit 010bff5 (.ci/run on a clean clone) stopped thr at
-    tt in three of its 16 mismatch samples (code 5 sample 8 at 14.26 us, code 15 samples 3
-    and 8 at 11.61 us), again at SIG's edges. Further runs of the repeating deck: LOS made a
-    register output (a copy of the logic for the test only), the DAC's hysteresis segment
-    held off, or the comparator's own hysteresis off: each still stopped, so neither the
-    logic's output path nor either hysteresis loop is the cause. The comparator's inner wire
-    loads at 10 fF (all, or only its output stage, or only its input side) or at 3 fF: no
-    stop; but with 3 fF the 16 samples at tt stopped in code 15 sample 6 (11.54 us). So each
-    change moves which runs stop. make mismatch-corners on commit 9a3e7df then stopped two of
-    its 48 runs (thr at ss_cold code 15 sample 7 at 14.36 us; offset at ff_hot sample 5 at
-    0.52 us). Listed (threshold_40_80_mismatch, mismatch_stops).
+54. Merged into item 31.
 55. **Two fault builds at once broke the layout script.** The sign-off run of commit e220c36
     (.ci/run on a clean clone) failed pair_unit_swapped because its copy's `make layout` died
     importing the kit's PCell library: FileNotFoundError on /tmp/via_stack_code_pre.py. Cause:
@@ -425,45 +386,10 @@ from bench-side mirror diodes), on the layout branch's commits named.
     uncertainty (the propagated tree carries the skew), 0.2 ns kept for setup: 156 cells, hold
     slack 0.129 ns. check_setup then warned of en and sig with no input delay; they have a
     zero input delay under their false path.
-64. **thr at 10 MHz stopped** (make records-freq-spot, commit 9259e7c, tt, code 5): 'timestep
-    too small', 'cause unrecorded' at 14.27 us, on the assert ramp where LOS rises. Listed
-    under mismatch_stops; the record keeps it as a row.
-65. **The repeating stop deck against the LTE tolerance.** The deck of item 54 (thr at tt, code
-    5, extracted core, largest step 2 ns; the sign-off run of commit 60efa56's run.sp) run by
-    hand, one ngspice each: with trtol 1 (xtrtol unset, what XSPICE sets by itself) it ran to
-    the end in 233 s, but assert_err_pct read +1.68 % against +0.21 % with 0.5 ns and trtol 7;
-    with trtol 1 and 1 ns, +1.15 % in 245 s; with xtrtol = 2 and 2 ns it stopped at 11.73 us
-    as before. A tighter LTE tolerance moves the stop, but at no saving in CPU against the
-    0.5 ns step and with a larger error, so it is not taken. The cause is still not found.
-66. **The stops are not in the bridge or the co-simulation.** Item 65's 2 ns deck no longer
-    stops on the circuit of commit 60efa56 (it ran to the end in 110 s, with assert_err_pct
-    +3.74 % against +0.21 % at 0.5 ns). The sign-off run's thr at tt, code 5, sample 8
-    (its run.sp, by hand) stops every time, at 14.2584 us with a step of 6.25e-22 s. Runs of
-    that deck, one ngspice each: the logic's input bridge fed after 9.7 us from a level held at
-    0 (SIG, its buffer and every load unchanged) stopped at the same time; d_cosim's delay at
-    1 ns stopped at the same time; the logic's input buffer fed from such a level in place of
-    SIG (one gate's load taken off SIG) ran to the end. So the bridge, d_cosim and the logic do
-    not cause the stop; the analog solution at SIG's edge does, and the load on SIG moves it.
-    Not found further.
-67. **The charge floor of the truncation error.** On item 66's deck (sign-off run of commit
-    1ccb0ef, thr at tt, code 5, sample 8, by hand), one option changed each run: itl4 = 500,
-    gmin = 1e-11, method = trap, reltol = 1e-4 and vntol = 1e-5 each stopped at the same
-    14.2584 us; abstol = 1e-10, chgtol = 1e-13 and trtol 1 each ran to the end. abstol = 1e-10
-    then still stopped thr at tt code 15 sample 3 (at 14.3028 us). chgtol = 1e-13 (a charge
-    floor of 0.1 pC in the truncation error, 10 fC by default) ran every stop known: tt code 5
-    sample 8 (+1.30 %), tt code 15 samples 3 (+0.23 %) and 8 (+0.28 %), ss_cold code 15
-    sample 7 of make mismatch-corners (-0.46 %; without it, stopped at 14.3593 us), offset at
-    ff_hot sample 5 of make mismatch-corners, and thr at 10 MHz of make records-freq-spot (to
-    the end; its lag measure then fails, because a 20 ns mean does not span the 10 MHz
-    ripple). At tt without mismatch it moves assert_err_pct by 0.0008 % at code 5 (+0.2068
-    against +0.2077 %) and hyst_db by 0.0009 dB. Cause, as far as shown: the femto-farad
-    nodes of the kit cells at SIG's edges set the truncation error's tolerance at the default
-    floor, which cuts the step until Newton fails. Taken into the whole-circuit rig, it did not
-    hold: the sign-off run of commit 2e204e8 (.ci/run on a clean clone) measured 15 of the 16
-    thr mismatch samples at tt (-1.45 to +1.77 %, the three that had stopped among them) but
-    stopped thr at tt code 15 sample 6 (14.3634 us) and top at ss_cold (11.0304 us), which
-    failed the locked rows function, deassert_time, assert_time and supply_en_low there. Like
-    every change before it, it moves which runs stop. Reverted; the cause is not found.
+64. Merged into item 31.
+65. Merged into item 31.
+66. Merged into item 31.
+67. Merged into item 31.
 68. **The comparator bench's stop at ff_hot with wcs passives.** benches/comp.sp stopped there
     at 5.8425 us, SIG's falling edge in run A, with 'trouble with node vddc' (items 26 and the
     crossings). Runs of that bench at that crossing (signoff sim, one each): 100 pF in place of
@@ -482,3 +408,30 @@ from bench-side mirror diodes), on the layout branch's commits named.
     68.2 and 57.0 mV at the other three crossings. Both misses stay and ss_cold loses margin,
     so it is not taken. The ss crossing needs more tail room on the PMOS side (its level
     shift), the ff crossing a common mode that follows the tails' imbalance.
+
+## Run time and sign-off runs
+
+70. **The sign-off run took 53 minutes on 8 cores (CI aims at 30).** Sign-off run on commit
+    05f58f0 (item 30): 3204 s for the spec rows, each thr run 440 to 540 s of CPU with 8 runs in
+    parallel, and calsig, the last row, alone for its last 10 minutes. Cause: ngspice lowers
+    trtol from 7 to 1 for the whole circuit whenever an XSPICE device is present ("Reducing
+    trtol to 1 for xspice 'A' devices"). Fix (benches/include/rig.sp): `set xtrtol=7` in the
+    whole-circuit decks. thr at tt, code 5, gave assert_err_pct -0.43797 % with trtol 1 and
+    -0.43792 % with 7, hyst_db 3.0013 and 2.9994 dB, in 162 k and 117 k solver iterations. top
+    at tt gave t_deassert 0.18601 and 0.18595 us and the same idd to four digits. signoff runs
+    the benches in the order of the rows, so listing the longest first in signoff/los.toml
+    changed nothing. A 1 ns largest step in thr was not taken, because it moved assert_err_pct
+    by 0.29 points (to -0.15 %).
+71. **Sign-off runs of the current circuit.** The README's results are from the sign-off run of
+    commit 1ccb0ef. Its circuit is that of commit 60efa56, whose sign-off run gave the same
+    figures. Commit 2e204e8 put chgtol 1e-13 in the rig and 14afe07 took it out again (item 31).
+    Commit 8b7dc24 gave the comparator bench's run A a 1 ns largest step (item 68). The sign-off
+    run of commit 14afe07 gave the same figures in 1566 s, the comparator's hysteresis within
+    0.002 mV, with SIGNOFF PASS for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml on
+    the same three stopped samples. Commits 519e559, d79270e, e4bf171, be929d7 and 029093f
+    changed documents only. Commits 8ab2f23 and 395bb8f changed the model's scripts, and no
+    sign-off run of them is recorded. Earlier records on the schematic, replaced by those in the
+    README: `make crossings` on commit 4d1e672 (the earlier booster) had flat within -0.89 to
+    +1.20 dB and headroom misses of 8.9, 20.6 and 47.6 mV at the first, third and last
+    crossings, `make thr-check` on the same commit read +0.136 % and -0.046 %, and `make phases`
+    on commit 220c2db ran all 20 runs.
