@@ -140,7 +140,7 @@ CAP = {
 }
 
 PORTS = "VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB".split()
-PROBED = "AO AOC X GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
+PROBED = "AO AOC X XD U Y GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
 FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
 GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr"}
 DRAIN_LEFT = {"xbl"}      # AO leaves at the end next to xba

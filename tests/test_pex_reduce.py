@@ -6,9 +6,12 @@ import pytest
 
 ROOT = Path(__file__).parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import pex_reduce  # noqa: E402
+import well_cases  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "pex_fingers.spice"
+WELLS = ROOT / "tests" / "cases" / "pex_wells.spice"
 
 
 def reduced():
@@ -40,12 +43,13 @@ def test_everything_else_kept():
 
 
 def test_command_line(tmp_path):
+    gds = well_cases.write("labelled", tmp_path / "labelled.gds")
     out = tmp_path / "r.spice"
-    run = subprocess.run([sys.executable, str(ROOT / "layout" / "pex_reduce.py"), str(CASE), str(out)],
+    run = subprocess.run([sys.executable, str(ROOT / "layout" / "pex_reduce.py"), str(WELLS), str(gds), str(out)],
                          capture_output=True, text=True)
-    assert run.returncode == 0
+    assert run.returncode == 0, run.stderr
     assert out.read_text().startswith("* written by layout/pex_reduce.py")
-    assert "6 MOS fingers in 3 instances, 1 tied dummies dropped" in run.stdout
+    assert "2 MOS fingers in 2 instances, 0 tied dummies dropped; 1 wells added" in run.stdout
 
 
 @pytest.mark.parametrize("text", ["", "X0 a b c d sg13_lv_nmos w=1u l=1u\n", ".subckt c a\nC0 a 0 1x\n.ends c\n"])
@@ -55,6 +59,45 @@ def test_garbled_input_fails(text):
 
 
 def test_missing_file_fails(tmp_path):
+    gds = well_cases.write("labelled", tmp_path / "labelled.gds")
     run = subprocess.run([sys.executable, str(ROOT / "layout" / "pex_reduce.py"), str(tmp_path / "none.spice"),
-                          str(tmp_path / "r.spice")], capture_output=True, text=True)
+                          str(gds), str(tmp_path / "r.spice")], capture_output=True, text=True)
     assert run.returncode != 0
+
+
+
+def with_wells(name, tmp_path):
+    gds = well_cases.write(name, tmp_path / f"{name}.gds")
+    text, _ = pex_reduce.reduce(WELLS.read_text())
+    return pex_reduce.add_wells(text, str(gds))
+
+
+def test_well_capacitor_added(tmp_path):
+    text, count = with_wells("labelled", tmp_path)
+    caps = [ln.split() for ln in text.splitlines() if ln.startswith("Cwell")]
+    assert count == 1 and len(caps) == 1
+    # 50 um2 and 30 um at 0.50 V from the kit's ddnwpsub: 2.46 + 11.99 + 4.56 fF
+    assert caps[0][1:3] == ["Y", "VSS"]
+    assert float(caps[0][3]) == pytest.approx(19.02e-15, rel=2e-3)
+    assert text.splitlines().index(next(ln for ln in text.splitlines() if ln.startswith("Cwell"))) < \
+        text.splitlines().index(".ends core")
+
+
+def test_well_cap_against_bias():
+    at_zero = pex_reduce.well_cap(50, 30, 0.0)
+    assert at_zero == pytest.approx(70.13e-18 * 50 + 471.3008e-18 * 30 + 389.8354e-18 * 14.4)
+    assert pex_reduce.well_cap(50, 30, 0.5) < at_zero
+    assert pex_reduce.well_cap(100, 30, 0.5) > pex_reduce.well_cap(50, 30, 0.5)
+
+
+@pytest.mark.parametrize("name", ["no_well", "unlabelled", "unknown_net"])
+def test_well_cases_that_fail(name, tmp_path):
+    with pytest.raises(ValueError):
+        with_wells(name, tmp_path)
+
+
+def test_missing_gds_fails(tmp_path):
+    out = tmp_path / "r.spice"
+    run = subprocess.run([sys.executable, str(ROOT / "layout" / "pex_reduce.py"), str(CASE),
+                          str(tmp_path / "none.gds"), str(out)], capture_output=True, text=True)
+    assert run.returncode != 0 and not out.exists()

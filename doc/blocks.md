@@ -126,6 +126,30 @@ capacitor stays. They
 run with KLU, whose ordering keeps the extraction's coupling capacitors from filling the
 factors (doc/failures.md, item 52).
 
+Magic's IHP rules extract no capacitance from an n-well to the substrate, so a well tied to a
+signal node would load that node in silicon and not in the netlist. layout/pex_reduce.py
+therefore adds one capacitor to VSS for every n-well whose net is not VDD. It finds each well's
+net in the GDS by tracing the well's tap up through the metals to a label, so the drawn core
+labels those nets (X, IIN, XD, U, Y), and it stops when a well has no tap, sits on an unlabelled
+net, or does not match the PMOS bodies of the extraction. The value is the kit's well diode
+(ddnwpsub at xd = 0) at the drawn area and perimeter, taken at the node's lowest level, which
+gives the largest capacitance:
+
+C = 70.13 aF/um2 x A / (1 + V/0.336)^0.387 + 471.3 aF/um x P / (1 + V/0.637)^0.284 + 5.61 fF / (1 + V/0.51)^0.303
+
+| well net | device | lowest level (V) |
+|---|---|---|
+| X | Dp (xdp) | 0.48 |
+| IIN | CAL switch (xmsp1) | 0.24, with the input steered to the dummy in CAL |
+| XD | dummy Dp (xdpd) | 0.28, in CAL |
+| U | gate-level diode (xmpb) | 0.50 |
+| Y | replica Dp (xmpr) | 0.50 |
+
+The levels are the lowest that benches/wells.sp read over the three corners and five crossings
+with an 80 uA peak at 10 MHz (`signoff sim benches/records.toml wells`, schematic; the lowest at
+ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml simulate this netlist
+(`extracted =`).
+
 The row of groups is 1.53 mm long and 96 um high, which is why the area is large against the devices'.
 A folded floorplan is the next step. doc/los_rect_layout.png shows the cell
 (`make picture`).
@@ -165,10 +189,8 @@ the output's kick into the tail during the offset search.
 With EN low the bias rails are off, xme opens the decision device's source and xmpu pulls o3
 high, so SIG is a defined 0.
 
-Every inner net carries an estimated 1 fF of wire until the cell is drawn. Without it the
-hysteresis loop (o3, nint, g1 and g2 into the steering switches) had almost no capacitance, and
-a whole-circuit run stopped with 'timestep too small' where SIG switched with the hysteresis
-just enabled (doc/failures.md, item 41).
+Every inner net carries an estimated 1 fF of wire until the cell is drawn, so the hysteresis
+loop (o3, nint, g1 and g2 into the steering switches) is not left with almost no capacitance.
 
 | figure (bench comp, tt, schematic) | value |
 |---|---|
