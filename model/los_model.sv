@@ -37,18 +37,28 @@ module los_model (
 
   initial read_params();
 
+  // one "name number" a line; anything else stops the run, so a garbled file never leaves defaults
   task automatic read_params();
-    string path, name;
+    string path, line, name, rest;
     real   value;
-    int    fd, code;
+    int    fd, code, lineno;
     if (!$value$plusargs("los_params=%s", path)) return;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "los_model: cannot open %s", path);
-    while ($fscanf(fd, "%s %f\n", name, value) == 2) begin
-      if ($sscanf(name, "ithr_ua_%d", code) == 1) ithr_ua[code] = value;
-      else if ($sscanf(name, "ihys_ua_%d", code) == 1) ihys_ua[code] = value;
-      else if ($sscanf(name, "fgain_%d", code) == 1) fgain[code] = value;
-      else if ($sscanf(name, "fpoint_mhz_%d", code) == 1) fpoint_mhz[code] = value;
+    lineno = 0;
+    while ($fgets(line, fd)) begin
+      lineno++;
+      if ($sscanf(line, "%s %f %s", name, value, rest) != 2)
+        $fatal(1, "los_model: %s line %0d is not a name and one number: %s", path, lineno, line);
+      if ($sscanf(name, "ithr_ua_%d", code) == 1 && name == $sformatf("ithr_ua_%0d", code) && code >= 0 && code < 16)
+        ithr_ua[code] = value;
+      else if ($sscanf(name, "ihys_ua_%d", code) == 1 && name == $sformatf("ihys_ua_%0d", code) && code >= 0 && code < 16)
+        ihys_ua[code] = value;
+      else if ($sscanf(name, "fgain_%d", code) == 1 && name == $sformatf("fgain_%0d", code) && code >= 0 && code < 4)
+        fgain[code] = value;
+      else if ($sscanf(name, "fpoint_mhz_%d", code) == 1 && name == $sformatf("fpoint_mhz_%0d", code)
+               && code >= 0 && code < 4)
+        fpoint_mhz[code] = value;
       else if (name == "gain") gain = value;
       else if (name == "iq_ua") iq_ua = value;
       else if (name == "lsb_ua") lsb_ua = value;
@@ -60,8 +70,9 @@ module los_model (
       else if (name == "trip_off_fall_ua") trip_off_ua[0] = value;
       else if (name == "trip_off_rise_ua") trip_off_ua[1] = value;
       else if (name == "delay_ns") delay_ns = value;
-      else $fatal(1, "los_model: unknown parameter %s", name);
+      else $fatal(1, "los_model: %s line %0d: unknown parameter %s", path, lineno, name);
     end
+    if (lineno == 0) $fatal(1, "los_model: %s is empty", path);
     $fclose(fd);
   endtask
 

@@ -65,3 +65,36 @@ def test_table_reads_columns_and_rejects_garbled_rows():
         ch.table(CASES / "model_trim_garbled.txt")
     with pytest.raises(OSError):
         ch.table(CASES / "no_such_sweep.txt")
+
+
+# the model's parameter reader: a whole file reads, and every kind of bad line stops the run
+PARAMS = (CASES / "model_params.txt").read_text()
+
+
+@pytest.fixture(scope="module")
+def thr_image(tmp_path_factory):
+    return ch.build_thr_case(tmp_path_factory.mktemp("thr_case"))
+
+
+def test_parameter_file_reads(thr_image, tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text(PARAMS)
+    assert ch.model_assert_ua(thr_image, path, 5) == pytest.approx(40, rel=0.1)
+
+
+@pytest.mark.parametrize("bad", [
+    PARAMS.replace("tau_ns 159.8", "tau_ns"),
+    PARAMS.replace("tau_ns 159.8", "tau_ns 159.8 ns"),
+    PARAMS.replace("tau_ns 159.8", "tau_ns abc"),
+    PARAMS.replace("tau_ns 159.8", "tau_ns 1.5e"),
+    PARAMS.replace("tau_ns 159.8", "tau 159.8"),
+    PARAMS.replace("ithr_ua_5 20.865", "ithr_ua_16 20.865"),
+    PARAMS.replace("ithr_ua_5 20.865", "ithr_ua_5x 20.865"),
+    PARAMS.replace("gain 1.006\n", "gain 1.006\n\n"),
+    "",
+])
+def test_garbled_parameter_file_stops(thr_image, tmp_path, bad):
+    path = tmp_path / "params.txt"
+    path.write_text(bad)
+    with pytest.raises(ch.BenchError):
+        ch.model_assert_ua(thr_image, path, 5)
