@@ -33,14 +33,15 @@ $(BUILD)/gds/los_rect.gds: layout/los_rect.py
 	$(PYTHON_EXE) layout/los_rect.py $@
 
 # The drawn core as the whole-circuit benches simulate it: Magic's C-only extraction (through
-# the sign-off tool's extractor, the netlist it characterises), its MOS fingers merged.
+# the sign-off tool's extractor, the netlist it characterises), its MOS fingers merged and each
+# well not on VDD added as its junction capacitance, which that extraction leaves out.
 .PHONY: pex
 pex: $(BUILD)/pex/los_rect.spice
 
-$(BUILD)/pex/los_rect.spice: $(BUILD)/gds/los_rect.gds layout/pex_reduce.py cells/los_rect.spice
-	signoff extract signoff/rect.toml los_rect
+$(BUILD)/pex/los_rect.spice: $(BUILD)/gds/los_rect.gds layout/pex_reduce.py layout/extract.toml cells/los_rect.spice
+	signoff extract layout/extract.toml los_rect
 	mkdir -p $(dir $@)
-	python3 layout/pex_reduce.py $(BUILD)/extracted/los_rect.spice $@
+	python3 layout/pex_reduce.py $(BUILD)/extracted/los_rect.spice $(BUILD)/gds/los_rect.gds $@
 
 rules: layout
 	python3 layout/check_rules.py $(BUILD)/gds/los_rect.gds los_rect
@@ -75,6 +76,21 @@ unit:
 signoff: all layout pex
 	signoff run signoff/rect.toml
 	signoff run signoff/los.toml
+
+# The macro's main job at tt: calibration by the RTL, a 10 MHz burst at twice the code-5
+# threshold, then loss; prints works, the LOS times, the supply currents, the trim code and the
+# calibration's clock cycles.
+.PHONY: demo
+demo: all layout pex
+	signoff sim signoff/los.toml top --corner tt --samples 0 -j 1 --out $(BUILD)/demo
+
+# The thr mismatch samples at tt, codes 5 and 15, with a 0.25 ns largest step: the stand-in for
+# the runs that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
+# attempt's NaN). A recorded run outside CI, not a gate.
+.PHONY: tool-reruns
+tool-reruns: all layout pex
+	signoff sim signoff/los.toml thr --corner tt --samples 8 --at code=5,15 --at tmax=0.25e-9 -j 8 \
+	  --out $(BUILD)/tool_reruns
 
 # ---- design review F3: the threshold's sensitivity to the IIN source's resistance. The thr
 # bench at code 5, tt, with a 200 kohm source in place of the 1 Mohm pin condition; compare
