@@ -94,7 +94,7 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - serious
      - Decks <= 25 us simulated; thr reads each ramp's lag from the loaded filter in the same
        run and corrects for it. The whole-circuit decks keep ngspice's trtol of 7, which
-       XSPICE would lower to 1 (doc/failures.md, item 31).
+       XSPICE would lower to 1 (doc/failures.md, item 70).
      - .ci/run prints the whole run's time; ``make thr-check`` compares thr with held
        amplitudes; one thr run alone takes 165 s at tt (doc/failures.md, item 42).
    * - R1

@@ -28,8 +28,7 @@ aadc [clk_b en_b sig_b] [clk_d en_d sig_d] los_logic_adc
 
 * The RTL. delay: output delay of the model (the default is 1 ns). Not less than 100 ps: an
 * output that comes later than `delay` after the input that caused it makes d_cosim cut the
-* analog step back to it, and with 2 ps that cut stopped thr runs with 'timestep too small'
-* at the assert crossing (doc/failures.md, item 32).
+* analog step back to it.
 adut [clk_d en_d sig_d] [cal_d thr_en_d hyst_en_d trim5_d trim4_d trim3_d trim2_d trim1_d
 + trim0_d los_d rdy_d] los_logic_vvp
 .model los_logic_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/los_cal.vvp"] delay=100p

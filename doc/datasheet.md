@@ -136,7 +136,7 @@ trips on the ripple's peaks and the assert level rises. The model takes its 200 
 points from short runs of the rectifier that start at rest (40 to 60 ns); at ff_hot its 500 MHz
 mean reads 0.36 dB under its 10 MHz mean, against 0.76 dB on the whole circuit, so its 500 MHz
 figures are optimistic there. The transistor run at 10 MHz stopped with 'timestep too small'
-(doc/failures.md, item 64).
+(doc/failures.md, item 31).
 
 ![threshold against frequency](plot_threshold_frequency.png)
 
