@@ -40,6 +40,9 @@ GATE_CONTACT_X = 0.45     # gate contact centre beyond the active edge (Gat.d, M
 TAP = 1.0                 # ntap1 1 um wide keeps NBL.a
 TAP_GAP = 0.3             # between ring pieces, for the contact spacing Cnt.b
 RING_GAP = 1.0            # device to ring
+TAP_CLEAR = 0.75          # tight well: tap to the device's outermost pin bar (M1.b, pSD.d with margin)
+WELL_TAP = 0.24           # NW.e, the ntap1's own enclosure
+WELL_ACTIVE = 0.31        # NW.c
 DEVICE_GAP = 1.2          # MOS to MOS inside a group (Activ and GatPoly spacing with contacts)
 GROUP_GAP = 3.0           # ring to ring, wells of different nets (NW.b1)
 RES_GAP = 1.0             # poly body to poly body of resistor segments
@@ -228,6 +231,7 @@ class Drawing:
                  source_y + BAR / 2)
         self.pin(drain_x, drain_y, drain)
         self.pin(source_x, source_y, source)
+        self.placed = (x, right, finger, (drain_x, drain_y), (source_x, source_y))
         return max(drain_x, source_x) + 0.3 - (x - MOS_LEFT), drain_y + BAR / 2 - y
 
     def ring(self, x0, y0, x1, y1, net, well):
@@ -247,7 +251,7 @@ class Drawing:
         self.pin(x0 + TAP / 2, y1 - TAP / 2, net)
 
     # a row of MOS units inside one guard ring; returns the x after the ring
-    def mos_group(self, units, x, y, well_net=None):
+    def mos_group(self, units, x, y):
         kind = MOS[units[0]][0] if units[0] in MOS else units[0][0]
         cursor, height = x + TAP + RING_GAP, 0
         for unit in units:
@@ -264,10 +268,38 @@ class Drawing:
             height = max(height, dy)
         x1 = cursor - DEVICE_GAP + RING_GAP + TAP
         y1 = y + TAP + RING_GAP + SOURCE_BAR + BAR + height + RING_GAP + TAP
-        net = well_net or ("VDD" if kind == "pmos" else "VSS")
+        net = "VDD" if kind == "pmos" else "VSS"
         self.ring(x, y, x1, y1, net, kind == "pmos")
         self.low_top = max(self.low_top, y1)
         return x1 + GROUP_GAP
+
+    # one PMOS in an n-well of its own net, drawn tight: the tap on the side of the body's pin, whose
+    # bar runs on to it, and the well just around the active and the tap
+    def tight_well(self, name, x, y):
+        kind, terminals, w, l, ng, _ = MOS[name]
+        drain, gate, source, body = terminals.split()
+        left_tap = body == source
+        base = y + TAP + RING_GAP + SOURCE_BAR + BAR
+        shift = TAP + TAP_CLEAR if left_tap else 0.0
+        width, height = self.mos(kind, (drain, gate, source), w, l, ng, x + shift, base,
+                                 name in GATE_BY_DRAIN, name in DRAIN_LEFT)
+        dev, right, finger, (dx, dy), (sx, sy) = self.placed
+        if left_tap:
+            tap_x = min(sx, dev - GATE_CONTACT_X) - TAP_CLEAR - TAP + 0.15
+            px, py = sx, sy
+        else:
+            tap_x = max(dx, dev + right) + TAP_CLEAR - 0.15
+            px, py = dx, dy
+        self.pcell("ntap1", {"w": um(TAP), "l": um(finger)}, tap_x, base)
+        centre = tap_x + TAP / 2
+        self.box(METAL1, min(px, centre) - 0.15, py - BAR / 2, max(px, centre) + 0.15, py + BAR / 2)
+        self.box(METAL1, centre - 0.15, min(py, base + finger / 2), centre + 0.15, max(py, base + finger / 2))
+        x0 = min(tap_x - WELL_TAP, dev - WELL_ACTIVE)
+        x1 = max(tap_x + TAP + WELL_TAP, dev + right + WELL_ACTIVE)
+        self.box(NWELL, x0, base - WELL_ACTIVE, x1, base + finger + WELL_ACTIVE)
+        end = max(x + shift + width, tap_x + TAP + WELL_TAP)
+        self.low_top = max(self.low_top, base + height)
+        return end + GROUP_GAP
 
     # resistor segments side by side; order lists (name, segment index) or a dummy rail name
     def resistors(self, order, x, y):
@@ -399,8 +431,8 @@ def draw():
     # bias of the diodes and the dummy rectifier
     x = d.cap("xcvgnr", x, 0)
     x = d.cap("xcvgpb", x, 0)
-    x = d.mos_group(["xdpd"], x, 0, "XD")
-    x = d.mos_group(["xmpb"], x, 0, "U")
+    x = d.tight_well("xdpd", x, 0)
+    x = d.tight_well("xmpb", x, 0)
     x = d.mos_group(["xdnd", "xmnb", "xmib", "xmiqn"], x, 0)
     x = d.mos_group(["xmiq", "xmiqp"], x, 0)
     x = d.resistors(series("xrdrop"), x, 0)
@@ -424,12 +456,12 @@ def draw():
     # controls and steering
     x = d.mos_group(["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"], x, 0)
     x = d.mos_group(["xmcin", "xmein", "xmsn2"], x, 0)
-    x = d.mos_group(["xmsp1"], x, 0, "IIN")
+    x = d.tight_well("xmsp1", x, 0)
 
     # diodes beside their replicas in one orientation, then the booster loop in its order
     x = d.mos_group(["xmsn1", "xmnr", "xdn"], x, 0)
-    x = d.mos_group(["xmpr"], x, 0, "Y")
-    x = d.mos_group(["xdp"], x, 0, "X")
+    x = d.tight_well("xmpr", x, 0)
+    x = d.tight_well("xdp", x, 0)
     x = d.cap("xcc2", x, 0)
     x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
     x = d.cap("xcc3", x, 0)
