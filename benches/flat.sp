@@ -1,4 +1,4 @@
-* flat: rectifier core and filter at 10 and 500 MHz, 40 uA peak, and the rectified means
+* flat: the analog half with both DACs (code 5, trim 32), 40 uA peak at 10 and 500 MHz, and the rectified means
 * prints drop_db, mean_c{0,5,15}_f{10,50,500}_ua, ratio_c{0,5,15}_f{10,50,500}
 
 .lib cornerMOSlv.lib mos_tt
@@ -9,6 +9,9 @@
 .include ../cells/los_rect.spice
 .include ../cells/los_filt.spice
 .include ../cells/los_comp.spice
+.include ../cells/los_tdac.spice
+.include ../cells/los_odac.spice
+.include ../cells/los_analog.spice
 
 .param vdd=1.2
 .param amp=40u fin=10e6
@@ -18,30 +21,34 @@ rsup vs VDD 1
 iref 0 IREF 10u
 rirf IREF 0 20meg
 cirf IREF 0 50f
-* enable high, CAL low (normal operation), comparator hysteresis on, through kit buffers
-ven ens 0 {vdd}
-xben EN ens VDD 0 sg13g2_buf_1
-vcal cals 0 0
-xbcal CAL cals VDD 0 sg13g2_buf_1
-xbhy HYON ens VDD 0 sg13g2_buf_1
+
+* enabled, CAL low, threshold on at code 5, trim code 32, through kit buffers; the DACs are
+* the rectifier's real next stage on RP, RPR, RN and RNR
+vhi hi 0 {vdd}
+vlo lo 0 0
+xben EN hi VDD 0 sg13g2_buf_1
+xbcal CAL lo VDD 0 sg13g2_buf_1
+xbthe THR_EN hi VDD 0 sg13g2_buf_1
+xbhy HYST_EN lo VDD 0 sg13g2_buf_1
+xbt0 THR0 hi VDD 0 sg13g2_buf_1
+xbt1 THR1 lo VDD 0 sg13g2_buf_1
+xbt2 THR2 hi VDD 0 sg13g2_buf_1
+xbt3 THR3 lo VDD 0 sg13g2_buf_1
+xbq0 TRIM0 lo VDD 0 sg13g2_buf_1
+xbq1 TRIM1 lo VDD 0 sg13g2_buf_1
+xbq2 TRIM2 lo VDD 0 sg13g2_buf_1
+xbq3 TRIM3 lo VDD 0 sg13g2_buf_1
+xbq4 TRIM4 lo VDD 0 sg13g2_buf_1
+xbq5 TRIM5 hi VDD 0 sg13g2_buf_1
 
 * input: Norton source 1 Mohm || 20 fF plus 20 fF of route
 iin 0 IIN dc 0 sin(0 {amp} {fin} 0 0 0)
 rsrc IIN 0 1meg
 csrc IIN 0 40f
 
-xbias VDD 0 IREF EN NB PB los_bias
-xrect VDD 0 IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB los_rect
-xfilt VDD 0 EN OUTP OUTN los_filt
-xcomp VDD 0 OUTP OUTN EN HYON SIG NB PB los_comp
-cwo1 OUTP 0 5f
-cwo2 OUTN 0 5f
+xana VDD 0 IIN IREF EN CAL THR_EN HYST_EN THR0 THR1 THR2 THR3
++ TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIG los_analog
 csig SIG 0 5f
-* RP..RNR carry the DACs in the macro; here 5 fF of wire each
-cw1 RP 0 5f
-cw2 RPR 0 5f
-cw3 RN 0 5f
-cw4 RNR 0 5f
 
 * a ruler: a copy of R1 (rppd w=4u l=31u) fed 10 uA, to read R at this corner
 iruler 0 RUL 10u
@@ -51,7 +58,7 @@ xruler RUL 0 0 rppd w=4u l=31u b=0
 * -- rest point: R and the zero-input pair inputs
 op
 let rr = v(rul)/10e-6
-let vzero = v(rp) - v(rpr) + v(rnr) - v(rn)
+let vzero = v(xana.rp) - v(xana.rpr) + v(xana.rnr) - v(xana.rn)
 * measures land in each analysis' own plot, so results travel as strings between runs
 set rrs = "$&rr"
 set vzs = "$&vzero"
@@ -61,20 +68,20 @@ print rr
 alterparam amp=0
 reset
 tran 2n 1.6u 0 2n
-let vd = v(outp) - v(outn)
+let vd = v(xana.outp) - v(xana.outn)
 meas tran vout0 avg vd from=1.4u to=1.6u
 set v0s = "$&vout0"
 alterparam amp=40u
 alterparam fin=10e6
 reset
 tran 0.5n 1.6u 0 0.5n
-let vd = v(outp) - v(outn)
+let vd = v(xana.outp) - v(xana.outn)
 meas tran vout10 avg vd from=1.4u to=1.6u
 set v10s = "$&vout10"
 alterparam fin=500e6
 reset
 tran 20p 1.6u 0 20p
-let vd = v(outp) - v(outn)
+let vd = v(xana.outp) - v(xana.outn)
 meas tran vout500 avg vd from=1.4u to=1.6u
 set v500s = "$&vout500"
 let drop_db = 20*log10(($v500s - $v0s)/($v10s - $v0s))
@@ -102,8 +109,8 @@ foreach c 0 5 15
     alterparam fin=$fs
     reset
     tran $tss $t1s 0 $tss
-    let vrr = v(rp) - v(rpr)
-    let vnn = v(rnr) - v(rn)
+    let vrr = v(xana.rp) - v(xana.rpr)
+    let vnn = v(xana.rnr) - v(xana.rn)
     meas tran vr avg vrr from=$t0s to=$t1s
     meas tran vn avg vnn from=$t0s to=$t1s
     let mean = (vr + vn - $vzs)/$rrs

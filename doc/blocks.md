@@ -104,18 +104,24 @@ los_rect is drawn by layout/los_rect.py on the kit's PCells (`make layout` write
 build/gds/los_rect.gds). The devices stand in one row of groups in signal order, each group in
 its own guard ring with substrate or well ties: the pairs and their split tails in
 common-centroid order (ABBA) with dummies at both ends, Dp and Dn beside their replica copies in
-one orientation, and R1/R1' and R2/R2' interdigitated with end dummies. Every long rppd and
+one orientation, and R1/R1' and R2/R2' interdigitated with end dummies. The five PMOS whose
+n-well is not on VDD (Dp on X, the CAL switch on IIN, the dummy Dp on XD, the gate-level diode
+on U and the replica Dp on Y) have no ring. Each sits in a tight well with one tap on the side
+of its body's pin, 18 to 21 um2 and 17 to 19 um of edge against 90 to 97 um2 and 38 to 39 um
+in a ring, so its junction adds 12.6 to 13.6 fF to the node in place of 24 to 27 fF. Every long rppd and
 rhigh is drawn as equal series segments, which LVS merges into the schematic's single device.
 The nets run on Metal2 straps and Metal3 channel tracks below the row, and the fast nets of the
-booster loop (X, AI, AO, AOC) have tracks of their own. Every port, and the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
-SN1, SN2), carry a label on Metal3 in the top cell.
+booster loop (X, AI, AO, AOC) have tracks of their own. Every port, the inner nets that the
+benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2, SN1, SN2) and the nets of the wells
+(XD, U, Y) carry a label on Metal3 in the top cell.
 
-| figure (signoff run signoff/rect.toml, sign-off run of commit 60efa56) | value |
+| figure (`signoff run signoff/rect.toml` on the layout of commit a0154de) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
-| area | 150,170 um2 |
-| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted, tt | +0.77 dB |
+| area | 149,077 um2 |
+| wiring capacitance (Magic) | 3,275 fF |
+| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.62 dB |
 
 The whole-circuit benches (signoff/los.toml) simulate this core as Magic extracts it (C only),
 with each group of parallel fingers (same drain and source either way round, gate, bulk, model,
