@@ -435,3 +435,24 @@ from bench-side mirror diodes), on the layout branch's commits named.
     +1.20 dB and headroom misses of 8.9, 20.6 and 47.6 mV at the first, third and last
     crossings, `make thr-check` on the same commit read +0.136 % and -0.046 %, and `make phases`
     on commit 220c2db ran all 20 runs.
+
+## Wells in the netlist
+
+72. **The wells' junctions took the 500 MHz mean past the limit at ff_hot.** Once
+    layout/pex_reduce.py added each ring-sized well not on VDD (24 to 27 fF, commit 7e98721) and
+    flat carried both DACs on RP, RPR, RN and RNR, flat read -2.61 dB at ff_hot and -0.17 dB at
+    tt (`signoff sim`, the extracted core). Cause: Dp's well on X and the CAL switch's on IIN,
+    each about as large as X's 26 fF of wiring. Attempts on the rect bench (los_rect alone,
+    `signoff sim signoff/rect.toml rect`), with the wells edited in the netlist:
+    1. Every well at 15 fF, as a tight well gives: +0.48 / -1.13 / -0.55 dB at tt / ff_hot /
+       ss_cold.
+    2. The CAL switch's well on VDD, so IIN carries no well: -0.82 dB at ff_hot, but with the
+       80 uA booster of attempt 3 -1.02 dB at ss_cold, where the switch's body effect at
+       1.08 V raises its resistance. Not taken.
+    3. The booster at 80 and 100 uA (xbl and xba scaled together): -0.77 and -0.94 dB at ff_hot,
+       -0.64 and -0.88 dB at ss_cold. flat at ff_hot with 80 uA read -1.13 dB.
+    Fix: the five wells drawn tight (commit a0154de), 12.6 to 13.6 fF each. The rect bench then
+    read +0.62 / -0.82 / -0.41 dB, and flat on commit 0eff271 read +0.45 / -0.52 / -1.39 dB at
+    tt / ss_cold / ff_hot, 0.11 dB inside the limit there. The 80 uA booster drawn with the
+    tight wells read +0.53 / -0.68 / -0.53 dB on the rect bench, which does not pay for its
+    20 uA and its loss at ss_cold, so it was not taken.
