@@ -48,9 +48,9 @@ xrgn VGNR VGN VSS rhigh w=0.5u l=154u b=0
 * high-frequency booster
 * the replica biases xba's gate through xrb, not a resistor from AO: a feedback resistor would
 * look A times smaller at AI and move the coupling's corner up toward 10 MHz
-xba AO AI VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ wide for gm/I at 60 uA
-xbl AO PB VDD VDD sg13_lv_pmos w=60u l=1u ng=60 ad=20.4p as=20.4p pd=120.68u ps=120.68u     $ 60 uA: flat 500 MHz on the extracted core at ff_hot; 1 um fingers keep AO light
-xbar AIR AIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ xba x 5/60: the density of xba
+xba AO AI VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ wide for gm/I at 80 uA
+xbl AO PB VDD VDD sg13_lv_pmos w=80u l=1u ng=80 ad=27.2p as=27.2p pd=160.68u ps=160.68u     $ 80 uA: flat 500 MHz at the hot corners with the wells; 1 um fingers keep AO light
+xbar AIR AIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ xba x 1/16: the density of xba
 xblr AIR PB VDD VDD sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm: corner near 0.18 MHz
 xcc1 AI X cap_cmim w=14u l=14u     $ 290 fF: keeps AI's swing against its drawn route and xba's gate

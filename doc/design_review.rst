@@ -219,3 +219,72 @@ corners), start-up (no loop in los_rect has a zero-current state, and the booste
 settles in about 0.5 us, inside the 2 us start wait), the bias currents over eight corners and
 crossings, the offset before trim (sigma 2.6 uA at tt in the rectifier, inside the 12.8 uA
 range), and that the extraction keeps the schematic's net names for the stab bench's probes.
+
+The cases of the review of the drawn core (one reader with copies of the sign-off decks, one
+reader who traced the simulator stops with a build of the same ngspice release) and of the
+review of the third layout stage's plan (one reader):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - W1
+     - Dp's n-well on X and the CAL switch's on IIN, each about 95 um2 and 39 um of edge
+       (25 to 31 fF), are not in Magic's extraction: with them flat fell from -0.76 to
+       -2.24 dB at ff_hot.
+     - serious
+     - layout/pex_reduce.py adds each well not on VDD as a capacitor (the kit's well diode at
+       the drawn area and perimeter, at the node's lowest level); the five wells drawn tight
+       (18 to 21 um2, 12.6 to 13.6 fF); the booster at 80 uA (doc/failures.md, items 72 and
+       73).
+     - Locked row ``flatness_500`` and project row ``flatness_corners`` on that netlist (flat
+       +0.45 / -0.52 / -1.39 dB at tt / ss_cold / ff_hot before the 80 uA booster); row
+       ``rect_flatness`` in signoff/rect.toml on the same netlist; the well step's tests in
+       tests/test_pex_reduce.py; the crossings' flat, listed in signoff/pending
+       (crossing_flatness) where it misses.
+   * - W2
+     - VDD and VSS are single 0.3 um Metal3 tracks over the 1.57 mm row, labelled at one end;
+       split into a ladder, head_min is -61 mV at tt.
+     - serious
+     - Open: the folded floorplan with wide rails is not landed (signoff/pending,
+       folded_core).
+     - None yet.
+   * - W3
+     - The level-shift resistors Rls are drawn AAAAABBBBB although they set the largest
+       offset term.
+     - minor
+     - Open with W2 (signoff/pending, folded_core).
+     - None yet.
+   * - S1
+     - Three thr mismatch samples at tt stop with 'timestep too small', 'cause unrecorded' in
+       every sign-off run: ngspice 45 starts each retried step from a failed Newton attempt's
+       NaN (PSP as compiled has no limiting).
+     - serious
+     - None in the project can remove it. The settings under which the fewest runs stop and
+       none at a nominal corner are kept (``set xtrtol=7``); the rows whose runs stop carry a
+       pending reason that starts with 'tool:'; ``make tool-reruns`` reruns them with a
+       0.25 ns largest step (doc/failures.md, item 31).
+     - The sign-off's count of the runs that stop; ``make tool-reruns``, its figures in the
+       README.
+   * - L1
+     - The NB/PB units are weakly inverted (about 3 % of current per mV), so a 5 mV rail drop
+       between a mirror's diode and its copies moves every threshold code by 16 %.
+     - serious
+     - Open with W2: each mirror's diode-to-copy difference within 0.3 mV from the drawn
+       rails (signoff/pending, folded_core).
+     - None yet.
+   * - L4
+     - The kit's well diode cannot go into a netlist that signoff simulates (only added R and
+       C are accepted), and rect.toml simulated Magic's extraction, which has no wells.
+     - serious
+     - Each well as a capacitor in the project's extraction; rect.toml and los.toml both
+       simulate that netlist (``extracted =``), and its own extraction step runs through
+       layout/extract.toml.
+     - Row ``rect_flatness`` and flat's rows with the wells in; tests/test_pex_reduce.py
+       (capacitor value on a typed case, a missing well, an unlabelled well, a net with no
+       level).
