@@ -456,3 +456,19 @@ from bench-side mirror diodes), on the layout branch's commits named.
     tt / ss_cold / ff_hot, 0.11 dB inside the limit there. The 80 uA booster drawn with the
     tight wells read +0.53 / -0.68 / -0.53 dB on the rect bench, which does not pay for its
     20 uA and its loss at ss_cold, so it was not taken.
+73. **The 500 MHz mean at the hot low-supply crossings with the wells.** flat at the five
+    crossings on commit 0eff271 (tight wells, 60 uA booster, `signoff sim benches/records.toml
+    flat`): -2.44 dB at ss, 1.08 V, 100 C and -2.05 dB at ff, 1.08 V, 100 C, against -1.43 and
+    -1.24 dB without the wells (commit 4da630e). The other three crossings read +0.86, -0.73 and
+    -0.70 dB. Cause: the booster's gm falls at 100 C and the CAL switch's resistance rises at
+    1.08 V, so X's added 13 fF costs most there. Attempts on the rect bench (netlist and
+    schematic edited alike), tt / ss_cold / ff_hot / ss 1.08 V 100 C / ff 1.08 V 100 C, from
+    +0.62 / -0.41 / -0.82 / -2.13 / -1.42 dB:
+    1. The booster at 80 uA: +0.58 / -0.52 / -0.54 / -1.69 / -1.04 dB.
+    2. The CAL switch's NMOS at 8 um: +0.00 / -0.12 / -2.16 / -2.88 / -2.80 dB; at 2 um: +0.73 /
+       -1.53 / -0.32 / -2.34 / -0.89 dB. Its junction costs the ff corners what its
+       resistance gives the ss corners, so neither width is taken.
+    3. Both: the 80 uA booster with the 2 um switch: -1.68 dB at ss_cold.
+    Taken: the 80 uA booster, drawn (commit a3fc84f). flat then read -1.06 dB at ff_hot, -2.11 dB
+    at ss, 1.08 V, 100 C and -1.66 dB at ff, 1.08 V, 100 C. The two crossings stay listed
+    (signoff/pending, crossing_flatness).
