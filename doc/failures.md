@@ -472,3 +472,25 @@ from bench-side mirror diodes), on the layout branch's commits named.
     Taken: the 80 uA booster, drawn (commit a3fc84f). flat then read -1.06 dB at ff_hot, -2.11 dB
     at ss, 1.08 V, 100 C and -1.66 dB at ff, 1.08 V, 100 C. The two crossings stay listed
     (signoff/pending, crossing_flatness).
+
+## Folded floorplan of los_rect
+
+74. **A folded los_rect loses the 500 MHz mean (not taken).** Branch wip/fold (layout/los_rect.py
+    redrawn in four bands of facing rows around channels, sizes read from cells/los_rect.spice,
+    tight wells, Metal4 VDD and VSS pairs of 2 um along every band edge fed by 3 um Metal5 at
+    both ends, Rls interdigitated with end dummies). Each fast net's capacitance below is the
+    sum of every capacitor on it in Magic's extraction.
+    1. The loop over three bands (commit 72f47ae, 331 x 148 um, 0.049 mm2): X 38.9 fF against
+       26.0 in the strip, AI 27.6 against 10.6, AO 36.6 against 23.7, VGN 25.3 against 15.1.
+       The rect bench read -2.18 / -5.39 / -2.05 dB at tt / ff_hot / ss_cold with the wells.
+    2. The input, the diodes and the booster loop in one band in loop order, the fast nets two
+       free tracks apart, the caps' plates raised above X's track, the xbl rows drain to drain
+       (commit 4e61324, 284.75 x 142.7 um, 0.0406 mm2, aspect 2.0): X 24.7, AI 13.0, AO 26.2,
+       AOC 20.0, VGP 13.2, VGN 15.4 fF. The rect bench read +0.19 / -1.48 / -0.70 dB, against
+       +0.62 / -0.82 / -0.41 dB for the strip with the same wells.
+    3. With the 80 uA booster (the merge of commit a3fc84f): +0.18 / -1.20 / -0.78 dB on the
+       rect bench against the strip's +0.53 / -0.68 / -0.53 dB, and flat read -1.58 dB at
+       ff_hot against the strip's -1.06 dB.
+    Cause: AO, AI, AOC and VGP still carry 2 to 3 fF more than in the strip (the xbl gates'
+    PB route and a 95 um AO track), and the booster loop is most sensitive at ff_hot. The
+    strip stays in the product, and the folded core is listed (signoff/pending, folded_core).
