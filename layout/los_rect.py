@@ -23,9 +23,15 @@ PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3_TEXT = (30, 25)
+TOPMETAL1 = ((126, 0), "TopMetal1")
+TOPMETAL2 = ((134, 0), "TopMetal2")
+TOPMETAL1_TEXT = (126, 25)
+TOPMETAL2_TEXT = (134, 25)
 
 # kit rules (um)
 VIA = 0.19                # V1.a, V2.a
@@ -56,6 +62,13 @@ MOS_LEFT = GATE_CONTACT_X + PIN_OUT + 0.3 + 0.3
 BAR = 0.30
 CHANNEL_GAP = 2.0
 TRACK_GAP = 2.0           # end to end on one track
+RAIL = 8.0                # VDD (TopMetal1) and VSS (TopMetal2): 18 and 11 mohm/sq, 3.5 and 2.2 ohm end to end
+RAIL_CLEAR = 2.0          # everything below to the VDD collector
+RAIL_PAD = 1.5            # collector centre above the rail's lower edge, under the stacks' top pads
+RAIL_SPACE = 2.0          # VDD rail to the VSS collector's TopMetal1 pads (TM1.b 1.64)
+RAIL_VIA_PITCH = 10.0
+COLLECTOR = 0.8
+TM1_COLLECTOR = 2.0
 
 # devices: name, model, nets (d g s b), w, l, ng, units; mirrors cells/los_rect.spice line by line
 MOS = {
@@ -145,6 +158,7 @@ CAP = {
 PORTS = "VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB".split()
 PROBED = "AO AOC X XD U Y GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
 FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
+SUPPLIES = ["VDD", "VSS"]
 GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr"}
 DRAIN_LEFT = {"xbl"}      # AO leaves at the end next to xba
 
@@ -378,7 +392,8 @@ class Drawing:
         for x, _, net, _ in self.pins:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        order = [n for n in FAST if n in spans] + sorted((n for n in spans if n not in FAST), key=lambda n: spans[n][0])
+        order = [n for n in FAST if n in spans] + sorted((n for n in spans if n not in FAST + SUPPLIES),
+                                                         key=lambda n: spans[n][0])
         rows, track = [], {}
         for net in order:
             low, high = spans[net]
@@ -400,6 +415,8 @@ class Drawing:
             rows[i].append((low, high, net))
             track[net] = ceiling + i * TRACK_PITCH
         half = VIA / 2
+        rails = self.rails(spans)
+        track.update(rails)
         for x, y, net, level in self.pins:
             if level == 1:
                 self.box(METAL1, x - half - VIA_SIDE, y - half - VIA_END, x + half + VIA_SIDE, y + half + VIA_END)
@@ -409,11 +426,40 @@ class Drawing:
             self.box(METAL2, x - M2_STRAP / 2, min(y, ty) - reach, x + M2_STRAP / 2, max(y, ty) + reach)
             self.box(VIA2, x - half, ty - half, x + half, ty + half)
         for net, (low, high) in spans.items():
+            if net in rails:
+                continue
             ty = track[net]
             self.box(METAL3, low - 0.3, ty - M3_TRACK / 2, high + 0.3, ty + M3_TRACK / 2)
             if net in PORTS or net in PROBED:
                 text = db.DText(net, db.DTrans(db.DVector(low, ty)))
                 self.top.shapes(self.layer(METAL3_TEXT)).insert(text)
+
+
+    # VDD on TopMetal1 and VSS on TopMetal2, above everything, each labelled at both ends. Every
+    # supply pin's strap rises to a Metal3 collector under its rail, which is stacked up to the
+    # rail every RAIL_VIA_PITCH.
+    def rails(self, spans):
+        bottom = self.top.dbbox().top + RAIL_CLEAR
+        low = min(spans[n][0] for n in SUPPLIES) - 1.0
+        high = max(spans[n][1] for n in SUPPLIES) + 1.0
+        levels = {}
+        for net, top_layer, text_layer in (("VDD", TOPMETAL1, TOPMETAL1_TEXT), ("VSS", TOPMETAL2, TOPMETAL2_TEXT)):
+            y = bottom + RAIL_PAD
+            levels[net] = y
+            # the stacks' own pads are too small alone (M4.d), so each level is one bar
+            for layer in [METAL3, METAL4, METAL5] + ([TOPMETAL1[0]] if net == "VSS" else []):
+                size = TM1_COLLECTOR if layer == TOPMETAL1[0] else COLLECTOR
+                self.box(layer, low, y - size / 2, high, y + size / 2)
+            x = low + RAIL_VIA_PITCH / 2
+            while x < high - RAIL_VIA_PITCH / 4:
+                self.pcell("via_stack", {"b_layer": "Metal3", "t_layer": top_layer[1], "vn_columns": 2,
+                                         "vn_rows": 1}, x, y)
+                x += RAIL_VIA_PITCH
+            self.box(top_layer[0], low, y - RAIL_PAD, high, y - RAIL_PAD + RAIL)
+            for end in (low + 1.0, high - 1.0):
+                self.top.shapes(self.layer(text_layer)).insert(db.DText(net, db.DTrans(db.DVector(end, y))))
+            bottom = y - RAIL_PAD + RAIL + RAIL_SPACE
+        return levels
 
 
 def order_dummy_of(order):
