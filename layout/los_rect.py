@@ -38,6 +38,7 @@ VIA = 0.19                # V1.a, V2.a
 VIA_SIDE = 0.01           # M1 enclosure of Via1, V1.c
 VIA_END = 0.06            # endcap enclosure, V1.c1 and M2.c1 with margin
 M2_STRAP = 0.20           # M2.a
+SUPPLY_STRAP = 0.60       # 12 ohm from a device to its rail
 M3_TRACK = 0.30           # below the 0.39 um of the wide-metal rule M3.e
 TRACK_PITCH = 0.80
 GATE_END = 0.18           # Gat.c, the PCell's endcap
@@ -161,6 +162,7 @@ FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
 SUPPLIES = ["VDD", "VSS"]
 GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr"}
 DRAIN_LEFT = {"xbl"}      # AO leaves at the end next to xba
+SOURCE_PINS = {"xbl": 5}  # 80 uA: 16 uA a strap, 0.2 mV
 
 
 def um(value):
@@ -204,7 +206,7 @@ class Drawing:
     # MOS: drains joined above, sources below, gates by a poly bar on the source side. The gate strap
     # goes beside the source strap, or for the diodes beside the drain strap, so that no gate runs
     # beside the node it moves against (AI and AO, VGP and X): that coupling is multiplied by the gain.
-    def mos(self, kind, nets, w, l, ng, x, y, gate_by_drain=False, drain_left=False):
+    def mos(self, kind, nets, w, l, ng, x, y, gate_by_drain=False, drain_left=False, source_pins=1):
         drain, gate, source = nets
         x += MOS_LEFT
         cell = self.pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
@@ -245,6 +247,10 @@ class Drawing:
                  source_y + BAR / 2)
         self.pin(drain_x, drain_y, drain)
         self.pin(source_x, source_y, source)
+        # more straps along the source bar of a large copy, so its current keeps its rail's level
+        step = max(1, len(sources) // source_pins)
+        for cx in sources[step // 2::step][:source_pins - 1]:
+            self.pin(cx, source_y, source)
         self.placed = (x, right, finger, (drain_x, drain_y), (source_x, source_y))
         return max(drain_x, source_x) + 0.3 - (x - MOS_LEFT), drain_y + BAR / 2 - y
 
@@ -277,7 +283,7 @@ class Drawing:
                 nets = terminals.split()[:3]
                 w, ng = w / count, ng // count
             dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + SOURCE_BAR + BAR,
-                              unit in GATE_BY_DRAIN, unit in DRAIN_LEFT)
+                              unit in GATE_BY_DRAIN, unit in DRAIN_LEFT, SOURCE_PINS.get(unit, 1))
             cursor += dx + DEVICE_GAP
             height = max(height, dy)
         x1 = cursor - DEVICE_GAP + RING_GAP + TAP
@@ -423,7 +429,8 @@ class Drawing:
                 self.box(VIA1, x - half, y - half, x + half, y + half)
             ty = track[net]
             reach = half + VIA_END
-            self.box(METAL2, x - M2_STRAP / 2, min(y, ty) - reach, x + M2_STRAP / 2, max(y, ty) + reach)
+            strap = SUPPLY_STRAP if net in SUPPLIES else M2_STRAP
+            self.box(METAL2, x - strap / 2, min(y, ty) - reach, x + strap / 2, max(y, ty) + reach)
             self.box(VIA2, x - half, ty - half, x + half, ty + half)
         for net, (low, high) in spans.items():
             if net in rails:
