@@ -477,6 +477,17 @@ def series(name):
     return [(name, k) for k in range(RES[name][4])]
 
 
+def interleaved(a, b, rail):
+    # ABBA repeated, the odd last pair AB, end dummies on the rail
+    count = RES[a][4]
+    order = [rail]
+    for k in range(0, count - 1, 2):
+        order += [(a, k), (b, k), (b, k + 1), (a, k + 1)]
+    if count % 2:
+        order += [(a, count - 1), (b, count - 1)]
+    return order + [rail]
+
+
 def draw():
     d = Drawing()
     x = 0.0
@@ -498,7 +509,7 @@ def draw():
     # PMOS side: shift sources ABBA, shift resistors and caps, R1 and R1', pair and split tail
     p_dummy = ("pmos", "VDD", 2, 2, 1)
     x = d.mos_group([p_dummy, "xmlsp1", "xmlsp2", "xmlsp2", "xmlsp1", p_dummy], x, 0)
-    x = d.resistors(series("xrlsp1") + series("xrlsp2"), x, 0)
+    x = d.resistors(interleaved("xrlsp1", "xrlsp2", "VSS"), x, 0)
     x = d.cap("xclsp1", x, 0)
     x = d.cap("xclsp2", x, 0)
     x = d.resistors(["VSS", ("xr1", 0), ("xr1r", 0), ("xr1r", 1), ("xr1", 1), "VSS"], x, 0)
@@ -529,7 +540,7 @@ def draw():
     x = d.resistors(["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"], x, 0)
     x = d.cap("xclsn1", x, 0)
     x = d.cap("xclsn2", x, 0)
-    x = d.resistors(series("xrlsn1") + series("xrlsn2"), x, 0)
+    x = d.resistors(interleaved("xrlsn1", "xrlsn2", "VSS"), x, 0)
     x = d.mos_group([("nmos", "VSS", 4, 0.5, 1), "xmn1", "xmn2", "xmn2", "xmn1", ("nmos", "VSS", 4, 0.5, 1)], x, 0)
     x = d.mos_group([n_dummy, "xmtn1", "xmtn2", "xmtn2", "xmtn1", n_dummy], x, 0)
     x = d.resistors(series("xrdn"), x, 0)
