@@ -104,24 +104,26 @@ los_rect is drawn by layout/los_rect.py on the kit's PCells (`make layout` write
 build/gds/los_rect.gds). The devices stand in one row of groups in signal order, each group in
 its own guard ring with substrate or well ties: the pairs and their split tails in
 common-centroid order (ABBA) with dummies at both ends, Dp and Dn beside their replica copies in
-one orientation, and R1/R1' and R2/R2' interdigitated with end dummies. The five PMOS whose
+one orientation, and R1/R1', R2/R2' and the two pairs of level-shift resistors (ABBA repeated)
+interdigitated with end dummies. The five PMOS whose
 n-well is not on VDD (Dp on X, the CAL switch on IIN, the dummy Dp on XD, the gate-level diode
 on U and the replica Dp on Y) have no ring. Each sits in a tight well with one tap on the side
 of its body's pin, 18 to 21 um2 and 17 to 19 um of edge against 90 to 97 um2 and 38 to 39 um
 in a ring, so its junction adds 12.6 to 13.6 fF to the node in place of 24 to 27 fF. Every long rppd and
 rhigh is drawn as equal series segments, which LVS merges into the schematic's single device.
-The nets run on Metal2 straps and Metal3 channel tracks below the row, and the fast nets of the
-booster loop (X, AI, AO, AOC) have tracks of their own. Every port, the inner nets that the
+The signal nets run on Metal2 straps and Metal3 channel tracks above the row, and the fast nets
+of the booster loop (X, AI, AO, AOC) have tracks of their own. VDD and VSS run above everything
+on rails of their own (below). Every port, the inner nets that the
 benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2, SN1, SN2) and the nets of the wells
 (XD, U, Y) carry a label on Metal3 in the top cell.
 
-| figure (`signoff run signoff/rect.toml` on the layout of commit a0154de) | value |
+| figure (`signoff run signoff/rect.toml` on commit 2077bff) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
-| area | 149,077 um2 |
-| wiring capacitance (Magic) | 3,275 fF |
-| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.62 dB |
+| area (1,587 x 117 um) | 185,403 um2 |
+| wiring capacitance (Magic) | 4,108 fF |
+| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.53 dB |
 
 The whole-circuit benches (signoff/los.toml) simulate this core as Magic extracts it (C only),
 with each group of parallel fingers (same drain and source either way round, gate, bulk, model,
@@ -156,9 +158,33 @@ with an 80 uA peak at 10 MHz (`signoff sim benches/records.toml wells`, schemati
 ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml simulate this netlist
 (`extracted =`).
 
-The row of groups is 1.53 mm long and 96 um high, which is why the area is large against the devices'.
-A folded floorplan is the next step. doc/los_rect_layout.png shows the cell
-(`make picture`).
+#### Supplies
+
+VDD runs on an 8 um TopMetal1 rail and VSS on an 8 um TopMetal2 rail, both over the whole
+1,585 um length above the channel and each labelled at both ends, so the macro feeds them from
+both sides. Every supply pin of a group (sources, ring taps, dummies, the bottom plates of the
+VSS caps) rises on a 0.6 um Metal2 strap to a Metal3 collector under its rail, which is stacked
+up to the rail every 10 um. xbl's 80 uA leaves its source bar on five straps. The drops follow
+from the drawn widths with the kit's typical sheet resistances (Magic's IHP rules: Metal2
+88, TopMetal1 18 and TopMetal2 11 mohm/sq; 103, 21 and 15 at the high corner):
+
+| path | drawn | resistance | current | drop |
+|---|---|---|---|---|
+| VDD rail, either end to the middle | TopMetal1, 8 x 793 um | 0.89 ohm (two halves in parallel) | at most 0.39 mA | at most 0.35 mV |
+| VSS rail, either end to the middle | TopMetal2, 8 x 793 um | 0.54 ohm | at most 0.39 mA | at most 0.21 mV |
+| strap, a MOS source to VDD | Metal2, 0.6 x 81.7 um | 12.0 ohm | xbl 16 uA a strap, xmtp1/2 10 uA | 0.19, 0.12 mV |
+| strap, a MOS source to VSS | Metal2, 0.6 x 91.7 um | 13.4 ohm | xmtn1/2 10 uA a strap | 0.13 mV |
+
+The current in the rail rows is the whole macro's supply current after calibration (0.386 mA
+at tt, `make demo` on commit a3fc84f), put at the middle of the rail, which bounds the drop
+from above at tt. Every copy of NB and PB in the block thus sits
+within 0.19 mV of its rail at the pin, and within 0.54 mV of the rail's ends in the bound. The
+budget of the mirrors (at most 0.3 mV between a diode in los_bias and its copies) is met by the
+straps; the rails meet it only when the block's current is spread along them, which the bound
+does not show. Before these rails, VDD and VSS were 0.3 um Metal3 tracks (about 460 and 300 ohm
+over the row). The row of groups makes the area large against the devices (about 0.012 mm2 of
+bodies): a folded floorplan is listed in signoff/pending (folded_core). doc/los_rect_layout.png
+shows the cell (`make picture`).
 
 ![los_rect layout](los_rect_layout.png)
 
