@@ -251,15 +251,21 @@ review of the third layout stage's plan (one reader):
      - VDD and VSS are single 0.3 um Metal3 tracks over the 1.57 mm row, labelled at one end;
        split into a ladder, head_min is -61 mV at tt.
      - serious
-     - Open: the folded floorplan with wide rails is not landed (signoff/pending,
-       folded_core).
-     - None yet.
+     - VDD on an 8 um TopMetal1 rail and VSS on an 8 um TopMetal2 rail over the row, each
+       labelled at both ends, every supply pin on a 0.6 um strap to them (commit 5bdcb48 and
+       b5f067c): at most 0.35 mV along a rail and 0.19 mV in a strap at tt, worked out in
+       doc/blocks.md (los_rect, Supplies). The folded floorplan is not landed
+       (signoff/pending, folded_core).
+     - The drop table in doc/blocks.md; row ``headroom`` on the redrawn core. No run with the
+       rail and strap resistances in the netlist is made yet (signoff/pending,
+       rail_resistance_run).
    * - W3
      - The level-shift resistors Rls are drawn AAAAABBBBB although they set the largest
        offset term.
      - minor
-     - Open with W2 (signoff/pending, folded_core).
-     - None yet.
+     - Rls interdigitated, ABBA repeated with end dummies (commit 2077bff).
+     - Offset before trim over the mismatch samples (row ``offset_before_trim``); the layout
+       script's field order.
    * - S1
      - Three thr mismatch samples at tt stop with 'timestep too small', 'cause unrecorded' in
        every sign-off run: ngspice 45 starts each retried step from a failed Newton attempt's
@@ -275,9 +281,12 @@ review of the third layout stage's plan (one reader):
      - The NB/PB units are weakly inverted (about 3 % of current per mV), so a 5 mV rail drop
        between a mirror's diode and its copies moves every threshold code by 16 %.
      - serious
-     - Open with W2: each mirror's diode-to-copy difference within 0.3 mV from the drawn
-       rails (signoff/pending, folded_core).
-     - None yet.
+     - The copies' straps keep them within 0.19 mV of their rail; the rails' bound is 0.35 mV
+       (VDD) and 0.21 mV (VSS) at tt with the whole macro's current at the middle, so the
+       0.3 mV budget holds for the straps and is not shown for the rails (doc/blocks.md,
+       los_rect, Supplies). The path from los_bias to los_rect is drawn with the macro.
+     - The drop table in doc/blocks.md; no run with the resistances in the netlist yet
+       (signoff/pending, rail_resistance_run).
    * - L4
      - The kit's well diode cannot go into a netlist that signoff simulates (only added R and
        C are accepted), and rect.toml simulated Magic's extraction, which has no wells.
