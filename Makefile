@@ -92,6 +92,18 @@ tool-reruns: all layout pex
 	signoff sim signoff/los.toml thr --corner tt --samples 8 --at code=5,15 --at tmax=0.25e-9 -j 8 \
 	  --out $(BUILD)/tool_reruns
 
+# head and thr at code 5, ff_hot, with los_rect's supplies through the rail and strap resistances
+# worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 1.75 ohm
+# and VSS 1.14 ohm carry its 0.22 mA with the bound's 0.39 and 0.25 mV. A recorded run, not a gate.
+RAIL_NETLIST := $(BUILD)/pex/los_rect_rails.spice
+.PHONY: rail-run
+rail-run: all layout pex
+	sed -e 's/^\.subckt los_rect VDD VSS /.subckt los_rect VDDPIN VSSPIN /' \
+	  -e '/^\.subckt los_rect /a Rrailvdd VDDPIN VDD 1.75\nRrailvss VSSPIN VSS 1.14' \
+	  $(BUILD)/pex/los_rect.spice > $(RAIL_NETLIST)
+	signoff sim signoff/los.toml head thr --corner ff_hot --samples 0 --at code=5 -D pex=$(RAIL_NETLIST) \
+	  -j 2 --out $(BUILD)/rail_run
+
 # ---- design review F3: the threshold's sensitivity to the IIN source's resistance. The thr
 # bench at code 5, tt, with a 200 kohm source in place of the 1 Mohm pin condition; compare
 # its assert_err_pct with the sign-off's code-5 row. A recorded run for the datasheet, not a
