@@ -195,15 +195,18 @@ doc/design_review.rst (F3).
   (build/*.vvp).
 - `make layout` draws los_rect (build/gds/los_rect.gds, never committed). `make rules` checks
   LU.b and the wide-metal spacings on it with layout/check_rules.py. `make pex` extracts it
-  with the sign-off tool's extractor and merges its fingers (build/pex/los_rect.spice, the
-  netlist that signoff/los.toml simulates). `make picture` remakes doc/los_rect_layout.png.
+  with the sign-off tool's extractor (layout/extract.toml), merges its fingers and adds each
+  n-well not on VDD as its junction capacitance (build/pex/los_rect.spice, the netlist that
+  both sign-off configurations simulate). `make picture` remakes doc/los_rect_layout.png.
 - `make flow` runs los_cal through the kit's stock OpenROAD flow (flow/, results in
   build/flow).
 - `make crossings`, `make mismatch-corners`, `make phases`, `make thr-check`, `make sens200k`,
   `make records` (`records-codes`, `records-temp`, `records-cal`, `records-freq-spot`,
   `records-freq-model`) and `make plots` make the records outside CI. The plots take
   matplotlib from a venv under build/.
-- `make tool-reruns` reruns the runs that stop (Known bench problem).
+- `make tool-reruns` reruns the thr mismatch samples at tt with a 0.25 ns largest step (Known
+  bench problem). `make rail-run` runs head and thr at ff_hot with los_rect's rail and strap
+  resistances in its netlist. `make demo` runs the macro's main job at tt (Quick start).
 
 ## Pins
 
@@ -230,7 +233,7 @@ them.
 | cells/ | one hand-written SPICE subcircuit a block (los_tdac.spice is typed out by cells/los_tdac.py) |
 | rtl/ | the logic in SystemVerilog |
 | benches/ | plain ngspice decks, the shared rig (include/), measurement scripts (post/), Verilog bench wrappers (rtl/) and the configuration of the records outside CI (records.toml) |
-| layout/ | the klayout.db script of los_rect, its picture, the rule check and the extraction's finger merge |
+| layout/ | the klayout.db script of los_rect, its picture, the rule check, and the extraction with its finger merge and well step |
 | model/ | the real-number model, its thr case, and the block decks and script of its bench |
 | flow/ | the stock OpenROAD flow's configuration and script |
 | signoff/ | configurations, the locked limits copied unchanged, the pending list |
