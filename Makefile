@@ -98,11 +98,14 @@ tool-reruns: all layout pex
 RAIL_NETLIST := $(BUILD)/pex/los_rect_rails.spice
 .PHONY: rail-run
 rail-run: all layout pex
-	sed -e 's/^\.subckt los_rect VDD VSS /.subckt los_rect VDDPIN VSSPIN /' \
-	  -e '/^\.subckt los_rect /a Rrailvdd VDDPIN VDD 1.75\nRrailvss VSSPIN VSS 1.14' \
+	awk '/^\.ends/ { body = 0 } body { for (i = 1; i <= NF; i++) { if ($$i == "VDD") $$i = "vddrail"; \
+	  if ($$i == "VSS") $$i = "vssrail" } } { print } /^\.subckt los_rect / { body = 1; \
+	  print "Rrailvdd VDD vddrail 1.75"; print "Rrailvss VSS vssrail 1.14" }' \
 	  $(BUILD)/pex/los_rect.spice > $(RAIL_NETLIST)
-	signoff sim signoff/los.toml head thr --corner ff_hot --samples 0 --at code=5 -D pex=$(RAIL_NETLIST) \
-	  -j 2 --out $(BUILD)/rail_run
+	signoff sim signoff/los.toml head --corner ff_hot --samples 0 -D pex=$(RAIL_NETLIST) -j 1 \
+	  --out $(BUILD)/rail_run/head
+	signoff sim signoff/los.toml thr --corner ff_hot --samples 0 --at code=5 -D pex=$(RAIL_NETLIST) -j 1 \
+	  --out $(BUILD)/rail_run/thr
 
 # ---- design review F3: the threshold's sensitivity to the IIN source's resistance. The thr
 # bench at code 5, tt, with a 200 kohm source in place of the 1 Mohm pin condition; compare

@@ -256,9 +256,9 @@ review of the third layout stage's plan (one reader):
        b5f067c): at most 0.35 mV along a rail and 0.19 mV in a strap at tt, worked out in
        doc/blocks.md (los_rect, Supplies). The folded floorplan is not landed
        (signoff/pending, folded_core).
-     - The drop table in doc/blocks.md; row ``headroom`` on the redrawn core. No run with the
-       rail and strap resistances in the netlist is made yet (signoff/pending,
-       rail_resistance_run).
+     - The drop table in doc/blocks.md; row ``headroom`` on the redrawn core; ``make
+       rail-run`` (head and thr at ff_hot with the resistances in series with the block's
+       pins: head_min 57.98 against 58.84 mV, assert +1.52 % at code 5, commit 7dad605).
    * - W3
      - The level-shift resistors Rls are drawn AAAAABBBBB although they set the largest
        offset term.
@@ -285,8 +285,7 @@ review of the third layout stage's plan (one reader):
        (VDD) and 0.21 mV (VSS) at tt with the whole macro's current at the middle, so the
        0.3 mV budget holds for the straps and is not shown for the rails (doc/blocks.md,
        los_rect, Supplies). The path from los_bias to los_rect is drawn with the macro.
-     - The drop table in doc/blocks.md; no run with the resistances in the netlist yet
-       (signoff/pending, rail_resistance_run).
+     - The drop table in doc/blocks.md; ``make rail-run`` (W2).
    * - L4
      - The kit's well diode cannot go into a netlist that signoff simulates (only added R and
        C are accepted), and rect.toml simulated Magic's extraction, which has no wells.
