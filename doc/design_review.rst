@@ -258,7 +258,7 @@ review of the third layout stage's plan (one reader):
        (signoff/pending, folded_core).
      - The drop table in doc/blocks.md; row ``headroom`` on the redrawn core; ``make
        rail-run`` (head and thr at ff_hot with the resistances in series with the block's
-       pins: head_min 57.98 against 58.84 mV, assert +1.52 % at code 5, commit 7dad605).
+       pins: head_min 57.98 against 58.84 mV, assert +1.52 % at code 5, commit 8db22a7).
    * - W3
      - The level-shift resistors Rls are drawn AAAAABBBBB although they set the largest
        offset term.

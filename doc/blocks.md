@@ -184,7 +184,7 @@ straps; the rails meet it only when the block's current is spread along them, wh
 does not show. Before these rails, VDD and VSS were 0.3 um Metal3 tracks (about 460 and 300 ohm
 over the row). `make rail-run` puts the bound's drops into the netlist as 1.75 ohm in series with
 los_rect's VDD pin and 1.14 ohm with its VSS pin, which carry its 0.22 mA at tt (an .op of the
-schematic) with 0.39 and 0.25 mV. On commit 7dad605 at ff_hot it read head_min_mv 57.98 mV
+schematic) with 0.39 and 0.25 mV. On commit 8db22a7 at ff_hot it read head_min_mv 57.98 mV
 against 58.84 mV without them, and thr at code 5 read assert_err_pct +1.52 % and hyst_db
 3.10 dB. The row of groups makes the area large against the devices (about 0.012 mm2 of
 bodies): a folded floorplan is listed in signoff/pending (folded_core). doc/los_rect_layout.png
