@@ -78,8 +78,17 @@ Whole-circuit runs that stop with 'timestep too small' and 'cause unrecorded' ar
 defect of ngspice 45 with OSDI devices (the kit's PSP MOS), which starts each smaller retried
 step from the NaN of a failed Newton attempt at SIG's flip instead of from the last accepted
 solution, so every retry fails (doc/failures.md, item 31). Outside CI, `make tool-reruns` reruns
-those runs with a 0.25 ns largest step, which resolves the flip, and its figures stand in for
-theirs (signoff/pending, rows threshold_40_80_mismatch and mismatch_stops).
+the thr mismatch samples at tt with a 0.25 ns largest step, and its figures stand in for the
+runs that stop (signoff/pending, rows threshold_40_80_mismatch and mismatch_stops).
+
+| `make tool-reruns` on commit 2077bff (extracted core with its wells) | code 5 | code 15 |
+|---|---|---|
+| assert error without mismatch (10 %) | +0.14 % | -0.42 % |
+| assert error, 8 mismatch samples (10 %; stretch 5 %) | -0.81 to +2.62 % | -1.45 to +1.34 % (7 ran) |
+| hysteresis, 8 mismatch samples (2 to 4 dB) | 3.03 to 3.09 dB | 2.97 to 3.00 dB (7 ran) |
+
+Sample 1 at code 15 stopped at 11.61 us with the 0.25 ns step too, so the smaller step lowers
+the chance of a failed Newton attempt at the flip and does not remove it.
 
 ## Requirements
 
