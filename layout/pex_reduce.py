@@ -9,7 +9,8 @@ MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 # three corners and five crossings, with an 80 uA peak and with the input steered in CAL
 WELL_LOW_V = {"x": 0.48, "iin": 0.24, "xd": 0.28, "u": 0.50, "y": 0.50}
 
-# the kit's n-well junction ddnwpsub at xd = 0: area, perimeter and corner parts (F, um, V)
+# the kit's n-well junction ddnwpsub at xd = 0, its area, edge and corner parts: zero-bias
+# capacitance (F per um2, per um, per well), built-in potential (V) and grading
 WELL_AREA = (70.13e-18, 0.3357, 0.3874)
 WELL_EDGE = (471.3008e-18, 0.6372219, 0.2842892)
 WELL_CORNER = (389.8354e-18 * 14.4, 0.51, 0.3029153)
