@@ -171,6 +171,19 @@ ff_hot with wcs passives is from commit 8b7dc24, whose run A takes a 1 ns larges
 | ss_cold with bcs passives | -0.35 dB | 56.9 deg / 37.1 dB | 73.3 mV | 9.91 / 0.23 mV | 0.46 % | -2.54 %, 3.12 dB |
 | ff_hot with wcs passives | -0.16 dB | 59.8 deg / 40.2 dB | 57.2 mV | 12.18 / 0.24 mV | 1.28 % | +1.54 %, 3.09 dB |
 
+With the wells' junctions in the netlist the 500 MHz mean moved at the crossings
+(`signoff sim benches/records.toml flat`, extracted core with its wells). The two hot
+low-supply crossings miss and are listed in signoff/pending (crossing_flatness,
+doc/failures.md item 73):
+
+| crossing | flat drop, 60 uA booster (commit 0eff271) | flat drop, 80 uA booster (commit a3fc84f) |
+|---|---|---|
+| ss, 1.08 V, 100 C | -2.44 dB, missed | -2.11 dB, missed |
+| ff, 1.08 V, -20 C | +0.86 dB | |
+| ff, 1.08 V, 100 C | -2.05 dB, missed | -1.66 dB, missed |
+| ss_cold with bcs passives | -0.73 dB | |
+| ff_hot with wcs passives | -0.70 dB | |
+
 `make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch
 samples at ss_cold and ff_hot. The table is from commit 9a3e7df (the circuit of 60efa56,
 extracted core). Every sample that ran is inside the specification's limits. Two of the 48
