@@ -156,8 +156,9 @@ datasheet's tables and plots. `make records` remakes them (about an hour on four
 `make plots` the plots.
 
 `make crossings` runs each block's shortest bench and thr at code 5 at the crossings of the
-specification's ranges (benches/records.toml). The table is on the extracted core, except comp
-and dac, which hold no los_rect and are schematic. The blocks ran on commit 4da630e and thr on
+specification's ranges (benches/records.toml). The table below predates the wells in the
+netlist. It is on the extracted core, except comp and dac, which hold no los_rect and are
+schematic. The blocks ran on commit 4da630e and thr on
 commit 010bff5 (the same circuit, with rshunt in every bench). The comparator's figure at
 ff_hot with wcs passives is from commit 8b7dc24, whose run A takes a 1 ns largest step
 (doc/failures.md, item 68). The two headroom misses are listed in signoff/pending
