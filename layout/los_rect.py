@@ -15,6 +15,8 @@ KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
 sys.path += [f"{KIT}/python", f"{KIT}/python/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
+SCHEMATIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "los_rect.spice")
+
 # layers
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -23,127 +25,204 @@ PSD = (14, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 METAL3 = (30, 0)
+METAL4 = (50, 0)
+METAL5 = (67, 0)
+TOPMETAL1 = (126, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
+VIA3 = (49, 0)
+VIA4 = (66, 0)
 METAL3_TEXT = (30, 25)
+METAL5_TEXT = (67, 25)
 
 # kit rules (um)
-VIA = 0.19                # V1.a, V2.a
+VIA = 0.19                # V1.a to V4.a
 VIA_SIDE = 0.01           # M1 enclosure of Via1, V1.c
 VIA_END = 0.06            # endcap enclosure, V1.c1 and M2.c1 with margin
+VIA_PAD = 0.40            # M3 and M4 pads of a stacked via, above the 0.144 um2 of Mn.d
 M2_STRAP = 0.20           # M2.a
 M3_TRACK = 0.30           # below the 0.39 um of the wide-metal rule M3.e
-TRACK_PITCH = 0.80
+M5_TRUNK = 0.30
+TRACK_PITCH = 0.65
+TRUNK_PITCH = 1.00
 GATE_END = 0.18           # Gat.c, the PCell's endcap
 POLY_BAR = 0.30
 GATE_CONTACT_X = 0.45     # gate contact centre beyond the active edge (Gat.d, M1.b)
 TAP = 1.0                 # ntap1 1 um wide keeps NBL.a
 TAP_GAP = 0.3             # between ring pieces, for the contact spacing Cnt.b
+TAP_TO_ACTIVE = 0.6       # tight well: tap to P+ active (pSD.d, Act.b with margin)
+WELL_TAP = 0.24           # NW.e, the ntap1's own enclosure
+WELL_ACTIVE = 0.31        # NW.c, the MOS PCell's own enclosure
 RING_GAP = 1.0            # device to ring
-DEVICE_GAP = 1.2          # MOS to MOS inside a group (Activ and GatPoly spacing with contacts)
-GROUP_GAP = 3.0           # ring to ring, wells of different nets (NW.b1)
-RES_GAP = 1.0             # poly body to poly body of resistor segments
+COLUMN_GAP = 1.2          # MOS to MOS inside a group (Activ and GatPoly spacing with contacts)
+ROW_GAP = 0.45            # drain bar of one row to the source bar of the next (M1.b with margin)
+GROUP_GAP = 1.5           # ring to ring, field to field
+WELL_GAP = 3.0            # beside a well of another net (NW.b1)
+RES_GAP = 0.5             # poly body to poly body of resistor segments
 RES_TIER = 0.8            # raised joints of interdigitated chains, above or below the pads
+RES_MARGIN = 1.6          # band edge to a band-high resistor's body, room for a raised joint
 CAP_GAP = 3.0
-CAP_TABS_TOP = 10.0       # caps hang below the row so that their tabs end level with the MOS rings
+CAP_EXTRA = 8.1           # a MIM's tabs and their margins beyond its side
 DRAIN_BAR = 0.55          # drain bar centre above the active, clear of the gate ends
 SOURCE_BAR = 0.90         # source bar centre below the active, clear of the gate contact (M1.b)
 PIN_OUT = 0.6             # drain and source straps beyond the device and its gate contact
-MOS_LEFT = GATE_CONTACT_X + PIN_OUT + 0.3 + 0.3
+SLOT = 0.7                # second pin column of a unit whose column also holds the other device
 BAR = 0.30
-CHANNEL_GAP = 2.0
+ROW_BASE = TAP + RING_GAP + SOURCE_BAR + BAR
+CHANNEL_GAP = 0.6         # row edge to the nearest track
 TRACK_GAP = 2.0           # end to end on one track
+BAND_GAP = 2.0            # outer ring to outer ring across a rail pair
+RAIL = 2.0                # VDD and VSS on Metal4 along every band edge
+RAIL_GAP = 0.8            # M4.e with margin
+EDGE_STRAP = 3.0          # Metal5 feeds at both block ends
+EDGE_GAP = 0.8
 
-# devices: name, model, nets (d g s b), w, l, ng, units; mirrors cells/los_rect.spice line by line
+# the kit adds about this much body length for each head of a segment, so n segments drawn
+# (L - 2 (n - 1) head) / n long keep the schematic's resistance
+HEAD = {"rppd": 0.14, "rhigh": 0.049}
+
+# nets as the layout script draws them; checked against cells/los_rect.spice on every build
 MOS = {
-    "xmcin": ("nmos", "calb CAL VSS VSS", 0.5, 0.13, 1, 1),
-    "xmcip": ("pmos", "calb CAL VDD VDD", 1, 0.13, 1, 1),
-    "xmein": ("nmos", "enb EN VSS VSS", 0.5, 0.13, 1, 1),
-    "xmeip": ("pmos", "enb EN VDD VDD", 1, 0.13, 1, 1),
-    "xmsn1": ("nmos", "IIN calb X VSS", 4, 0.5, 1, 1),
-    "xmsp1": ("pmos", "IIN CAL X IIN", 12, 0.13, 3, 1),
-    "xmsn2": ("nmos", "IIN CAL XD VSS", 4, 0.13, 1, 1),
-    "xmsp2": ("pmos", "IIN calb XD VDD", 8, 0.13, 2, 1),
-    "xdp": ("pmos", "RP VGP X X", 12, 0.13, 4, 1),
-    "xdn": ("nmos", "RN VGN X VSS", 6, 0.5, 2, 1),
-    "xdpd": ("pmos", "VSS VGPB XD XD", 12, 0.13, 4, 1),
-    "xdnd": ("nmos", "VDD VGNR XD VSS", 6, 0.5, 2, 1),
-    "xmnr": ("nmos", "VGNR VGNR Y VSS", 6, 0.5, 2, 1),
-    "xmpr": ("pmos", "VSS VGPB Y Y", 12, 0.13, 4, 1),
-    "xmiq": ("pmos", "VGNR PB VDD VDD", 6, 2, 3, 1),
-    "xmnb": ("nmos", "T T U VSS", 6, 0.5, 2, 1),
-    "xmpb": ("pmos", "VGPB VGPB U U", 12, 0.13, 4, 1),
-    "xmib": ("nmos", "VGPB NB VSS VSS", 6, 4, 3, 1),
-    "xba": ("nmos", "AO AI VSS VSS", 12, 0.13, 6, 1),
-    "xbl": ("pmos", "AO PB VDD VDD", 60, 1, 60, 1),
-    "xbar": ("nmos", "AIR AIR VSS VSS", 1, 0.13, 1, 1),
-    "xblr": ("pmos", "AIR PB VDD VDD", 5, 1, 5, 1),
-    "xmiqp": ("pmos", "RPR PB VDD VDD", 6, 2, 3, 1),
-    "xmiqn": ("nmos", "RNR NB VSS VSS", 6, 4, 3, 1),
-    "xmsen": ("pmos", "rcs enb VDD VDD", 8, 0.13, 2, 1),
-    "xmrn": ("nmos", "hn hn tn VSS", 4, 0.5, 1, 1),
-    "xmrtn": ("nmos", "tn tn VSS VSS", 20, 4, 10, 1),
-    "xmsep": ("pmos", "hps enb VDD VDD", 8, 0.13, 2, 1),
-    "xmrp": ("pmos", "hp hp hps VDD", 12, 0.5, 2, 1),
-    "xmrtp": ("nmos", "tnp tnp VSS VSS", 20, 4, 10, 1),
-    "xmrm": ("nmos", "tp tnp VSS VSS", 20, 4, 10, 1),
-    "xmrd": ("pmos", "tp tp VDD VDD", 20, 2, 10, 1),
-    "xmrk": ("pmos", "tp PB VDD VDD", 4, 2, 2, 1),
-    "xmlsp1": ("pmos", "GP1 tp VDD VDD", 20, 2, 10, 2),
-    "xmlsp2": ("pmos", "GP2 tp VDD VDD", 20, 2, 10, 2),
-    "xmlsn1": ("nmos", "GN1 tn VSS VSS", 20, 4, 10, 2),
-    "xmlsn2": ("nmos", "GN2 tn VSS VSS", 20, 4, 10, 2),
-    "xmp1": ("pmos", "OUTN GP1 SP1 VDD", 24, 0.5, 4, 2),
-    "xmp2": ("pmos", "OUTP GP2 SP2 VDD", 24, 0.5, 4, 2),
-    "xmtp1": ("pmos", "SP1 PB VDD VDD", 40, 2, 20, 2),
-    "xmtp2": ("pmos", "SP2 PB VDD VDD", 40, 2, 20, 2),
-    "xmn1": ("nmos", "OUTP GN1 SN1 VSS", 8, 0.5, 2, 2),
-    "xmn2": ("nmos", "OUTN GN2 SN2 VSS", 8, 0.5, 2, 2),
-    "xmtn1": ("nmos", "SN1 NB VSS VSS", 40, 4, 20, 2),
-    "xmtn2": ("nmos", "SN2 NB VSS VSS", 40, 4, 20, 2),
+    "xmcin": "calb CAL VSS VSS",
+    "xmcip": "calb CAL VDD VDD",
+    "xmein": "enb EN VSS VSS",
+    "xmeip": "enb EN VDD VDD",
+    "xmsn1": "IIN calb X VSS",
+    "xmsp1": "IIN CAL X IIN",
+    "xmsn2": "IIN CAL XD VSS",
+    "xmsp2": "IIN calb XD VDD",
+    "xdp": "RP VGP X X",
+    "xdn": "RN VGN X VSS",
+    "xdpd": "VSS VGPB XD XD",
+    "xdnd": "VDD VGNR XD VSS",
+    "xmnr": "VGNR VGNR Y VSS",
+    "xmpr": "VSS VGPB Y Y",
+    "xmiq": "VGNR PB VDD VDD",
+    "xmnb": "T T U VSS",
+    "xmpb": "VGPB VGPB U U",
+    "xmib": "VGPB NB VSS VSS",
+    "xba": "AO AI VSS VSS",
+    "xbl": "AO PB VDD VDD",
+    "xbar": "AIR AIR VSS VSS",
+    "xblr": "AIR PB VDD VDD",
+    "xmiqp": "RPR PB VDD VDD",
+    "xmiqn": "RNR NB VSS VSS",
+    "xmsen": "rcs enb VDD VDD",
+    "xmrn": "hn hn tn VSS",
+    "xmrtn": "tn tn VSS VSS",
+    "xmsep": "hps enb VDD VDD",
+    "xmrp": "hp hp hps VDD",
+    "xmrtp": "tnp tnp VSS VSS",
+    "xmrm": "tp tnp VSS VSS",
+    "xmrd": "tp tp VDD VDD",
+    "xmrk": "tp PB VDD VDD",
+    "xmlsp1": "GP1 tp VDD VDD",
+    "xmlsp2": "GP2 tp VDD VDD",
+    "xmlsn1": "GN1 tn VSS VSS",
+    "xmlsn2": "GN2 tn VSS VSS",
+    "xmp1": "OUTN GP1 SP1 VDD",
+    "xmp2": "OUTP GP2 SP2 VDD",
+    "xmtp1": "SP1 PB VDD VDD",
+    "xmtp2": "SP2 PB VDD VDD",
+    "xmn1": "OUTP GN1 SN1 VSS",
+    "xmn2": "OUTN GN2 SN2 VSS",
+    "xmtn1": "SN1 NB VSS VSS",
+    "xmtn2": "SN2 NB VSS VSS",
 }
 
-# resistors: name, model, ends, w, segment l, segments (series, the schematic shows each)
+# resistors: ends; segments drawn for each
 RES = {
-    "xrdrop": ("rppd", "VDD T", 0.5, 79.86, 2),
-    "xrgp": ("rhigh", "VGPB VGP", 0.5, 76.95, 2),
-    "xrgn": ("rhigh", "VGNR VGN", 0.5, 76.95, 2),
-    "xrb": ("rhigh", "AIR AI", 0.5, 76.91, 12),
-    "xrbo": ("rppd", "AO AOC", 2, 1.6, 1),
-    "xr1": ("rppd", "RP VSS", 4, 15.36, 2),
-    "xr1r": ("rppd", "RPR VSS", 4, 15.36, 2),
-    "xr2": ("rppd", "VDD RN", 4, 15.36, 2),
-    "xr2r": ("rppd", "VDD RNR", 4, 15.36, 2),
-    "xrcn1": ("rppd", "rcs rcn", 3, 77.78, 5),
-    "xrcn2": ("rppd", "rcn hn", 3, 61.36, 2),
-    "xrcp1": ("rppd", "hp rcp", 3, 77.78, 5),
-    "xrcp2": ("rppd", "rcp tnp", 3, 75.86, 2),
-    "xrlsp1": ("rppd", "GP1 RP", 3, 77.78, 5),
-    "xrlsp2": ("rppd", "GP2 RPR", 3, 77.78, 5),
-    "xrlsn1": ("rppd", "RN GN1", 3, 77.78, 5),
-    "xrlsn2": ("rppd", "RNR GN2", 3, 77.78, 5),
-    "xrdp": ("rppd", "SP1 SP2", 1, 59, 1),
-    "xrdn": ("rppd", "SN1 SN2", 1, 59, 1),
+    "xrdrop": "VDD T",
+    "xrgp": "VGPB VGP",
+    "xrgn": "VGNR VGN",
+    "xrb": "AIR AI",
+    "xrbo": "AO AOC",
+    "xr1": "RP VSS",
+    "xr1r": "RPR VSS",
+    "xr2": "VDD RN",
+    "xr2r": "VDD RNR",
+    "xrcn1": "rcs rcn",
+    "xrcn2": "rcn hn",
+    "xrcp1": "hp rcp",
+    "xrcp2": "rcp tnp",
+    "xrlsp1": "GP1 RP",
+    "xrlsp2": "GP2 RPR",
+    "xrlsn1": "RN GN1",
+    "xrlsn2": "RNR GN2",
+    "xrdp": "SP1 SP2",
+    "xrdn": "SN1 SN2",
 }
 
-# MIM capacitors: name, top plate, bottom plate, side
+# MIM capacitors: top plate, bottom plate
 CAP = {
-    "xcvgnr": ("VGNR", "VSS", 20),
-    "xcvgpb": ("VGPB", "VSS", 20),
-    "xcc1": ("AI", "X", 14),
-    "xcc2": ("VGP", "AOC", 16),
-    "xcc3": ("VGN", "AOC", 16),
-    "xclsp1": ("GP1", "RP", 10),
-    "xclsp2": ("GP2", "RPR", 10),
-    "xclsn1": ("GN1", "RN", 10),
-    "xclsn2": ("GN2", "RNR", 10),
+    "xcvgnr": "VGNR VSS",
+    "xcvgpb": "VGPB VSS",
+    "xcc1": "AI X",
+    "xcc2": "VGP AOC",
+    "xcc3": "VGN AOC",
+    "xclsp1": "GP1 RP",
+    "xclsp2": "GP2 RPR",
+    "xclsn1": "GN1 RN",
+    "xclsn2": "GN2 RNR",
 }
 
 PORTS = "VDD VSS IIN CAL EN RP RPR RN RNR OUTP OUTN NB PB".split()
 PROBED = "AO AOC X GP1 GP2 GN1 GN2 SP1 SP2 SN1 SN2".split()
+WELLS = "X IIN XD U Y".split()
+SUPPLIES = ("VDD", "VSS")
 FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
-GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr"}
+GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr", "xmpb"}
 DRAIN_LEFT = {"xbl"}      # AO leaves at the end next to xba
+
+
+def read_schematic(path=SCHEMATIC):
+    devices = {}
+    inside = False
+    with open(path) as f:
+        for line in f:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == "los_rect"
+                continue
+            if words[0].lower() == ".ends":
+                inside = False
+                continue
+            if not inside or not words[0].lower().startswith("x"):
+                continue
+            params = dict(p.split("=", 1) for p in words if "=" in p)
+            terms = [p for p in words if "=" not in p]
+            devices[terms[0]] = (terms[-1], terms[1:-1], params)
+    return devices
+
+
+def microns(text):
+    return float(text[:-1]) if text.endswith("u") else float(text) * 1e6
+
+
+def sizes():
+    found = {}
+    for name, (model, nets, params) in read_schematic().items():
+        if name in MOS:
+            expected, kind = MOS[name].split(), model.split("_")[-1]
+            size = (kind, microns(params["w"]), microns(params["l"]), int(params["ng"]))
+        elif name in RES:
+            expected, nets, size = RES[name].split(), nets[:2], (model, microns(params["w"]), microns(params["l"]))
+        elif name in CAP:
+            expected, size = CAP[name].split(), (microns(params["w"]), microns(params["l"]))
+        else:
+            sys.exit(f"los_rect.py: {name} of the schematic is not drawn")
+        if nets != expected:
+            sys.exit(f"los_rect.py: {name} is drawn on {' '.join(expected)}, the schematic has {' '.join(nets)}")
+        found[name] = size
+    missing = (set(MOS) | set(RES) | set(CAP)) - set(found)
+    if missing:
+        sys.exit(f"los_rect.py: {' '.join(sorted(missing))} not in the schematic")
+    return found
+
+
+SIZE = sizes()
 
 
 def um(value):
@@ -155,22 +234,25 @@ class Drawing:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell("los_rect")
-        self.pins = []          # (x, y, net, level): level 1 on Metal1, 2 on Metal2
+        self.frame = db.DTrans()
+        self.zone = None
+        self.pins = []          # (x, y, net, level, zone): level 1 on Metal1, 2 on Metal2
         self.cells = {}
-        self.low_top = 0.0      # top of everything but the resistors, which may reach above the channel
+        self.caps = []          # (x0, x1, y0, y1) of every MIM with its tabs
 
     def layer(self, spec):
         return self.layout.layer(*spec)
 
     def box(self, spec, x0, y0, x1, y1):
-        self.top.shapes(self.layer(spec)).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+        self.top.shapes(self.layer(spec)).insert(shape.transformed(self.frame))
 
     def pcell(self, name, params, x, y):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
         cell = self.cells[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), self.frame * db.DTrans(db.DVector(x, y))))
         return cell
 
     def shapes_of(self, cell, spec):
@@ -182,42 +264,46 @@ class Drawing:
         return sorted(boxes)
 
     def pin(self, x, y, net, level=1):
-        self.pins.append((x, y, net, level))
+        point = self.frame * db.DPoint(x, y)
+        self.pins.append((point.x, point.y, net, level, self.zone))
 
-    # MOS: drains joined above, sources below, gates by a poly bar on the source side. The gate strap
-    # goes beside the source strap, or for the diodes beside the drain strap, so that no gate runs
-    # beside the node it moves against (AI and AO, VGP and X): that coupling is multiplied by the gain.
-    def mos(self, kind, nets, w, l, ng, x, y, gate_by_drain=False, drain_left=False):
+    def via1(self, x, y):
+        half = VIA / 2
+        self.box(METAL1, x - half - VIA_SIDE, y - half - VIA_END, x + half + VIA_SIDE, y + half + VIA_END)
+        self.box(VIA1, x - half, y - half, x + half, y + half)
+
+    # MOS unit: drains joined above, sources below, gates by a poly bar on the source side. The gate
+    # strap goes beside the source strap, or for the diodes beside the drain strap, so that no gate
+    # runs beside the node it moves against (AI and AO, VGP and X): that coupling is multiplied by the
+    # gain. Slot k moves the three pins outward by k pin columns, so that the units of two devices
+    # stacked in one column keep their straps apart.
+    def unit(self, kind, nets, w, l, ng, x, y, slot=0, slots=1, style=None):
         drain, gate, source = nets
-        x += MOS_LEFT
-        cell = self.pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, x, y)
+        spread = (slots - 1) * SLOT
+        dev = x + GATE_CONTACT_X + spread + PIN_OUT + 0.3 + spread + 0.3
+        cell = self.pcell(kind, {"w": um(w), "l": um(l), "ng": ng}, dev, y)
         finger = w / ng
         strips = [b for b in self.shapes_of(cell, METAL1) if b[1] >= -1e-6 and b[3] <= finger + 1e-6]
         gates = self.shapes_of(cell, GATPOLY)
         right = max(b[2] for b in self.shapes_of(cell, ACTIV))
         bar0 = y - GATE_END + 0.06 - POLY_BAR
-        if gate_by_drain:
-            gx = x + right + GATE_CONTACT_X
-            self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
-            drain_x = gx + PIN_OUT + 0.3
-            source_x = x - PIN_OUT
-        elif drain_left:
-            gx = x + right + GATE_CONTACT_X
-            self.box(GATPOLY, x + gates[0][0], bar0, gx, bar0 + POLY_BAR)
-            drain_x = x - PIN_OUT
-            source_x = gx + PIN_OUT + 0.3
+        if style in ("diode", "drain_left"):
+            gx = dev + right + GATE_CONTACT_X
+            self.box(GATPOLY, dev + gates[0][0], bar0, gx, bar0 + POLY_BAR)
+            near, far = gx + PIN_OUT + 0.3, dev - PIN_OUT
+            drain_x, source_x = (near, far) if style == "diode" else (far, near)
         else:
-            gx = x - GATE_CONTACT_X
-            self.box(GATPOLY, gx, bar0, x + gates[-1][2], bar0 + POLY_BAR)
-            drain_x = x + right + PIN_OUT
-            source_x = gx - PIN_OUT - 0.3
+            gx = dev - GATE_CONTACT_X - slot * SLOT
+            self.box(GATPOLY, gx, bar0, dev + gates[-1][2], bar0 + POLY_BAR)
+            drain_x = dev + right + PIN_OUT + slot * SLOT
+            source_x = dev - GATE_CONTACT_X - spread - PIN_OUT - 0.3 - slot * SLOT
         gy = bar0 + POLY_BAR / 2
         self.pcell("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1", "vn_columns": 2, "vn_rows": 2}, gx, gy)
         self.pin(gx, gy, gate)
         drain_y = y + finger + DRAIN_BAR
         source_y = y - SOURCE_BAR
-        drains = [x + (b[0] + b[2]) / 2 for b in strips[1::2]]
-        sources = [x + (b[0] + b[2]) / 2 for b in strips[0::2]]
+        drains = [dev + (b[0] + b[2]) / 2 for b in strips[1::2]]
+        sources = [dev + (b[0] + b[2]) / 2 for b in strips[0::2]]
         for cx in drains:
             self.box(METAL1, cx - 0.08, y + finger - 0.1, cx + 0.08, drain_y)
         for cx in sources:
@@ -228,7 +314,8 @@ class Drawing:
                  source_y + BAR / 2)
         self.pin(drain_x, drain_y, drain)
         self.pin(source_x, source_y, source)
-        return max(drain_x, source_x) + 0.3 - (x - MOS_LEFT), drain_y + BAR / 2 - y
+        width = max(drain_x, source_x, dev + right) + 0.3 - x
+        return width, finger, dev, right, (drain_x, drain_y), (source_x, source_y)
 
     def ring(self, x0, y0, x1, y1, net, well):
         tap = "ntap1" if well else "ptap1"
@@ -244,62 +331,124 @@ class Drawing:
                 self.box(PSD, bx0 - 0.03, by0 - 0.03, bx1 + 0.03, by1 + 0.03)
         if well:
             self.box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
-        self.pin(x0 + TAP / 2, y1 - TAP / 2, net)
+        # the outer tap meets the rail at both ends
+        self.pin(x0 + TAP / 2, y0 + TAP / 2, net)
+        self.pin(x1 - TAP / 2, y0 + TAP / 2, net)
 
-    # a row of MOS units inside one guard ring; returns the x after the ring
-    def mos_group(self, units, x, y, well_net=None):
-        kind = MOS[units[0]][0] if units[0] in MOS else units[0][0]
-        cursor, height = x + TAP + RING_GAP, 0
-        for unit in units:
-            if isinstance(unit, tuple):
-                kind, rail, w, l, ng = unit
-                nets = (rail, rail, rail)
-            else:
-                kind, terminals, w, l, ng, count = MOS[unit]
-                nets = terminals.split()[:3]
-                w, ng = w / count, ng // count
-            dx, dy = self.mos(kind, nets, w, l, ng, cursor, y + TAP + RING_GAP + SOURCE_BAR + BAR,
-                              unit in GATE_BY_DRAIN, unit in DRAIN_LEFT)
-            cursor += dx + DEVICE_GAP
-            height = max(height, dy)
-        x1 = cursor - DEVICE_GAP + RING_GAP + TAP
-        y1 = y + TAP + RING_GAP + SOURCE_BAR + BAR + height + RING_GAP + TAP
-        net = well_net or ("VDD" if kind == "pmos" else "VSS")
-        self.ring(x, y, x1, y1, net, kind == "pmos")
-        self.low_top = max(self.low_top, y1)
-        return x1 + GROUP_GAP
+    # rows of MOS units in columns inside one guard ring; rows list unit names bottom row first
+    def mos_group(self, rows, x, y):
+        units = [u for row in rows for u in row]
+        named = [u for u in units if isinstance(u, str)]
+        kind = SIZE[named[0]][0]
+        columns = len(rows[0])
+        slot_of, slots = [], 1
+        for c in range(columns):
+            names = list(dict.fromkeys(row[c] for row in rows if row[c] is not None))
+            slot_of.append({n: i for i, n in enumerate(names)})
+            slots = max(slots, len(names))
+        shapes = [[self.unit_shape(u) for u in row] for row in rows]
+        widths = [max(self.unit_width(*shapes[r][c], slots) for r in range(len(rows))) for c in range(columns)]
+        base = y + ROW_BASE
+        for r, row in enumerate(rows):
+            cursor = x + TAP + RING_GAP
+            finger = 0
+            for c, u in enumerate(row):
+                ukind, nets, w, l, ng = shapes[r][c]
+                style = "diode" if u in GATE_BY_DRAIN else "drain_left" if u in DRAIN_LEFT else None
+                slot = slot_of[c][u]
+                self.unit(ukind, nets, w, l, ng, cursor, base, slot, slots, style)
+                cursor += widths[c] + COLUMN_GAP
+                finger = max(finger, w / ng)
+            top = base + finger + DRAIN_BAR + BAR / 2
+            base = top + ROW_GAP + SOURCE_BAR + BAR / 2
+        x1 = x + TAP + RING_GAP + sum(widths) + COLUMN_GAP * (columns - 1) + RING_GAP + TAP
+        y1 = top + RING_GAP + TAP
+        self.ring(x, y, x1, y1, "VDD" if kind == "pmos" else "VSS", kind == "pmos")
+        return x1 - x, y1 - y
+
+    def unit_shape(self, unit):
+        if isinstance(unit, tuple):
+            kind, rail, w, l, ng = unit
+            return kind, (rail, rail, rail), w, l, ng
+        kind, w, l, ng = SIZE[unit]
+        count = UNITS[unit]
+        return kind, MOS[unit].split()[:3], w / count, l, ng // count
+
+    def unit_width(self, kind, nets, w, l, ng, slots):
+        key = (kind, w, l, ng)
+        if key not in WIDTHS:
+            cell = self.pcell_only(kind, {"w": um(w), "l": um(l), "ng": ng})
+            WIDTHS[key] = cell.dbbox_per_layer(self.layer(ACTIV)).right
+        spread = (slots - 1) * SLOT
+        return GATE_CONTACT_X + 2 * spread + PIN_OUT + 0.6 + WIDTHS[key] + PIN_OUT + spread + 0.3 + 0.9
+
+    def pcell_only(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+    # one PMOS in a well of its own net, its tap on the side of the terminal that the well is on
+    def tight_well(self, name, x, y):
+        kind, w, l, ng = SIZE[name]
+        drain, gate, source, bulk = MOS[name].split()
+        finger = w / ng
+        base = y + ROW_BASE - TAP - RING_GAP + 0.2
+        if bulk == source:
+            tap_x = x
+            width, _, dev, right, _, (px, py) = self.unit(kind, (drain, gate, source), w, l, ng,
+                                                           x + TAP + TAP_TO_ACTIVE - 0.9, base, style="diode")
+            well = (tap_x - WELL_TAP, dev + right + WELL_ACTIVE)
+            extent = x + TAP + TAP_TO_ACTIVE - 0.9 + width - x
+        else:
+            width, _, dev, right, (px, py), _ = self.unit(kind, (drain, gate, source), w, l, ng, x, base)
+            tap_x = dev + right + TAP_TO_ACTIVE
+            well = (dev - WELL_ACTIVE, tap_x + TAP + WELL_TAP)
+            extent = max(width, tap_x + TAP + 0.3 - x)
+        self.pcell("ntap1", {"w": um(TAP), "l": um(finger)}, tap_x, base)
+        # the terminal's bar runs on to the tap and its strap rises into the tap's Metal1
+        self.box(METAL1, min(px, tap_x + 0.2), py - BAR / 2, max(px, tap_x + TAP - 0.2), py + BAR / 2)
+        riser_top = base + finger / 2 if py > base else base + finger / 2
+        self.box(METAL1, tap_x + 0.2, min(py, riser_top), tap_x + TAP - 0.2, max(py, riser_top))
+        self.box(NWELL, well[0], base - WELL_ACTIVE, well[1], base + finger + WELL_ACTIVE)
+        WELL_BOXES[bulk] = (well[1] - well[0], finger + 2 * WELL_ACTIVE)
+        return extent, base + finger + DRAIN_BAR + BAR / 2 - y + 0.2
 
     # resistor segments side by side; order lists (name, segment index) or a dummy rail name
-    def resistors(self, order, x, y):
+    def resistors(self, order, x, y, height=None):
+        first = next(item[0] for item in order if isinstance(item, tuple))
+        model, w, _ = SIZE[first]
+        seg = segment_length(first)
         columns = []
         cursor = x
         for item in order:
             name = item[0] if isinstance(item, tuple) else None
-            model, _, w, l, _ = RES[name] if name else RES[order_dummy_of(order)]
-            self.pcell(model, {"w": um(w), "l": um(l), "b": 0}, cursor, y)
-            columns.append((item, cursor, w, l))
-            cursor += w + RES_GAP
+            length = segment_length(name) if name else seg
+            width = SIZE[name][1] if name else w
+            self.pcell(SIZE[name][0] if name else model, {"w": um(width), "l": um(length), "b": 0}, cursor, y)
+            columns.append((item, cursor, width, length))
+            cursor += width + RES_GAP
         for name in dict.fromkeys(c[0][0] for c in columns if isinstance(c[0], tuple)):
-            model, ends, w, l, count = RES[name]
-            start, end = ends.split()
+            count = SEGMENTS[name]
+            start, end = RES[name].split()
             segs = sorted((c for c in columns if isinstance(c[0], tuple) and c[0][0] == name), key=lambda c: c[0][1])
             # segment k runs upward if k is even; joints alternate top and bottom
             for k, (_, cx, cw, cl) in enumerate(segs):
                 low, high = (y - 0.28, y + cl + 0.28)
-                first, second = (low, high) if k % 2 == 0 else (high, low)
+                first_end, second_end = (low, high) if k % 2 == 0 else (high, low)
                 if k == 0:
-                    self.res_end(cx, cw, first, start, count == 1, 0)
+                    self.res_end(cx, cw, first_end, start, count == 1, 0)
                 if k == count - 1:
-                    self.res_end(cx, cw, second, end, count == 1, 1)
+                    self.res_end(cx, cw, second_end, end, count == 1, 1)
                 else:
                     nx = segs[k + 1][1]
                     adjacent = abs(nx - cx) < cw + RES_GAP + 0.01
-                    self.res_joint(cx, nx, cw, second, adjacent, second > y)
+                    self.res_joint(cx, nx, cw, second_end, adjacent, second_end > y)
         for item, cx, cw, cl in columns:
             if not isinstance(item, tuple):
                 self.res_end(cx, cw, y - 0.28, item, True, 0)
                 self.res_end(cx, cw, y + cl + 0.28, item, True, 1)
-        return cursor - RES_GAP + GROUP_GAP
+        return cursor - RES_GAP - x, max(c[3] for c in columns)
 
     def res_end(self, cx, cw, py, net, both, side):
         if both:
@@ -318,147 +467,431 @@ class Drawing:
             self.box(METAL1, cx + w / 2 - 0.15, py, cx + w / 2 + 0.15, ty)
         self.box(METAL1, ax + w / 2 - 0.15, ty - 0.15, bx + w / 2 + 0.15, ty + 0.15)
 
-    # MIM: bottom plate reached by a Metal5 tab, top plate by a TopMetal1 tab, both down to Metal2;
-    # the channel starts above the tabs, so the caps hang down to keep every strap short
+    # MIM across a band: the bottom plate's Metal5 tab hangs below into the lower row, the top plate's
+    # TopMetal1 tab rises into the upper row, both down to Metal2 and on into the channel
     def cap(self, name, x, y):
-        top, bottom, side = CAP[name]
-        y = y + CAP_TABS_TOP - (side + 0.6 + 4.0)
-        cell = self.pcell("cmim", {"w": um(side), "l": um(side)}, x, y)
-        plate = self.shapes_of(cell, (126, 0))[0]
+        top, bottom = CAP[name].split()
+        side = SIZE[name][0]
+        cell = self.pcell("cmim", {"w": um(side), "l": um(side)}, x, y + 2.9)
+        plate = self.shapes_of(cell, TOPMETAL1)[0]
         right = x + plate[2]
-        tab = y + side + 0.6
-        self.box((67, 0), x, tab - 0.1, x + 1.6, tab + 2.2)
+        edge = y + 2.9 - 0.6
+        self.box(METAL5, x, edge + 0.1, x + 1.6, edge - 2.2)
         self.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
-                   x + 0.8, tab + 1.4)
-        self.pin(x + 0.8, tab + 1.4, bottom, 2)
-        self.box((126, 0), right - 2.0, y + plate[3] - 1.0, right, tab + 4.0)
+                   x + 0.8, edge - 1.4)
+        self.pin(x + 0.8, edge - 1.4, bottom, 2)
+        upper = y + 2.9 + side + 0.6
+        self.box(TOPMETAL1, right - 2.0, y + 2.9 + plate[3] - 1.0, right, upper + 4.0)
         self.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
-                   right - 1.0, tab + 3.0)
-        self.pin(right - 1.0, tab + 3.0, top, 2)
-        self.low_top = max(self.low_top, tab + 4.0)
-        return x + side + CAP_GAP
+                   right - 1.0, upper + 3.0)
+        self.pin(right - 1.0, upper + 3.0, top, 2)
+        corner = self.frame * db.DPoint(x - 0.6, edge - 2.2)
+        far = self.frame * db.DPoint(x + side + 0.6, upper + 4.0)
+        self.caps.append((min(corner.x, far.x), max(corner.x, far.x), min(corner.y, far.y), max(corner.y, far.y)))
+        return side + 1.2 - 0.6, side + CAP_EXTRA
 
-    # channel above the MOS and caps: Metal3 tracks shared by nets that do not overlap, Metal2 straps
-    # from every pin; the tall resistors pass under it. Fast nets take the lowest tracks.
-    def route(self):
-        ceiling = self.low_top + CHANNEL_GAP
-        spans = {}
-        for x, _, net, _ in self.pins:
-            low, high = spans.get(net, (x, x))
-            spans[net] = (min(low, x), max(high, x))
-        order = [n for n in FAST if n in spans] + sorted((n for n in spans if n not in FAST), key=lambda n: spans[n][0])
-        rows, track = [], {}
-        for net in order:
-            low, high = spans[net]
 
-            def clear(i):
-                if any(not (high + TRACK_GAP < a or low - TRACK_GAP > b) for a, b, _ in rows[i]):
-                    return False
-                near = [r for j in (i - 1, i + 1) if 0 <= j < len(rows) for r in rows[j]]
-                return all((net not in FAST and n not in FAST) or high + TRACK_GAP < a or low - TRACK_GAP > b
-                           for a, b, n in near)
+def segment_length(name):
+    model, _, length = SIZE[name]
+    count = SEGMENTS[name]
+    return round((length - 2 * (count - 1) * HEAD[model]) / count, 3)
 
-            i = next((i for i in range(len(rows)) if clear(i)), None)
-            if i is None:
+
+def series(name, first=0):
+    return [(name, k) for k in range(first, SEGMENTS[name])]
+
+
+def interleaved(a, b, rail):
+    # ABBA repeated, end dummies on the rail
+    order = [rail]
+    for k in range(0, SEGMENTS[a], 2):
+        order += [(a, k), (b, k), (b, k + 1), (a, k + 1)]
+    return order + [rail]
+
+
+WIDTHS = {}
+WELL_BOXES = {}
+
+# segments of the long resistors, so that each fits the band it stands in
+SEGMENTS = {
+    "xrdrop": 6, "xrgp": 6, "xrgn": 6, "xrb": 32, "xrbo": 1,
+    "xr1": 2, "xr1r": 2, "xr2": 2, "xr2r": 2,
+    "xrcn1": 14, "xrcn2": 5, "xrcp1": 14, "xrcp2": 6,
+    "xrlsp1": 14, "xrlsp2": 14, "xrlsn1": 14, "xrlsn2": 14,
+    "xrdp": 2, "xrdn": 2,
+}
+
+P_DUMMY = ("pmos", "VDD", 2, 2, 1)
+N_DUMMY = ("nmos", "VSS", 2, 4, 1)
+PAIR_P_DUMMY = ("pmos", "VDD", 6, 0.5, 1)
+PAIR_N_DUMMY = ("nmos", "VSS", 4, 0.5, 1)
+
+
+def matched(a, b, dummy, rows, columns):
+    # common centroid: ABBA over BAAB, end dummies in every row
+    pattern = [a, b, b, a] * columns
+    rows_drawn = []
+    for r in range(rows):
+        row = pattern[:columns] if r % 2 == 0 else [b if u == a else a for u in pattern[:columns]]
+        rows_drawn.append([dummy] + row + [dummy])
+    return rows_drawn
+
+
+def ratioed(a, b):
+    return [[a, b], [b, a]]
+
+
+R1_FIELD = ["VSS", ("xr1", 0), ("xr1r", 0), ("xr1r", 1), ("xr1", 1), "VSS"]
+R2_FIELD = ["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"]
+
+# floorplan: bands bottom to top; each band is a list of columns, left to right. A column is a
+# band-high resistor field (with MIMs above it) or MIM, or a lower and an upper row of groups; the
+# upper row is mirrored so that both rows face the band's channel. The PMOS half is on the left,
+# the NMOS half mirrored on the right, the input and the booster between them.
+BANDS = [
+    [
+        ("rows", [("mos", matched("xmtp1", "xmtp2", P_DUMMY, 2, 4))],
+                 [("mos", matched("xmp1", "xmp2", PAIR_P_DUMMY, 1, 4))]),
+        ("res", series("xrdp")),
+        ("rows", [("mos", [["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"]]), ("mos", [["xmcin", "xmein", "xmsn2"]])],
+                 [("well", "xmsp1"), ("mos", [["xmsn1", "xmnr", "xdn"]]), ("well", "xmpr"), ("well", "xdp")]),
+        ("res", series("xrdn")),
+        ("rows", [("mos", matched("xmtn1", "xmtn2", N_DUMMY, 2, 4))],
+                 [("mos", matched("xmn1", "xmn2", PAIR_N_DUMMY, 1, 4))]),
+    ],
+    [
+        ("res", interleaved("xrlsp1", "xrlsp2", "VSS"), ["xclsp1", "xclsp2"]),
+        ("rows", [("mos", matched("xmlsp1", "xmlsp2", P_DUMMY, 2, 2))], []),
+        ("res", R1_FIELD),
+        ("cap", "xcc2"),
+        ("res", [("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1), ("xrgp", 2), ("xrgn", 2), ("xrgn", 3),
+                 ("xrgp", 3), ("xrgp", 4), ("xrgn", 4), ("xrgn", 5), ("xrgp", 5)]),
+        ("cap", "xcc3"),
+        ("res", series("xrbo")),
+        ("cap", "xcc1"),
+        ("res", series("xrb")),
+        ("res", series("xrdrop")),
+    ],
+    [
+        ("res", R2_FIELD),
+        ("rows", [("mos", matched("xmlsn1", "xmlsn2", N_DUMMY, 2, 2))], []),
+        ("rows", [("mos", [["xbar", "xba"]]), ("mos", [["xbl", "xbl", "xblr"], ["xbl", "xbl", P_DUMMY]])],
+                 [("well", "xdpd"), ("well", "xmpb"), ("mos", [["xdnd", "xmnb", "xmib"]])]),
+        ("res", interleaved("xrlsn1", "xrlsn2", "VSS"), ["xclsn1", "xclsn2"]),
+    ],
+    [
+        ("res", series("xrcp1") + series("xrcp2"), ["xcvgpb"]),
+        ("rows", [("mos", ratioed("xmrtp", "xmrm"))], [("mos", [["xmrp", "xmrd", "xmrk"]])]),
+        ("rows", [("mos", [["xmrtn"], ["xmrtn"]]), ("mos", [["xmiqn"]])], [("mos", [["xmrn"]]), ("mos", [["xmiq", "xmiqp"]])]),
+        ("res", series("xrcn1") + series("xrcn2"), ["xcvgnr"]),
+    ],
+]
+
+
+def unit_counts():
+    counts = {}
+
+    def walk(item):
+        if isinstance(item, tuple) and item and item[0] == "mos":
+            for row in item[1]:
+                for u in row:
+                    if isinstance(u, str):
+                        counts[u] = counts.get(u, 0) + 1
+        elif isinstance(item, (list, tuple)):
+            for sub in item:
+                walk(sub)
+
+    walk(BANDS)
+    return counts
+
+
+UNITS = unit_counts()
+
+
+class Block(Drawing):
+    def item(self, item, x):
+        kind, spec = item
+        if kind == "mos":
+            return self.mos_group(spec, x, 0)
+        if kind == "well":
+            return self.tight_well(spec, x, 0)
+        w, h = self.resistors(spec, x, RES_MARGIN)
+        return w, h + 2 * RES_MARGIN
+
+    def band(self, columns, y0, lower, upper, height):
+        x = self.left
+        for column in columns:
+            if column[0] == "rows":
+                widths = []
+                for row, items in (("lower", column[1]), ("upper", column[2])):
+                    self.zone = row
+                    self.frame = (db.DTrans(db.DVector(0, y0)) if row == "lower"
+                                  else db.DTrans(db.DTrans.M0, db.DVector(0, y0 + height)))
+                    cursor = x
+                    for n, item in enumerate(items):
+                        if item[0] == "well" and n:
+                            cursor += WELL_GAP - GROUP_GAP
+                        w, h = self.item(item, cursor)
+                        cursor += w + (WELL_GAP if item[0] == "well" else GROUP_GAP)
+                        (lower if row == "lower" else upper).append(h)
+                    widths.append(cursor - GROUP_GAP - x)
+                x += max(widths) + GROUP_GAP
+            else:
+                self.zone = "span"
+                self.frame = db.DTrans(db.DVector(0, y0))
+                if column[0] == "res":
+                    first = len(self.pins)
+                    w, h = self.resistors(column[1], x, RES_MARGIN)
+                    h += 2 * RES_MARGIN
+                    taken = [p[0] for p in self.pins[first:]]
+                    cursor = max(x + 1.0, self.left + EDGE_WIDTH + 1.6)
+                    for name in (column[2] if len(column) > 2 else []):
+                        side = SIZE[name][0]
+                        # the tabs' straps keep clear of the field's own straps
+                        while any(abs(t - px) < 0.8 for t in taken for px in (cursor + 0.8, cursor + side - 0.45)):
+                            cursor += 0.25
+                        cw, ch = self.cap(name, cursor, max(0.0, (height - side - CAP_EXTRA) / 2))
+                        cursor += cw + CAP_GAP
+                        h = max(h, ch)
+                else:
+                    side = SIZE[column[1]][0]
+                    w, h = self.cap(column[1], x, max(0.0, (height - side - CAP_EXTRA) / 2))
+                self.spans.append(h)
+                x += w + GROUP_GAP
+        self.frame = db.DTrans()
+        return x - GROUP_GAP
+
+
+def draw(heights=None):
+    d = Block()
+    d.left = 0.0
+    bands = []
+    y0 = 0.0
+    for k, columns in enumerate(BANDS):
+        d.spans = []
+        lower, upper = [], []
+        height = heights[k][0] if heights else 60.0
+        start = len(d.pins)
+        right = d.band(columns, y0, lower, upper, height)
+        bands.append({"y0": y0, "height": height, "lower": max(lower, default=0), "upper": max(upper, default=0),
+                      "span": max(d.spans or [0]), "pins": (start, len(d.pins)), "right": right})
+        y0 += height + BAND_GAP
+    d.bands = bands
+    return d
+
+
+def channel_tracks(pins):
+    spans = {}
+    for x, _, net, _, _ in pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    # a strap from the lower row and one from the upper row in one column: the lower one's net
+    # takes the lower track, so that the two straps never overlap
+    below = {n: set() for n in spans}
+    for xa, _, a, _, za in pins:
+        for xb, _, b, _, zb in pins:
+            if za == "lower" and zb == "upper" and a != b and abs(xa - xb) < 0.7:
+                below[b].add(a)
+    preferred = [n for n in FAST if n in spans] + sorted((n for n in spans if n not in FAST), key=lambda n: spans[n][0])
+    order = []
+    while len(order) < len(preferred):
+        ready = [n for n in preferred if n not in order and below[n] <= set(order)]
+        if not ready:
+            sys.exit("los_rect.py: straps facing each other in a loop: " + " ".join(sorted(set(preferred) - set(order))))
+        order.append(ready[0])
+    rows, track = [], {}
+    for net in order:
+        low, high = spans[net]
+        floor = max((track[n] + 1 for n in below[net]), default=0)
+
+        def clear(i):
+            if any(not (high + TRACK_GAP < a or low - TRACK_GAP > b) for a, b, _ in rows[i]):
+                return False
+            near = [r for j in (i - 1, i + 1) if 0 <= j < len(rows) for r in rows[j]]
+            return all((net not in FAST and n not in FAST) or high + TRACK_GAP < a or low - TRACK_GAP > b
+                       for a, b, n in near)
+
+        i = next((i for i in range(floor, len(rows)) if clear(i)), None)
+        if i is None:
+            rows.extend([] for _ in range(len(rows), floor))
+            rows.append([])
+            i = len(rows) - 1
+            if not clear(i):
                 rows.append([])
-                i = len(rows) - 1
-                if not clear(i):
-                    rows.append([])
-                    i += 1
-            rows[i].append((low, high, net))
-            track[net] = ceiling + i * TRACK_PITCH
-        half = VIA / 2
-        for x, y, net, level in self.pins:
-            if level == 1:
-                self.box(METAL1, x - half - VIA_SIDE, y - half - VIA_END, x + half + VIA_SIDE, y + half + VIA_END)
-                self.box(VIA1, x - half, y - half, x + half, y + half)
-            ty = track[net]
-            reach = half + VIA_END
-            self.box(METAL2, x - M2_STRAP / 2, min(y, ty) - reach, x + M2_STRAP / 2, max(y, ty) + reach)
-            self.box(VIA2, x - half, ty - half, x + half, ty + half)
+                i += 1
+        rows[i].append((low, high, net))
+        track[net] = i
+    return spans, track, len(rows)
+
+
+def trunks(d):
+    bands_of = {}
+    xs = {}
+    for k, band in enumerate(d.bands):
+        for x, _, net, _, _ in d.pins[slice(*band["pins"])]:
+            if net in SUPPLIES:
+                continue
+            bands_of.setdefault(net, set()).add(k)
+            xs.setdefault(net, []).append(x)
+    taken = [(d.left - 1, d.left + EDGE_WIDTH + 1), (d.width - EDGE_WIDTH - 1, d.width + 1)]
+    placed = {}
+    for net in sorted((n for n in bands_of if len(bands_of[n]) > 1), key=lambda n: (n not in FAST, n)):
+        low, high = min(bands_of[net]), max(bands_of[net])
+        y0, y1 = d.bands[low]["y0"], d.bands[high]["y0"] + d.bands[high]["height"]
+        blocked = taken + [(c[0] - 1.0, c[1] + 1.0) for c in d.caps if c[3] > y0 and c[2] < y1]
+        centre = sorted(xs[net])[len(xs[net]) // 2]
+        for step in range(4000):
+            x = round(centre + (step + 1) // 2 * 0.2 * (1 if step % 2 else -1), 3)
+            if all(not (a - TRUNK_PITCH / 2 < x < b + TRUNK_PITCH / 2) for a, b in blocked):
+                break
+        else:
+            sys.exit(f"los_rect.py: no room for the trunk of {net}")
+        placed[net] = (x, sorted(bands_of[net]))
+        taken.append((x, x))
+    return placed
+
+
+def route(d):
+    half = VIA / 2
+    placed = trunks(d)
+    track_y = {}
+    needed = []
+    for k, band in enumerate(d.bands):
+        pins = [p for p in d.pins[slice(*band["pins"])] if p[2] not in SUPPLIES]
+        pins += [(x, None, net, 0, "trunk") for net, (x, ks) in placed.items() if k in ks]
+        spans, track, count = channel_tracks(pins)
+        needed.append(count)
+        bottom = band["y0"] + band["lower"] + CHANNEL_GAP + M3_TRACK / 2
         for net, (low, high) in spans.items():
-            ty = track[net]
-            self.box(METAL3, low - 0.3, ty - M3_TRACK / 2, high + 0.3, ty + M3_TRACK / 2)
-            if net in PORTS or net in PROBED:
-                text = db.DText(net, db.DTrans(db.DVector(low, ty)))
-                self.top.shapes(self.layer(METAL3_TEXT)).insert(text)
+            ty = bottom + track[net] * TRACK_PITCH
+            track_y[(k, net)] = ty
+            d.box(METAL3, low - 0.3, ty - M3_TRACK / 2, high + 0.3, ty + M3_TRACK / 2)
+        for x, y, net, level, zone in pins:
+            ty = track_y[(k, net)]
+            if zone == "trunk":
+                continue
+            if level == 1:
+                d.via1(x, y)
+            reach = half + VIA_END
+            d.box(METAL2, x - M2_STRAP / 2, min(y, ty) - reach, x + M2_STRAP / 2, max(y, ty) + reach)
+            d.box(VIA2, x - half, ty - half, x + half, ty + half)
+    d.tracks_needed = needed
+
+    # trunks on Metal5 between the bands' tracks
+    for net, (x, ks) in placed.items():
+        ys = [track_y[(k, net)] for k in ks]
+        d.box(METAL5, x - M5_TRUNK / 2, min(ys) - 0.2, x + M5_TRUNK / 2, max(ys) + 0.2)
+        for ty in ys:
+            d.box(VIA3, x - half, ty - half, x + half, ty + half)
+            d.box(METAL4, x - VIA_PAD / 2, ty - VIA_PAD / 2, x + VIA_PAD / 2, ty + VIA_PAD / 2)
+            d.box(VIA4, x - half, ty - half, x + half, ty + half)
+
+    # labels on the lowest track of each named net
+    for net in PORTS + PROBED + WELLS:
+        if net in SUPPLIES:
+            continue
+        k = min(k for k, n in track_y if n == net)
+        band = d.bands[k]
+        xs = [p[0] for p in d.pins[slice(*band["pins"])] if p[2] == net]
+        if net in placed and k in placed[net][1]:
+            xs.append(placed[net][0])
+        text = db.DText(net, db.DTrans(db.DVector(min(xs), track_y[(k, net)])))
+        d.top.shapes(d.layer(METAL3_TEXT)).insert(text)
+
+    supplies(d)
 
 
-def order_dummy_of(order):
-    return next(item[0] for item in order if isinstance(item, tuple))
+def rail_centres(d):
+    centres = [d.bands[0]["y0"] - BAND_GAP / 2]
+    centres += [b["y0"] + b["height"] + BAND_GAP / 2 for b in d.bands]
+    return centres
 
 
-def series(name):
-    return [(name, k) for k in range(RES[name][4])]
+def rail_y(centre, net):
+    offset = RAIL_GAP / 2 + RAIL / 2
+    return centre - offset if net == "VSS" else centre + offset
 
 
-def draw():
-    d = Drawing()
-    x = 0.0
+def supplies(d):
+    half = VIA / 2
+    centres = rail_centres(d)
+    for centre in centres:
+        for net in SUPPLIES:
+            ry = rail_y(centre, net)
+            d.box(METAL4, d.left, ry - RAIL / 2, d.width, ry + RAIL / 2)
 
-    # bias of the diodes and the dummy rectifier
-    x = d.cap("xcvgnr", x, 0)
-    x = d.cap("xcvgpb", x, 0)
-    x = d.mos_group(["xdpd"], x, 0, "XD")
-    x = d.mos_group(["xmpb"], x, 0, "U")
-    x = d.mos_group(["xdnd", "xmnb", "xmib", "xmiqn"], x, 0)
-    x = d.mos_group(["xmiq", "xmiqp"], x, 0)
-    x = d.resistors(series("xrdrop"), x, 0)
+    # every supply pin straight out to its rail
+    for k, band in enumerate(d.bands):
+        below, above = centres[k], centres[k + 1]
+        for x, y, net, level, zone in d.pins[slice(*band["pins"])]:
+            if net not in SUPPLIES:
+                continue
+            if zone == "lower":
+                centre = below
+            elif zone == "upper":
+                centre = above
+            else:
+                centre = below if y - below < above - y else above
+            ry = rail_y(centre, net)
+            if level == 1:
+                d.via1(x, y)
+            reach = half + VIA_END
+            d.box(METAL2, x - M2_STRAP / 2, min(y, ry) - reach, x + M2_STRAP / 2, max(y, ry) + reach)
+            d.box(VIA2, x - half, ry - half, x + half, ry + half)
+            d.box(METAL3, x - VIA_PAD / 2, ry - VIA_PAD / 2, x + VIA_PAD / 2, ry + VIA_PAD / 2)
+            d.box(VIA3, x - half, ry - half, x + half, ry + half)
 
-    # level-shift chains
-    x = d.resistors(series("xrcn1") + series("xrcn2") + series("xrcp1") + series("xrcp2"), x, 0)
-    x = d.mos_group(["xmrn", "xmrtn", "xmrtp", "xmrm"], x, 0)
-    x = d.mos_group(["xmrp", "xmrd", "xmrk"], x, 0)
+    # Metal5 feeds at both ends, joined to every rail of their net
+    bottom, top = centres[0] - RAIL_GAP / 2 - RAIL, centres[-1] + RAIL_GAP / 2 + RAIL
+    feeds = {"VSS": [d.left, d.width - EDGE_STRAP],
+             "VDD": [d.left + EDGE_STRAP + EDGE_GAP, d.width - 2 * EDGE_STRAP - EDGE_GAP]}
+    for net, lefts in feeds.items():
+        for x0 in lefts:
+            d.box(METAL5, x0, bottom, x0 + EDGE_STRAP, top)
+            for centre in centres:
+                ry = rail_y(centre, net)
+                via_array(d, VIA4, x0, ry - RAIL / 2, x0 + EDGE_STRAP, ry + RAIL / 2)
+            text = db.DText(net, db.DTrans(db.DVector(x0 + EDGE_STRAP / 2, top - 1.0)))
+            d.top.shapes(d.layer(METAL5_TEXT)).insert(text)
 
-    # PMOS side: shift sources ABBA, shift resistors and caps, R1 and R1', pair and split tail
-    p_dummy = ("pmos", "VDD", 2, 2, 1)
-    x = d.mos_group([p_dummy, "xmlsp1", "xmlsp2", "xmlsp2", "xmlsp1", p_dummy], x, 0)
-    x = d.resistors(series("xrlsp1") + series("xrlsp2"), x, 0)
-    x = d.cap("xclsp1", x, 0)
-    x = d.cap("xclsp2", x, 0)
-    x = d.resistors(["VSS", ("xr1", 0), ("xr1r", 0), ("xr1r", 1), ("xr1", 1), "VSS"], x, 0)
-    x = d.mos_group([("pmos", "VDD", 6, 0.5, 1), "xmp1", "xmp2", "xmp2", "xmp1", ("pmos", "VDD", 6, 0.5, 1)], x, 0)
-    x = d.mos_group([p_dummy, "xmtp1", "xmtp2", "xmtp2", "xmtp1", p_dummy], x, 0)
-    x = d.resistors(series("xrdp"), x, 0)
 
-    # controls and steering
-    x = d.mos_group(["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"], x, 0)
-    x = d.mos_group(["xmcin", "xmein", "xmsn2"], x, 0)
-    x = d.mos_group(["xmsp1"], x, 0, "IIN")
+def via_array(d, spec, x0, y0, x1, y1, margin=0.25, pitch=0.5):
+    nx = int((x1 - x0 - 2 * margin - VIA) / pitch) + 1
+    ny = int((y1 - y0 - 2 * margin - VIA) / pitch) + 1
+    sx = (x0 + x1) / 2 - (nx - 1) * pitch / 2
+    sy = (y0 + y1) / 2 - (ny - 1) * pitch / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = sx + i * pitch, sy + j * pitch
+            d.box(spec, cx - VIA / 2, cy - VIA / 2, cx + VIA / 2, cy + VIA / 2)
 
-    # diodes beside their replicas in one orientation, then the booster loop in its order
-    x = d.mos_group(["xmsn1", "xmnr", "xdn"], x, 0)
-    x = d.mos_group(["xmpr"], x, 0, "Y")
-    x = d.mos_group(["xdp"], x, 0, "X")
-    x = d.cap("xcc2", x, 0)
-    x = d.resistors([("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1)], x, 0)
-    x = d.cap("xcc3", x, 0)
-    x = d.resistors(series("xrbo"), x, 0)
-    x = d.cap("xcc1", x, 0)
-    x = d.resistors(series("xrb"), x, 0)
-    x = d.mos_group(["xbar", "xba"], x, 0)
-    x = d.mos_group(["xbl", "xblr"], x, 0)
 
-    # NMOS side: R2 and R2', shift resistors and caps, pair and split tail, shift sinks ABBA
-    n_dummy = ("nmos", "VSS", 2, 4, 1)
-    x = d.resistors(["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"], x, 0)
-    x = d.cap("xclsn1", x, 0)
-    x = d.cap("xclsn2", x, 0)
-    x = d.resistors(series("xrlsn1") + series("xrlsn2"), x, 0)
-    x = d.mos_group([("nmos", "VSS", 4, 0.5, 1), "xmn1", "xmn2", "xmn2", "xmn1", ("nmos", "VSS", 4, 0.5, 1)], x, 0)
-    x = d.mos_group([n_dummy, "xmtn1", "xmtn2", "xmtn2", "xmtn1", n_dummy], x, 0)
-    x = d.resistors(series("xrdn"), x, 0)
-    x = d.mos_group([n_dummy, "xmlsn1", "xmlsn2", "xmlsn2", "xmlsn1", n_dummy], x, 0)
+EDGE_WIDTH = 2 * EDGE_STRAP + EDGE_GAP
 
-    d.route()
+
+def build():
+    # a first pass finds each band's rows and tracks; the second draws the bands that high
+    first = draw()
+    first.width = max(b["right"] for b in first.bands)
+    route(first)
+    heights = []
+    for band, count in zip(first.bands, first.tracks_needed):
+        rows = band["lower"] + band["upper"] + 2 * CHANNEL_GAP + count * TRACK_PITCH
+        heights.append((max(rows, band["span"]),))
+    WELL_BOXES.clear()
+    d = draw(heights)
+    d.width = first.width
+    route(d)
     return d
 
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/los_rect.gds"
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    drawing = draw()
+    drawing = build()
     drawing.layout.write(out)
+    box = drawing.top.dbbox()
+    print(f"los_rect: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
 
 
 if __name__ == "__main__":
