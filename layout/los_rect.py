@@ -58,7 +58,7 @@ COLUMN_GAP = 1.2          # MOS to MOS inside a group (Activ and GatPoly spacing
 ROW_GAP = 0.45            # drain bar of one row to the source bar of the next (M1.b with margin)
 GROUP_GAP = 1.5           # ring to ring, field to field
 WELL_GAP = 3.0            # beside a well of another net (NW.b1)
-RES_GAP = 0.5             # poly body to poly body of resistor segments
+RES_GAP = 0.85            # poly body to poly body of resistor segments (Sal.b across their SalBlock)
 RES_TIER = 0.8            # raised joints of interdigitated chains, above or below the pads
 RES_MARGIN = 1.6          # band edge to a band-high resistor's body, room for a raised joint
 CAP_GAP = 3.0
@@ -76,6 +76,8 @@ RAIL = 2.0                # VDD and VSS on Metal4 along every band edge
 RAIL_GAP = 0.8            # M4.e with margin
 EDGE_STRAP = 3.0          # Metal5 feeds at both block ends
 EDGE_GAP = 0.8
+GRID = 0.005              # the kit's drawing grid
+STRAP_MIN = 0.75          # Metal2 straps at least this long (M2.d)
 
 # the kit adds about this much body length for each head of a segment, so n segments drawn
 # (L - 2 (n - 1) head) / n long keep the schematic's resistance
@@ -229,6 +231,10 @@ def um(value):
     return f"{value:.3f}u"
 
 
+def grid(value):
+    return round(round(value / GRID) * GRID, 4)
+
+
 class Drawing:
     def __init__(self):
         self.layout = db.Layout()
@@ -244,15 +250,18 @@ class Drawing:
         return self.layout.layer(*spec)
 
     def box(self, spec, x0, y0, x1, y1):
-        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.top.shapes(self.layer(spec)).insert(shape.transformed(self.frame))
+        shape = db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)).transformed(self.frame)
+        shape = db.DBox(grid(shape.left), grid(shape.bottom), grid(shape.right), grid(shape.top))
+        self.top.shapes(self.layer(spec)).insert(shape)
 
     def pcell(self, name, params, x, y):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
         cell = self.cells[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), self.frame * db.DTrans(db.DVector(x, y))))
+        place = self.frame * db.DTrans(db.DVector(x, y))
+        place = db.DTrans(place.rot, place.is_mirror(), db.DVector(grid(place.disp.x), grid(place.disp.y)))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), place))
         return cell
 
     def shapes_of(self, cell, spec):
@@ -332,8 +341,8 @@ class Drawing:
         if well:
             self.box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
         # the outer tap meets the rail at both ends
-        self.pin(x0 + TAP / 2, y0 + TAP / 2, net)
-        self.pin(x1 - TAP / 2, y0 + TAP / 2, net)
+        self.pin(x0 + 3 * TAP / 2, y0 + TAP / 2, net)
+        self.pin(x1 - 3 * TAP / 2, y0 + TAP / 2, net)
 
     # rows of MOS units in columns inside one guard ring; rows list unit names bottom row first
     def mos_group(self, rows, x, y):
@@ -371,7 +380,7 @@ class Drawing:
             kind, rail, w, l, ng = unit
             return kind, (rail, rail, rail), w, l, ng
         kind, w, l, ng = SIZE[unit]
-        count = UNITS[unit]
+        count = UNITS.get(unit, 1)
         return kind, MOS[unit].split()[:3], w / count, l, ng // count
 
     def unit_width(self, kind, nets, w, l, ng, slots):
@@ -407,7 +416,7 @@ class Drawing:
             extent = max(width, tap_x + TAP + 0.3 - x)
         self.pcell("ntap1", {"w": um(TAP), "l": um(finger)}, tap_x, base)
         # the terminal's bar runs on to the tap and its strap rises into the tap's Metal1
-        self.box(METAL1, min(px, tap_x + 0.2), py - BAR / 2, max(px, tap_x + TAP - 0.2), py + BAR / 2)
+        self.box(METAL1, min(px, tap_x + 0.2) - 0.11, py - 0.16, max(px, tap_x + TAP - 0.2), py + 0.16)
         riser_top = base + finger / 2 if py > base else base + finger / 2
         self.box(METAL1, tap_x + 0.2, min(py, riser_top), tap_x + TAP - 0.2, max(py, riser_top))
         self.box(NWELL, well[0], base - WELL_ACTIVE, well[1], base + finger + WELL_ACTIVE)
@@ -494,7 +503,7 @@ class Drawing:
 def segment_length(name):
     model, _, length = SIZE[name]
     count = SEGMENTS[name]
-    return round((length - 2 * (count - 1) * HEAD[model]) / count, 3)
+    return int((length - 2 * (count - 1) * HEAD[model]) / count / GRID) * GRID
 
 
 def series(name, first=0):
@@ -551,7 +560,7 @@ R2_FIELD = ["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"]
 BANDS = [
     [
         ("rows", [("mos", matched("xmtp1", "xmtp2", P_DUMMY, 2, 4))],
-                 [("mos", matched("xmp1", "xmp2", PAIR_P_DUMMY, 1, 4))]),
+                 [("mos", [[PAIR_P_DUMMY, "xmp1", "xmp2", "xmp2", "xmp1", PAIR_P_DUMMY]])]),
         ("res", series("xrdp")),
         ("rows", [("mos", [["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"]]), ("mos", [["xmcin", "xmein", "xmsn2"]])],
                  [("well", "xmsp1"), ("mos", [["xmsn1", "xmnr", "xdn"]]), ("well", "xmpr"), ("well", "xdp")]),
@@ -588,24 +597,14 @@ BANDS = [
 ]
 
 
-def unit_counts():
-    counts = {}
+# units each split device is drawn in
+UNITS = {
+    "xmtp1": 4, "xmtp2": 4, "xmtn1": 4, "xmtn2": 4, "xbl": 4,
+    "xmp1": 2, "xmp2": 2, "xmn1": 2, "xmn2": 2,
+    "xmlsp1": 2, "xmlsp2": 2, "xmlsn1": 2, "xmlsn2": 2,
+    "xmrtp": 2, "xmrm": 2, "xmrtn": 2,
+}
 
-    def walk(item):
-        if isinstance(item, tuple) and item and item[0] == "mos":
-            for row in item[1]:
-                for u in row:
-                    if isinstance(u, str):
-                        counts[u] = counts.get(u, 0) + 1
-        elif isinstance(item, (list, tuple)):
-            for sub in item:
-                walk(sub)
-
-    walk(BANDS)
-    return counts
-
-
-UNITS = unit_counts()
 
 
 class Block(Drawing):
@@ -632,10 +631,10 @@ class Block(Drawing):
                         if item[0] == "well" and n:
                             cursor += WELL_GAP - GROUP_GAP
                         w, h = self.item(item, cursor)
-                        cursor += w + (WELL_GAP if item[0] == "well" else GROUP_GAP)
+                        cursor = grid(cursor + w + (WELL_GAP if item[0] == "well" else GROUP_GAP))
                         (lower if row == "lower" else upper).append(h)
                     widths.append(cursor - GROUP_GAP - x)
-                x += max(widths) + GROUP_GAP
+                x = grid(x + max(widths) + GROUP_GAP)
             else:
                 self.zone = "span"
                 self.frame = db.DTrans(db.DVector(0, y0))
@@ -650,14 +649,14 @@ class Block(Drawing):
                         # the tabs' straps keep clear of the field's own straps
                         while any(abs(t - px) < 0.8 for t in taken for px in (cursor + 0.8, cursor + side - 0.45)):
                             cursor += 0.25
-                        cw, ch = self.cap(name, cursor, max(0.0, (height - side - CAP_EXTRA) / 2))
+                        cw, ch = self.cap(name, cursor, grid(max(0.0, (height - side - CAP_EXTRA) / 2)))
                         cursor += cw + CAP_GAP
                         h = max(h, ch)
                 else:
                     side = SIZE[column[1]][0]
-                    w, h = self.cap(column[1], x, max(0.0, (height - side - CAP_EXTRA) / 2))
+                    w, h = self.cap(column[1], x, grid(max(0.0, (height - side - CAP_EXTRA) / 2)))
                 self.spans.append(h)
-                x += w + GROUP_GAP
+                x = grid(x + w + GROUP_GAP)
         self.frame = db.DTrans()
         return x - GROUP_GAP
 
@@ -675,7 +674,7 @@ def draw(heights=None):
         right = d.band(columns, y0, lower, upper, height)
         bands.append({"y0": y0, "height": height, "lower": max(lower, default=0), "upper": max(upper, default=0),
                       "span": max(d.spans or [0]), "pins": (start, len(d.pins)), "right": right})
-        y0 += height + BAND_GAP
+        y0 = grid(y0 + height + BAND_GAP)
     d.bands = bands
     return d
 
@@ -772,8 +771,7 @@ def route(d):
                 continue
             if level == 1:
                 d.via1(x, y)
-            reach = half + VIA_END
-            d.box(METAL2, x - M2_STRAP / 2, min(y, ty) - reach, x + M2_STRAP / 2, max(y, ty) + reach)
+            strap(d, x, y, ty)
             d.box(VIA2, x - half, ty - half, x + half, ty + half)
     d.tracks_needed = needed
 
@@ -801,6 +799,15 @@ def route(d):
     supplies(d)
 
 
+def strap(d, x, y, to):
+    reach = VIA / 2 + VIA_END
+    low, high = min(y, to) - reach, max(y, to) + reach
+    if high - low < STRAP_MIN:
+        low, high = (low, low + STRAP_MIN) if to >= y else (high - STRAP_MIN, high)
+    d.box(METAL2, x - M2_STRAP / 2, low, x + M2_STRAP / 2, high)
+    return low, high
+
+
 def rail_centres(d):
     centres = [d.bands[0]["y0"] - BAND_GAP / 2]
     centres += [b["y0"] + b["height"] + BAND_GAP / 2 for b in d.bands]
@@ -821,6 +828,7 @@ def supplies(d):
             d.box(METAL4, d.left, ry - RAIL / 2, d.width, ry + RAIL / 2)
 
     # every supply pin straight out to its rail
+    straps = []
     for k, band in enumerate(d.bands):
         below, above = centres[k], centres[k + 1]
         for x, y, net, level, zone in d.pins[slice(*band["pins"])]:
@@ -832,14 +840,46 @@ def supplies(d):
                 centre = above
             else:
                 centre = below if y - below < above - y else above
-            ry = rail_y(centre, net)
-            if level == 1:
-                d.via1(x, y)
-            reach = half + VIA_END
-            d.box(METAL2, x - M2_STRAP / 2, min(y, ry) - reach, x + M2_STRAP / 2, max(y, ry) + reach)
-            d.box(VIA2, x - half, ry - half, x + half, ry + half)
-            d.box(METAL3, x - VIA_PAD / 2, ry - VIA_PAD / 2, x + VIA_PAD / 2, ry + VIA_PAD / 2)
-            d.box(VIA3, x - half, ry - half, x + half, ry + half)
+            straps.append([x, y, net, level, centre])
+
+    # a strap from below to the far rail and one from above to the other far rail cross in the rail
+    # pair: the one from above steps aside above the near rail's vias
+    for strap_above in straps:
+        x, y, net, level, centre = strap_above
+        if y < centre or rail_y(centre, net) > centre:
+            continue
+        crossing = [s for s in straps if s[1] < s[4] == centre and s[2] != net and abs(s[0] - x) < 0.5]
+        if not crossing:
+            continue
+        jog = centre + RAIL_GAP / 2 + RAIL + 0.3
+        lanes = [s[0] for s in straps if s is not strap_above and min(s[1], rail_y(s[4], s[2])) - 0.3 < jog
+                 < max(s[1], rail_y(s[4], s[2])) + 0.3]
+        for shift in (0.6, -0.6, 0.9, -0.9, 1.2, -1.2):
+            if all(abs(x + shift - lane) > 0.45 for lane in lanes):
+                break
+        if level == 1:
+            d.via1(x, y)
+        strap(d, x, y, jog)
+        d.box(METAL2, min(x, x + shift) - M2_STRAP / 2, jog - 0.2, max(x, x + shift) + M2_STRAP / 2, jog + 0.2)
+        strap_above[0], strap_above[1], strap_above[3] = x + shift, jog, 2
+
+    landed = {}
+    for x, y, net, level, centre in straps:
+        ry = rail_y(centre, net)
+        if level == 1:
+            d.via1(x, y)
+        low, high = strap(d, x, y, ry)
+        # two stacks closer than a via pitch share the first one's vias
+        near = [n for n in landed.setdefault(ry, []) if abs(n[0] - x) < 0.6]
+        if near:
+            px, plow, phigh = near[0]
+            d.box(METAL2, min(x, px) - M2_STRAP / 2, max(low, plow, ry - 0.2), max(x, px) + M2_STRAP / 2,
+                  min(high, phigh))
+            continue
+        landed[ry].append((x, low, high))
+        d.box(VIA2, x - half, ry - half, x + half, ry + half)
+        d.box(METAL3, x - VIA_PAD / 2, ry - VIA_PAD / 2, x + VIA_PAD / 2, ry + VIA_PAD / 2)
+        d.box(VIA3, x - half, ry - half, x + half, ry + half)
 
     # Metal5 feeds at both ends, joined to every rail of their net
     bottom, top = centres[0] - RAIL_GAP / 2 - RAIL, centres[-1] + RAIL_GAP / 2 + RAIL
@@ -877,7 +917,7 @@ def build():
     heights = []
     for band, count in zip(first.bands, first.tracks_needed):
         rows = band["lower"] + band["upper"] + 2 * CHANNEL_GAP + count * TRACK_PITCH
-        heights.append((max(rows, band["span"]),))
+        heights.append((grid(max(rows, band["span"]) + GRID),))
     WELL_BOXES.clear()
     d = draw(heights)
     d.width = first.width
