@@ -1,4 +1,5 @@
 import atexit
+import json
 import os
 import shutil
 import sys
@@ -245,6 +246,7 @@ class Drawing:
         self.pins = []          # (x, y, net, level, zone): level 1 on Metal1, 2 on Metal2
         self.cells = {}
         self.caps = []          # (x0, x1, y0, y1) of every MIM with its tabs
+        self.groups = []        # (label, box) for the floorplan picture
 
     def layer(self, spec):
         return self.layout.layer(*spec)
@@ -617,6 +619,18 @@ class Block(Drawing):
         w, h = self.resistors(spec, x, RES_MARGIN)
         return w, h + 2 * RES_MARGIN
 
+    def mark(self, item, x0, y0, x1, y1):
+        kind, spec = item[0], item[1]
+        if kind == "mos":
+            names = dict.fromkeys(u for row in spec for u in row if isinstance(u, str))
+        elif kind == "res":
+            names = list(dict.fromkeys(u[0] for u in spec if isinstance(u, tuple)))
+            names += list(item[2]) if len(item) > 2 else []
+        else:
+            names = [spec]
+        box = db.DBox(x0, y0, x1, y1).transformed(self.frame)
+        self.groups.append((" ".join(names), [box.left, box.bottom, box.right, box.top]))
+
     def band(self, columns, y0, lower, upper, height):
         x = self.left
         for column in columns:
@@ -631,6 +645,7 @@ class Block(Drawing):
                         if item[0] == "well" and n:
                             cursor += WELL_GAP - GROUP_GAP
                         w, h = self.item(item, cursor)
+                        self.mark(item, cursor, 0, cursor + w, h)
                         cursor = grid(cursor + w + (WELL_GAP if item[0] == "well" else GROUP_GAP))
                         (lower if row == "lower" else upper).append(h)
                     widths.append(cursor - GROUP_GAP - x)
@@ -641,6 +656,7 @@ class Block(Drawing):
                 if column[0] == "res":
                     first = len(self.pins)
                     w, h = self.resistors(column[1], x, RES_MARGIN)
+                    self.mark(column, x, 0, x + w, height)
                     h += 2 * RES_MARGIN
                     taken = [p[0] for p in self.pins[first:]]
                     cursor = max(x + 1.0, self.left + EDGE_WIDTH + 1.6)
@@ -655,6 +671,7 @@ class Block(Drawing):
                 else:
                     side = SIZE[column[1]][0]
                     w, h = self.cap(column[1], x, grid(max(0.0, (height - side - CAP_EXTRA) / 2)))
+                    self.mark(column, x, 0, x + w, height)
                 self.spans.append(h)
                 x = grid(x + w + GROUP_GAP)
         self.frame = db.DTrans()
@@ -930,6 +947,8 @@ def main():
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     drawing = build()
     drawing.layout.write(out)
+    with open(os.path.splitext(out)[0] + ".groups.json", "w") as f:
+        json.dump(drawing.groups, f, indent=0)
     box = drawing.top.dbbox()
     print(f"los_rect: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height() / 1e6:.4f} mm2")
 
