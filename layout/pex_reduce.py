@@ -124,6 +124,8 @@ def wells(gds):
     l2n.register(tap, "tap")
     metals = [l2n.make_layer(layout.layer(*m), f"metal{i}") for i, m in enumerate(METALS)]
     vias = [l2n.make_layer(layout.layer(*v), f"via{i}") for i, v in enumerate(VIAS)]
+    for conductor in [layer["nwell"], tap, layer["cont"]] + metals + vias:
+        l2n.connect(conductor)
     l2n.connect(layer["nwell"], tap)
     l2n.connect(tap, layer["cont"])
     l2n.connect(layer["cont"], metals[0])

@@ -9,14 +9,15 @@ METAL1, METAL1_TEXT = (8, 0), (8, 25)
 
 
 def well(x, label, with_well=True, with_label=True):
-    """A 10 x 5 um n-well (50 um2, 30 um) with a tap on its left and one PMOS."""
+    """A 10 x 5 um n-well (50 um2, 30 um) with a tap on its left, one PMOS and a strap up."""
     shapes = [(ACTIV, (x + 1, 1, x + 2, 2)), (CONT, (x + 1.42, 1.42, x + 1.58, 1.58)),
-              (METAL1, (x + 1, 1, x + 3, 2)),
+              (METAL1, (x + 1, 1, x + 3, 2)), (METAL1, (x + 2.5, 1.2, x + 2.8, 7)),
               (ACTIV, (x + 4, 1, x + 8, 3)), (PSD, (x + 3.8, 0.8, x + 8.2, 3.2)),
               (GATPOLY, (x + 5.9, 0.5, x + 6.1, 3.5))]
     if with_well:
         shapes.append((NWELL, (x, 0, x + 10, 5)))
-    texts = [(METAL1_TEXT, label, x + 2.5, 1.5)] if with_label else []
+    # the label sits on a second piece of Metal1, away from the tap's own
+    texts = [(METAL1_TEXT, label, x + 2.65, 6.5)] if with_label else []
     return shapes, texts
 
 
