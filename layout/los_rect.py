@@ -45,6 +45,7 @@ M2_STRAP = 0.20           # M2.a
 M3_TRACK = 0.30           # below the 0.39 um of the wide-metal rule M3.e
 M5_TRUNK = 0.30
 TRACK_PITCH = 0.65
+FAST_CLEAR = 2            # tracks each side of a fast net kept free where they overlap it
 TRUNK_PITCH = 1.00
 GATE_END = 0.18           # Gat.c, the PCell's endcap
 POLY_BAR = 0.30
@@ -61,8 +62,11 @@ GROUP_GAP = 1.5           # ring to ring, field to field
 WELL_GAP = 3.0            # beside a well of another net (NW.b1)
 RES_GAP = 0.85            # poly body to poly body of resistor segments (Sal.b across their SalBlock)
 RES_TIER = 0.8            # raised joints of interdigitated chains, above or below the pads
+RES_SHORT = 5.0           # a resistor field this short is lifted to RES_LIFT
+RES_LIFT = 3.0
 RES_MARGIN = 1.6          # band edge to a band-high resistor's body, room for a raised joint
 CAP_GAP = 3.0
+PLATE_GAP = 0.6           # passing track to a raised MIM plate
 CAP_EXTRA = 8.1           # a MIM's tabs and their margins beyond its side
 DRAIN_BAR = 0.55          # drain bar centre above the active, clear of the gate ends
 SOURCE_BAR = 0.90         # source bar centre below the active, clear of the gate contact (M1.b)
@@ -342,9 +346,11 @@ class Drawing:
                 self.box(PSD, bx0 - 0.03, by0 - 0.03, bx1 + 0.03, by1 + 0.03)
         if well:
             self.box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
-        # the outer tap meets the rail at both ends
-        self.pin(x0 + 3 * TAP / 2, y0 + TAP / 2, net)
-        self.pin(x1 - 3 * TAP / 2, y0 + TAP / 2, net)
+        # the outer tap meets the rail at both ends; an upper row's pins sit at the corners, so that
+        # they never land on a ring pin of the band above, whose tap lies under the same rails
+        inset = TAP / 2 if self.zone == "upper" else 3 * TAP / 2
+        self.pin(x0 + inset, y0 + TAP / 2, net)
+        self.pin(x1 - inset, y0 + TAP / 2, net)
 
     # rows of MOS units in columns inside one guard ring; rows list unit names bottom row first
     def mos_group(self, rows, x, y):
@@ -480,25 +486,26 @@ class Drawing:
 
     # MIM across a band: the bottom plate's Metal5 tab hangs below into the lower row, the top plate's
     # TopMetal1 tab rises into the upper row, both down to Metal2 and on into the channel
-    def cap(self, name, x, y):
+    def cap(self, name, x, y, drop=0.0):
         top, bottom = CAP[name].split()
         side = SIZE[name][0]
         cell = self.pcell("cmim", {"w": um(side), "l": um(side)}, x, y + 2.9)
         plate = self.shapes_of(cell, TOPMETAL1)[0]
         right = x + plate[2]
         edge = y + 2.9 - 0.6
-        self.box(METAL5, x, edge + 0.1, x + 1.6, edge - 2.2)
+        self.box(METAL5, x, edge + 0.1, x + 1.6, edge - 2.2 - drop)
         self.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2},
-                   x + 0.8, edge - 1.4)
-        self.pin(x + 0.8, edge - 1.4, bottom, 2)
+                   x + 0.8, edge - 1.4 - drop)
+        self.pin(x + 0.8, edge - 1.4 - drop, bottom, 2)
         upper = y + 2.9 + side + 0.6
         self.box(TOPMETAL1, right - 2.0, y + 2.9 + plate[3] - 1.0, right, upper + 4.0)
         self.pcell("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2},
                    right - 1.0, upper + 3.0)
         self.pin(right - 1.0, upper + 3.0, top, 2)
-        corner = self.frame * db.DPoint(x - 0.6, edge - 2.2)
+        corner = self.frame * db.DPoint(x - 0.6, edge - 2.2 - drop)
         far = self.frame * db.DPoint(x + side + 0.6, upper + 4.0)
-        self.caps.append((min(corner.x, far.x), max(corner.x, far.x), min(corner.y, far.y), max(corner.y, far.y)))
+        self.caps.append((min(corner.x, far.x), max(corner.x, far.x), min(corner.y, far.y), max(corner.y, far.y),
+                          (top, bottom)))
         return side + 1.2 - 0.6, side + CAP_EXTRA
 
 
@@ -557,23 +564,12 @@ R2_FIELD = ["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"]
 
 # floorplan: bands bottom to top; each band is a list of columns, left to right. A column is a
 # band-high resistor field (with MIMs above it) or MIM, or a lower and an upper row of groups; the
-# upper row is mirrored so that both rows face the band's channel. The PMOS half is on the left,
-# the NMOS half mirrored on the right, the input and the booster between them.
+# upper row is mirrored so that both rows face the band's channel. The input, the diodes and the
+# booster loop take the bottom band in loop order, so that no trunk runs across their channel.
 BANDS = [
     [
-        ("rows", [("mos", matched("xmtp1", "xmtp2", P_DUMMY, 2, 4))],
-                 [("mos", [[PAIR_P_DUMMY, "xmp1", "xmp2", "xmp2", "xmp1", PAIR_P_DUMMY]])]),
-        ("res", series("xrdp")),
-        ("rows", [("mos", [["xmcip", "xmeip", "xmsp2", "xmsen", "xmsep"]]), ("mos", [["xmcin", "xmein", "xmsn2"]])],
-                 [("well", "xmsp1"), ("mos", [["xmsn1", "xmnr", "xdn"]]), ("well", "xmpr"), ("well", "xdp")]),
-        ("res", series("xrdn")),
-        ("rows", [("mos", matched("xmtn1", "xmtn2", N_DUMMY, 2, 4))],
-                 [("mos", matched("xmn1", "xmn2", PAIR_N_DUMMY, 1, 4))]),
-    ],
-    [
-        ("res", interleaved("xrlsp1", "xrlsp2", "VSS"), ["xclsp1", "xclsp2"]),
-        ("rows", [("mos", matched("xmlsp1", "xmlsp2", P_DUMMY, 2, 2))], []),
-        ("res", R1_FIELD),
+        ("rows", [("well", "xmsp1"), ("mos", [["xmsn1", "xmnr", "xdn"]]), ("well", "xmpr"), ("well", "xdp")],
+                 [("mos", [["xmcip", "xmsp2"]]), ("mos", [["xmcin", "xmsn2", "xdnd"]]), ("well", "xdpd")]),
         ("cap", "xcc2"),
         ("res", [("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1), ("xrgp", 2), ("xrgn", 2), ("xrgn", 3),
                  ("xrgp", 3), ("xrgp", 4), ("xrgn", 4), ("xrgn", 5), ("xrgp", 5)]),
@@ -581,19 +577,31 @@ BANDS = [
         ("res", series("xrbo")),
         ("cap", "xcc1"),
         ("res", series("xrb")),
+        ("rows", [("mos", [["xbar", "xba"]])], [("mos", [["xbl", "xbl", "xblr"], ["xbl", "xbl", P_DUMMY]])]),
+        ("rows", [("mos", [["xmeip", "xmsen", "xmsep"]]), ("mos", [["xmein"]])], []),
+    ],
+    [
+        ("rows", [("mos", matched("xmtp1", "xmtp2", P_DUMMY, 2, 4))],
+                 [("mos", [[PAIR_P_DUMMY, "xmp1", "xmp2", "xmp2", "xmp1", PAIR_P_DUMMY]]),
+                  ("mos", matched("xmlsp1", "xmlsp2", P_DUMMY, 2, 2))]),
+        ("res", series("xrdp")),
+        ("res", series("xrdn")),
+        ("rows", [("mos", matched("xmtn1", "xmtn2", N_DUMMY, 2, 4))],
+                 [("mos", matched("xmn1", "xmn2", PAIR_N_DUMMY, 1, 4)),
+                  ("mos", matched("xmlsn1", "xmlsn2", N_DUMMY, 2, 2)), ("mos", [["xmiqn"]])]),
         ("res", series("xrdrop")),
     ],
     [
-        ("res", R2_FIELD),
-        ("rows", [("mos", matched("xmlsn1", "xmlsn2", N_DUMMY, 2, 2))], []),
-        ("rows", [("mos", [["xbar", "xba"]]), ("mos", [["xbl", "xbl", "xblr"], ["xbl", "xbl", P_DUMMY]])],
-                 [("well", "xdpd"), ("well", "xmpb"), ("mos", [["xdnd", "xmnb", "xmib"]])]),
-        ("res", interleaved("xrlsn1", "xrlsn2", "VSS"), ["xclsn1", "xclsn2"]),
+        ("res", R1_FIELD),
+        ("res", interleaved("xrlsp1", "xrlsp2", "VSS"), ["xclsp1", "xclsp2"]),
+        ("rows", [("mos", ratioed("xmrtp", "xmrm"))], [("mos", [["xmrp", "xmrd", "xmrk"]])]),
+        ("res", series("xrcp1") + series("xrcp2"), ["xcvgpb"]),
     ],
     [
-        ("res", series("xrcp1") + series("xrcp2"), ["xcvgpb"]),
-        ("rows", [("mos", ratioed("xmrtp", "xmrm"))], [("mos", [["xmrp", "xmrd", "xmrk"]])]),
-        ("rows", [("mos", [["xmrtn"], ["xmrtn"]]), ("mos", [["xmiqn"]])], [("mos", [["xmrn"]]), ("mos", [["xmiq", "xmiqp"]])]),
+        ("res", R2_FIELD),
+        ("res", interleaved("xrlsn1", "xrlsn2", "VSS"), ["xclsn1", "xclsn2"]),
+        ("rows", [("mos", [["xmrtn"], ["xmrtn"]]), ("mos", [["xmnb", "xmib"]])],
+                 [("mos", [["xmrn"]]), ("mos", [["xmiq", "xmiqp"]]), ("well", "xmpb")]),
         ("res", series("xrcn1") + series("xrcn2"), ["xcvgnr"]),
     ],
 ]
@@ -642,7 +650,8 @@ class Block(Drawing):
                                   else db.DTrans(db.DTrans.M0, db.DVector(0, y0 + height)))
                     cursor = x
                     for n, item in enumerate(items):
-                        if item[0] == "well" and n:
+                        # two rings in n-wells side by side keep their buried layers apart (NBL.b)
+                        if n and (item[0] == "well" or in_well(item) and in_well(items[n - 1])):
                             cursor += WELL_GAP - GROUP_GAP
                         w, h = self.item(item, cursor)
                         self.mark(item, cursor, 0, cursor + w, h)
@@ -655,7 +664,9 @@ class Block(Drawing):
                 self.frame = db.DTrans(db.DVector(0, y0))
                 if column[0] == "res":
                     first = len(self.pins)
-                    w, h = self.resistors(column[1], x, RES_MARGIN)
+                    # a short resistor stands clear of the rails, whose edge lies over the band's ring
+                    longest = max(segment_length(u[0]) for u in column[1] if isinstance(u, tuple))
+                    w, h = self.resistors(column[1], x, RES_MARGIN if longest > RES_SHORT else RES_LIFT)
                     self.mark(column, x, 0, x + w, height)
                     h += 2 * RES_MARGIN
                     taken = [p[0] for p in self.pins[first:]]
@@ -668,6 +679,12 @@ class Block(Drawing):
                         cw, ch = self.cap(name, cursor, grid(max(0.0, (height - side - CAP_EXTRA) / 2)))
                         cursor += cw + CAP_GAP
                         h = max(h, ch)
+                elif self.plate is not None:
+                    # the plate stands above the tracks that pass under it, its bottom tab reaching
+                    # down past them into the empty lower row
+                    y = grid(self.plate - 2.9)
+                    w, h = self.cap(column[1], x, y, grid(y + 0.9 - self.tab))
+                    self.mark(column, x, 0, x + w, height)
                 else:
                     side = SIZE[column[1]][0]
                     w, h = self.cap(column[1], x, grid(max(0.0, (height - side - CAP_EXTRA) / 2)))
@@ -676,6 +693,12 @@ class Block(Drawing):
                 x = grid(x + w + GROUP_GAP)
         self.frame = db.DTrans()
         return x - GROUP_GAP
+
+
+def in_well(item):
+    if item[0] == "well":
+        return True
+    return item[0] == "mos" and SIZE[next(u for row in item[1] for u in row if isinstance(u, str))][0] == "pmos"
 
 
 def draw(heights=None):
@@ -687,6 +710,7 @@ def draw(heights=None):
         d.spans = []
         lower, upper = [], []
         height = heights[k][0] if heights else 60.0
+        d.plate, d.tab = heights[k][1] if heights else (None, None)
         start = len(d.pins)
         right = d.band(columns, y0, lower, upper, height)
         bands.append({"y0": y0, "height": height, "lower": max(lower, default=0), "upper": max(upper, default=0),
@@ -696,11 +720,13 @@ def draw(heights=None):
     return d
 
 
-def channel_tracks(pins):
+def channel_tracks(pins, caps=()):
     spans = {}
     for x, _, net, _, _ in pins:
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
+    passing = [n for n in FAST if n in spans
+               and any(n not in nets and spans[n][0] < x1 and spans[n][1] > x0 for x0, x1, nets in caps)]
     # a strap from the lower row and one from the upper row in one column: the lower one's net
     # takes the lower track, so that the two straps never overlap
     below = {n: set() for n in spans}
@@ -708,7 +734,19 @@ def channel_tracks(pins):
         for xb, _, b, _, zb in pins:
             if za == "lower" and zb == "upper" and a != b and abs(xa - xb) < 0.7:
                 below[b].add(a)
-    preferred = [n for n in FAST if n in spans] + sorted((n for n in spans if n not in FAST), key=lambda n: spans[n][0])
+    # a passing net goes low, after the nets whose straps it must stay above
+    preferred = []
+
+    def first(net):
+        for other in sorted(below[net] - set(preferred)):
+            first(other)
+        if net not in preferred:
+            preferred.append(net)
+
+    for net in passing:
+        first(net)
+    preferred += [n for n in FAST if n in spans and n not in preferred]
+    preferred += sorted((n for n in spans if n not in preferred), key=lambda n: spans[n][0])
     order = []
     while len(order) < len(preferred):
         ready = [n for n in preferred if n not in order and below[n] <= set(order)]
@@ -723,7 +761,8 @@ def channel_tracks(pins):
         def clear(i):
             if any(not (high + TRACK_GAP < a or low - TRACK_GAP > b) for a, b, _ in rows[i]):
                 return False
-            near = [r for j in (i - 1, i + 1) if 0 <= j < len(rows) for r in rows[j]]
+            near = [r for j in range(i - FAST_CLEAR, i + FAST_CLEAR + 1) if j != i and 0 <= j < len(rows)
+                    for r in rows[j]]
             return all((net not in FAST and n not in FAST) or high + TRACK_GAP < a or low - TRACK_GAP > b
                        for a, b, n in near)
 
@@ -732,12 +771,12 @@ def channel_tracks(pins):
             rows.extend([] for _ in range(len(rows), floor))
             rows.append([])
             i = len(rows) - 1
-            if not clear(i):
+            while not clear(i):
                 rows.append([])
                 i += 1
         rows[i].append((low, high, net))
         track[net] = i
-    return spans, track, len(rows)
+    return spans, track, len(rows), max((track[n] for n in passing), default=None)
 
 
 def trunks(d):
@@ -748,14 +787,17 @@ def trunks(d):
             if net in SUPPLIES:
                 continue
             bands_of.setdefault(net, set()).add(k)
-            xs.setdefault(net, []).append(x)
+            xs.setdefault(net, []).append((x, k))
     taken = [(d.left - 1, d.left + EDGE_WIDTH + 1), (d.width - EDGE_WIDTH - 1, d.width + 1)]
     placed = {}
     for net in sorted((n for n in bands_of if len(bands_of[n]) > 1), key=lambda n: (n not in FAST, n)):
         low, high = min(bands_of[net]), max(bands_of[net])
         y0, y1 = d.bands[low]["y0"], d.bands[high]["y0"] + d.bands[high]["height"]
         blocked = taken + [(c[0] - 1.0, c[1] + 1.0) for c in d.caps if c[3] > y0 and c[2] < y1]
-        centre = sorted(xs[net])[len(xs[net]) // 2]
+        # a net of the loop's band (the bottom one) leaves it beside its own pins there, so that it runs
+        # along no fast net
+        own = [x for x, k in xs[net] if k == 0] or [x for x, _ in xs[net]]
+        centre = sorted(own)[len(own) // 2]
         for step in range(4000):
             x = round(centre + (step + 1) // 2 * 0.2 * (1 if step % 2 else -1), 3)
             if all(not (a - TRUNK_PITCH / 2 < x < b + TRUNK_PITCH / 2) for a, b in blocked):
@@ -772,11 +814,15 @@ def route(d):
     placed = trunks(d)
     track_y = {}
     needed = []
+    d.passing = []
     for k, band in enumerate(d.bands):
         pins = [p for p in d.pins[slice(*band["pins"])] if p[2] not in SUPPLIES]
         pins += [(x, None, net, 0, "trunk") for net, (x, ks) in placed.items() if k in ks]
-        spans, track, count = channel_tracks(pins)
+        y0, y1 = band["y0"], band["y0"] + band["height"]
+        caps = [(c[0], c[1], c[4]) for c in d.caps if y0 < (c[2] + c[3]) / 2 < y1]
+        spans, track, count, passing = channel_tracks(pins, caps)
         needed.append(count)
+        d.passing.append(passing)
         bottom = band["y0"] + band["lower"] + CHANNEL_GAP + M3_TRACK / 2
         for net, (low, high) in spans.items():
             ty = bottom + track[net] * TRACK_PITCH
@@ -869,11 +915,15 @@ def supplies(d):
         if not crossing:
             continue
         jog = centre + RAIL_GAP / 2 + RAIL + 0.3
-        lanes = [s[0] for s in straps if s is not strap_above and min(s[1], rail_y(s[4], s[2])) - 0.3 < jog
-                 < max(s[1], rail_y(s[4], s[2])) + 0.3]
-        for shift in (0.6, -0.6, 0.9, -0.9, 1.2, -1.2):
-            if all(abs(x + shift - lane) > 0.45 for lane in lanes):
+        # the stepped strap runs from the jog down to its rail, so every strap in that reach is a lane
+        reach = (rail_y(centre, net) - 0.3, jog + 0.3)
+        lanes = [s[0] for s in straps if s is not strap_above and min(s[1], rail_y(s[4], s[2])) < reach[1]
+                 and max(s[1], rail_y(s[4], s[2])) > reach[0]]
+        for shift in (0.6, -0.6, 0.9, -0.9, 1.2, -1.2, 1.5, -1.5, 1.8, -1.8):
+            if d.left + 0.3 < x + shift < d.width - 0.3 and all(abs(x + shift - lane) > 0.45 for lane in lanes):
                 break
+        else:
+            sys.exit(f"los_rect.py: no lane beside the {net} strap at x = {x:.2f}")
         if level == 1:
             d.via1(x, y)
         strap(d, x, y, jog)
@@ -932,9 +982,18 @@ def build():
     first.width = max(b["right"] for b in first.bands)
     route(first)
     heights = []
-    for band, count in zip(first.bands, first.tracks_needed):
+    for columns, band, count, passing in zip(BANDS, first.bands, first.tracks_needed, first.passing):
         rows = band["lower"] + band["upper"] + 2 * CHANNEL_GAP + count * TRACK_PITCH
-        heights.append((grid(max(rows, band["span"]) + GRID),))
+        height = grid(max(rows, band["span"]) + GRID)
+        raised = (None, None)
+        sides = [SIZE[c[1]][0] for c in columns if c[0] == "cap"]
+        if passing is not None and sides:
+            # the plate clears the passing tracks; its top tab's vias keep clear of the rails above
+            plate = band["lower"] + CHANNEL_GAP + M3_TRACK + passing * TRACK_PITCH + PLATE_GAP
+            side = max(sides)
+            raised = (grid(plate), grid(band["lower"] + CHANNEL_GAP - 0.9))
+            height = max(height, grid(plate + side + 0.6 + 3.0 + 2.8))
+        heights.append((height, raised))
     WELL_BOXES.clear()
     d = draw(heights)
     d.width = first.width
