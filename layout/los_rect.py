@@ -180,6 +180,7 @@ SUPPLIES = ("VDD", "VSS")
 FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
 GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr", "xmpb"}
 DRAIN_LEFT = {"xbl"}      # AO leaves at the end next to xba
+FACING = {"xbl"}          # rows paired drain to drain, so that AO runs beside no VDD bar
 
 
 def read_schematic(path=SCHEMATIC):
@@ -366,17 +367,22 @@ class Drawing:
         shapes = [[self.unit_shape(u) for u in row] for row in rows]
         widths = [max(self.unit_width(*shapes[r][c], slots) for r in range(len(rows))) for c in range(columns)]
         base = y + ROW_BASE
+        frame = self.frame
         for r, row in enumerate(rows):
             cursor = x + TAP + RING_GAP
-            finger = 0
+            finger = max(shapes[r][c][2] / shapes[r][c][4] for c in range(columns))
+            top = base + finger + DRAIN_BAR + BAR / 2
+            # every second row of a facing group is flipped, so that its drains meet those of the row below
+            if r % 2 and named[0] in FACING:
+                middle = (base - SOURCE_BAR - BAR / 2 + top) / 2
+                self.frame = frame * db.DTrans(db.DTrans.M0, db.DVector(0, 2 * middle))
             for c, u in enumerate(row):
                 ukind, nets, w, l, ng = shapes[r][c]
                 style = "diode" if u in GATE_BY_DRAIN else "drain_left" if u in DRAIN_LEFT else None
                 slot = slot_of[c][u]
                 self.unit(ukind, nets, w, l, ng, cursor, base, slot, slots, style)
                 cursor += widths[c] + COLUMN_GAP
-                finger = max(finger, w / ng)
-            top = base + finger + DRAIN_BAR + BAR / 2
+            self.frame = frame
             base = top + ROW_GAP + SOURCE_BAR + BAR / 2
         x1 = x + TAP + RING_GAP + sum(widths) + COLUMN_GAP * (columns - 1) + RING_GAP + TAP
         y1 = top + RING_GAP + TAP
