@@ -435,3 +435,40 @@ from bench-side mirror diodes), on the layout branch's commits named.
     +1.20 dB and headroom misses of 8.9, 20.6 and 47.6 mV at the first, third and last
     crossings, `make thr-check` on the same commit read +0.136 % and -0.046 %, and `make phases`
     on commit 220c2db ran all 20 runs.
+
+## Wells in the netlist
+
+72. **The wells' junctions took the 500 MHz mean past the limit at ff_hot.** Once
+    layout/pex_reduce.py added each ring-sized well not on VDD (24 to 27 fF, commit 7e98721) and
+    flat carried both DACs on RP, RPR, RN and RNR, flat read -2.61 dB at ff_hot and -0.17 dB at
+    tt (`signoff sim`, the extracted core). Cause: Dp's well on X and the CAL switch's on IIN,
+    each about as large as X's 26 fF of wiring. Attempts on the rect bench (los_rect alone,
+    `signoff sim signoff/rect.toml rect`), with the wells edited in the netlist:
+    1. Every well at 15 fF, as a tight well gives: +0.48 / -1.13 / -0.55 dB at tt / ff_hot /
+       ss_cold.
+    2. The CAL switch's well on VDD, so IIN carries no well: -0.82 dB at ff_hot, but with the
+       80 uA booster of attempt 3 -1.02 dB at ss_cold, where the switch's body effect at
+       1.08 V raises its resistance. Not taken.
+    3. The booster at 80 and 100 uA (xbl and xba scaled together): -0.77 and -0.94 dB at ff_hot,
+       -0.64 and -0.88 dB at ss_cold. flat at ff_hot with 80 uA read -1.13 dB.
+    Fix: the five wells drawn tight (commit a0154de), 12.6 to 13.6 fF each. The rect bench then
+    read +0.62 / -0.82 / -0.41 dB, and flat on commit 0eff271 read +0.45 / -0.52 / -1.39 dB at
+    tt / ss_cold / ff_hot, 0.11 dB inside the limit there. The 80 uA booster drawn with the
+    tight wells read +0.53 / -0.68 / -0.53 dB on the rect bench, which does not pay for its
+    20 uA and its loss at ss_cold, so it was not taken.
+73. **The 500 MHz mean at the hot low-supply crossings with the wells.** flat at the five
+    crossings on commit 0eff271 (tight wells, 60 uA booster, `signoff sim benches/records.toml
+    flat`): -2.44 dB at ss, 1.08 V, 100 C and -2.05 dB at ff, 1.08 V, 100 C, against -1.43 and
+    -1.24 dB without the wells (commit 4da630e). The other three crossings read +0.86, -0.73 and
+    -0.70 dB. Cause: the booster's gm falls at 100 C and the CAL switch's resistance rises at
+    1.08 V, so X's added 13 fF costs most there. Attempts on the rect bench (netlist and
+    schematic edited alike), tt / ss_cold / ff_hot / ss 1.08 V 100 C / ff 1.08 V 100 C, from
+    +0.62 / -0.41 / -0.82 / -2.13 / -1.42 dB:
+    1. The booster at 80 uA: +0.58 / -0.52 / -0.54 / -1.69 / -1.04 dB.
+    2. The CAL switch's NMOS at 8 um: +0.00 / -0.12 / -2.16 / -2.88 / -2.80 dB; at 2 um: +0.73 /
+       -1.53 / -0.32 / -2.34 / -0.89 dB. Its junction costs the ff corners what its
+       resistance gives the ss corners, so neither width is taken.
+    3. Both: the 80 uA booster with the 2 um switch: -1.68 dB at ss_cold.
+    Taken: the 80 uA booster, drawn (commit a3fc84f). flat then read -1.06 dB at ff_hot, -2.11 dB
+    at ss, 1.08 V, 100 C and -1.66 dB at ff, 1.08 V, 100 C. The two crossings stay listed
+    (signoff/pending, crossing_flatness).
