@@ -179,7 +179,7 @@ WELLS = "X IIN XD U Y".split()
 SUPPLIES = ("VDD", "VSS")
 FAST = "X AO AOC AI VGP VGN IIN AIR XD".split()
 GATE_BY_DRAIN = {"xdp", "xdn", "xdpd", "xdnd", "xmpr", "xmnr", "xmpb"}
-DRAIN_LEFT = {"xbl"}      # AO leaves at the end next to xba
+DRAIN_LEFT = {"xbl", "xba"}  # AO on the side of xrbo, xba's gate on the side of xcc1
 FACING = {"xbl"}          # rows paired drain to drain, so that AO runs beside no VDD bar
 
 
@@ -481,6 +481,7 @@ class Drawing:
         self.pin(px, py, net)
 
     def res_joint(self, ax, bx, w, py, adjacent, top):
+        ax, bx = min(ax, bx), max(ax, bx)
         if adjacent:
             self.box(METAL1, ax + 0.02, py - 0.15, bx + w - 0.02, py + 0.15)
             return
@@ -572,18 +573,22 @@ R2_FIELD = ["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"]
 # band-high resistor field (with MIMs above it) or MIM, or a lower and an upper row of groups; the
 # upper row is mirrored so that both rows face the band's channel. The input, the diodes and the
 # booster loop take the bottom band in loop order, so that no trunk runs across their channel.
+# xbl stands in one column of four rows above xba, so that X's return to xcc1 stays short, and
+# xrb follows xcc1 with its AI end first, so that AI shares no stretch of the channel with AO.
 BANDS = [
     [
-        ("rows", [("well", "xmsp1"), ("mos", [["xmsn1", "xmnr", "xdn"]]), ("well", "xmpr"), ("well", "xdp")],
+        ("res", R1_FIELD),
+        ("rows", [("well", "xmsp1"), ("mos", [["xmsn1", "xmnr"]]), ("well", "xmpr"), ("well", "xdp"),
+                  ("mos", [["xdn"]])],
                  [("mos", [["xmcip", "xmsp2"]]), ("mos", [["xmcin", "xmsn2", "xdnd"]]), ("well", "xdpd")]),
         ("cap", "xcc2"),
-        ("res", [("xrgp", 0), ("xrgn", 0), ("xrgn", 1), ("xrgp", 1), ("xrgp", 2), ("xrgn", 2), ("xrgn", 3),
-                 ("xrgp", 3), ("xrgp", 4), ("xrgn", 4), ("xrgn", 5), ("xrgp", 5)]),
+        ("res", [("xrgp", 5), ("xrgn", 5), ("xrgn", 4), ("xrgp", 4), ("xrgp", 3), ("xrgn", 3), ("xrgn", 2),
+                 ("xrgp", 2), ("xrgp", 1), ("xrgn", 1), ("xrgn", 0), ("xrgp", 0)]),
         ("cap", "xcc3"),
         ("res", series("xrbo")),
+        ("rows", [("mos", [["xblr"]]), ("mos", [["xbar", "xba"]])], [("mos", [["xbl"], ["xbl"], ["xbl"], ["xbl"]])]),
         ("cap", "xcc1"),
-        ("res", series("xrb")),
-        ("rows", [("mos", [["xbar", "xba"]])], [("mos", [["xbl", "xbl", "xblr"], ["xbl", "xbl", P_DUMMY]])]),
+        ("res", list(reversed(series("xrb")))),
         ("rows", [("mos", [["xmeip", "xmsen", "xmsep"]]), ("mos", [["xmein"]])], []),
     ],
     [
@@ -598,7 +603,6 @@ BANDS = [
         ("res", series("xrdrop")),
     ],
     [
-        ("res", R1_FIELD),
         ("res", interleaved("xrlsp1", "xrlsp2", "VSS"), ["xclsp1", "xclsp2"]),
         ("rows", [("mos", ratioed("xmrtp", "xmrm"))], [("mos", [["xmrp", "xmrd", "xmrk"]])]),
         ("res", series("xrcp1") + series("xrcp2"), ["xcvgpb"]),
@@ -794,7 +798,7 @@ def trunks(d):
                 continue
             bands_of.setdefault(net, set()).add(k)
             xs.setdefault(net, []).append((x, k))
-    taken = [(d.left - 1, d.left + EDGE_WIDTH + 1), (d.width - EDGE_WIDTH - 1, d.width + 1)]
+    taken = [(d.left - 1e3, d.left + EDGE_WIDTH + 1), (d.width - EDGE_WIDTH - 1, d.width + 1e3)]
     placed = {}
     for net in sorted((n for n in bands_of if len(bands_of[n]) > 1), key=lambda n: (n not in FAST, n)):
         low, high = min(bands_of[net]), max(bands_of[net])
