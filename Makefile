@@ -92,15 +92,15 @@ tool-reruns: all layout pex
 	signoff sim signoff/los.toml thr --corner tt --samples 8 --at code=5,15 --at tmax=0.25e-9 -j 8 \
 	  --out $(BUILD)/tool_reruns
 
-# head and thr at code 5, ff_hot, with los_rect's supplies through the rail and strap resistances
-# worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 1.75 ohm
-# and VSS 1.14 ohm carry its 0.22 mA with the bound's 0.39 and 0.25 mV. A recorded run, not a gate.
+# head and thr at code 5, ff_hot, with los_rect's supplies through the feed and rail resistances
+# worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 3.2 ohm
+# and VSS 1.8 ohm carry its 0.22 mA with the bound's 0.71 and 0.40 mV. A recorded run, not a gate.
 RAIL_NETLIST := $(BUILD)/pex/los_rect_rails.spice
 .PHONY: rail-run
 rail-run: all layout pex
 	awk '/^\.ends/ { body = 0 } body { for (i = 1; i <= NF; i++) { if ($$i == "VDD") $$i = "vddrail"; \
 	  if ($$i == "VSS") $$i = "vssrail" } } { print } /^\.subckt los_rect / { body = 1; \
-	  print "Rrailvdd VDD vddrail 1.75"; print "Rrailvss VSS vssrail 1.14" }' \
+	  print "Rrailvdd VDD vddrail 3.2"; print "Rrailvss VSS vssrail 1.8" }' \
 	  $(BUILD)/pex/los_rect.spice > $(RAIL_NETLIST)
 	signoff sim signoff/los.toml head --corner ff_hot --samples 0 -D pex=$(RAIL_NETLIST) -j 1 \
 	  --out $(BUILD)/rail_run/head

@@ -240,8 +240,8 @@ review of the third layout stage's plan (one reader):
      - serious
      - layout/pex_reduce.py adds each well not on VDD as a capacitor (the kit's well diode at
        the drawn area and perimeter, at the node's lowest level); the five wells drawn tight
-       (18 to 21 um2, 12.6 to 13.6 fF); the booster at 80 uA (doc/failures.md, items 72 and
-       73).
+       (18 to 21 um2 in the strip, 18.4 to 19.0 um2 in the folded core, 12.6 to 13.6 fF);
+       the booster at 80 uA (doc/failures.md, items 72 to 74).
      - Locked row ``flatness_500`` and project row ``flatness_corners`` on that netlist (flat
        +0.41 / -0.63 / -1.06 dB at tt / ss_cold / ff_hot, commit a3fc84f); row
        ``rect_flatness`` in signoff/rect.toml on the same netlist; the well step's tests in
@@ -251,19 +251,17 @@ review of the third layout stage's plan (one reader):
      - VDD and VSS are single 0.3 um Metal3 tracks over the 1.57 mm row, labelled at one end;
        split into a ladder, head_min is -61 mV at tt.
      - serious
-     - VDD on an 8 um TopMetal1 rail and VSS on an 8 um TopMetal2 rail over the row, each
-       labelled at both ends, every supply pin on a 0.6 um strap to them (commit 5bdcb48 and
-       b5f067c): at most 0.35 mV along a rail and 0.19 mV in a strap at tt, worked out in
-       doc/blocks.md (los_rect, Supplies). The folded floorplan is not landed
-       (signoff/pending, folded_core).
-     - The drop table in doc/blocks.md; row ``headroom`` on the redrawn core; ``make
-       rail-run`` (head and thr at ff_hot with the resistances in series with the block's
-       pins: head_min 57.98 against 58.84 mV, assert +1.52 % at code 5, commit 8db22a7).
+     - The folded core (commit e06308d): a pair of 2 um Metal4 rails along every band edge,
+       every supply pin straight out to its rail, two 3 um Metal5 feeds at each end, worked
+       out in doc/blocks.md (los_rect, Supplies): at most 0.71 mV from the labels to the worst
+       copy at tt.
+     - The drop table in doc/blocks.md; row ``headroom`` on the folded core; ``make rail-run``
+       (head and thr at ff_hot with the bounds in series with the block's pins).
    * - W3
      - The level-shift resistors Rls are drawn AAAAABBBBB although they set the largest
        offset term.
      - minor
-     - Rls interdigitated, ABBA repeated with end dummies (commit 2077bff).
+     - Rls interdigitated, ABBA repeated with end dummies, in the folded core.
      - Offset before trim over the mismatch samples (row ``offset_before_trim``); the layout
        script's field order.
    * - S1
@@ -281,10 +279,9 @@ review of the third layout stage's plan (one reader):
      - The NB/PB units are weakly inverted (about 3 % of current per mV), so a 5 mV rail drop
        between a mirror's diode and its copies moves every threshold code by 16 %.
      - serious
-     - The copies' straps keep them within 0.19 mV of their rail; the rails' bound is 0.35 mV
-       (VDD) and 0.21 mV (VSS) at tt with the whole macro's current at the middle, so the
-       0.3 mV budget holds for the straps and is not shown for the rails (doc/blocks.md,
-       los_rect, Supplies). The path from los_bias to los_rect is drawn with the macro.
+     - Open: the copies sit up to 0.71 mV (xbl) and about 0.4 mV (the tails) from the feeds'
+       labels at the block's top edge, against a budget of 0.3 mV (doc/blocks.md, los_rect,
+       Supplies; signoff/pending, mirror_budget).
      - The drop table in doc/blocks.md; ``make rail-run`` (W2).
    * - L4
      - The kit's well diode cannot go into a netlist that signoff simulates (only added R and

@@ -101,29 +101,43 @@ resistors 3 um wide, for an offset before trim well inside the trim range.
 ### Layout
 
 los_rect is drawn by layout/los_rect.py on the kit's PCells (`make layout` writes
-build/gds/los_rect.gds). The devices stand in one row of groups in signal order, each group in
-its own guard ring with substrate or well ties: the pairs and their split tails in
-common-centroid order (ABBA) with dummies at both ends, Dp and Dn beside their replica copies in
-one orientation, and R1/R1', R2/R2' and the two pairs of level-shift resistors (ABBA repeated)
-interdigitated with end dummies. The five PMOS whose
-n-well is not on VDD (Dp on X, the CAL switch on IIN, the dummy Dp on XD, the gate-level diode
-on U and the replica Dp on Y) have no ring. Each sits in a tight well with one tap on the side
-of its body's pin, 18 to 21 um2 and 17 to 19 um of edge against 90 to 97 um2 and 38 to 39 um
-in a ring, so its junction adds 12.6 to 13.6 fF to the node in place of 24 to 27 fF. Every long rppd and
-rhigh is drawn as equal series segments, which LVS merges into the schematic's single device.
-The signal nets run on Metal2 straps and Metal3 channel tracks above the row, and the fast nets
-of the booster loop (X, AI, AO, AOC) have tracks of their own. VDD and VSS run above everything
-on rails of their own (below). Every port, the inner nets that the
-benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2, SN1, SN2) and the nets of the wells
-(XD, U, Y) carry a label on Metal3 in the top cell.
+build/gds/los_rect.gds). The script reads every device's size from cells/los_rect.spice and
+stops when its own net tables disagree with it, and tests/test_layout.py checks the tables and
+the resistor segments' sums against the schematic. The core is folded into four bands, each a
+lower row and a mirrored upper row that face a shared channel of Metal3 tracks, with Metal2
+straps from every pin and Metal5 trunks for the nets that cross bands:
 
-| figure (`signoff run signoff/rect.toml` on commit 2077bff) | value |
+| band | contents |
+|---|---|
+| 0 (bottom) | R1/R1', the input (CAL switches, Dp, Dn, their replicas, the dummy rectifier) and the booster loop in loop order: xcc2, xrgp/xrgn, xcc3, xrbo, the booster column (xba under xbl in four facing rows), xcc1, xrb, then the EN and CAL inverters |
+| 1 | PMOS tails under the PMOS pair (ABBA), the PMOS level-shift sources, xrdp and xrdn, NMOS tails under the NMOS pair, the NMOS level-shift sinks, xmiqn, xrdrop |
+| 2 | the PMOS level-shift resistors Rls with their caps above them, the PMOS replica chain and its resistors with xcvgpb |
+| 3 (top) | R2/R2', the NMOS Rls with their caps, the NMOS replica chain, xmiq/xmiqp, the gate-level diode, the NMOS chain's resistors with xcvgnr |
+
+Pairs, tails and level-shift sources are common-centroid (ABBA) with end dummies in guard rings,
+and R1/R1', R2/R2' and both pairs of Rls are interdigitated (ABBA repeated) with end dummies.
+Every long rppd and rhigh is drawn as equal series segments, which LVS merges into the
+schematic's single device. The five PMOS whose n-well is not on VDD (Dp on X, the CAL switch on
+IIN, the dummy Dp on XD, the gate-level diode on U and the replica Dp on Y) sit in tight wells
+with one tap on one side, 18.4 to 19.0 um2 and 17.2 to 17.7 um of edge, so each junction adds
+12.6 to 13.5 fF to its node. In the booster loop the fast nets keep two free tracks from any
+other net, the caps' plates are raised above the tracks that pass under them, and AI and AO
+never share the channel, because the booster's gain multiplies the coupling between them.
+
+| fast net (Magic's extraction, every capacitor on the net) | X | AI | AO | AOC | VGP | VGN | IIN |
+|---|---|---|---|---|---|---|---|
+| capacitance (fF) | 27.5 | 11.5 | 22.9 | 19.6 | 12.6 | 13.7 | 10.6 |
+
+Every port, the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
+SN1, SN2) and the nets of the wells (XD, U, Y) carry a label on Metal3 in the top cell.
+
+| figure (`signoff run signoff/rect.toml` on commit 5d51589) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
-| area (1,587 x 117 um) | 185,403 um2 |
-| wiring capacitance (Magic) | 4,108 fF |
-| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.53 dB |
+| area (279.0 x 145.6 um, aspect 1.9) | 40,621 um2 |
+| wiring capacitance (Magic) | 2,838 fF |
+| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.63 dB |
 
 The whole-circuit benches (signoff/los.toml) simulate this core as Magic extracts it (C only),
 with each group of parallel fingers (same drain and source either way round, gate, bulk, model,
@@ -160,35 +174,27 @@ ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml simulate this ne
 
 #### Supplies
 
-VDD runs on an 8 um TopMetal1 rail and VSS on an 8 um TopMetal2 rail, both over the whole
-1,585 um length above the channel and each labelled at both ends, so the macro feeds them from
-both sides. Every supply pin of a group (sources, ring taps, dummies, the bottom plates of the
-VSS caps) rises on a 0.6 um Metal2 strap to a Metal3 collector under its rail, which is stacked
-up to the rail every 10 um. xbl's 80 uA leaves its source bar on five straps. The drops follow
-from the drawn widths with the kit's typical sheet resistances (Magic's IHP rules: Metal2
-88, TopMetal1 18 and TopMetal2 11 mohm/sq; 103, 21 and 15 at the high corner):
+VDD and VSS run as a pair of 2 um Metal4 rails along every band edge (five pairs, 278 um long),
+and every supply pin of a group goes straight out to its rail. Two 3 um Metal5 feeds at each
+end of the block (VSS outermost) tie every rail of their net together, and each feed carries
+its net's label at the block's top edge. The drops follow from the drawn widths with the kit's
+typical sheet resistances (Magic's IHP rules: Metal4 and Metal5 88 mohm/sq, 103 at the high
+corner) and the block's supply current, 0.22 mA at tt (an .op of the schematic):
 
 | path | drawn | resistance | current | drop |
 |---|---|---|---|---|
-| VDD rail, either end to the middle | TopMetal1, 8 x 793 um | 0.89 ohm (two halves in parallel) | at most 0.39 mA | at most 0.35 mV |
-| VSS rail, either end to the middle | TopMetal2, 8 x 793 um | 0.54 ohm | at most 0.39 mA | at most 0.21 mV |
-| strap, a MOS source to VDD | Metal2, 0.6 x 81.7 um | 12.0 ohm | xbl 16 uA a strap, xmtp1/2 10 uA | 0.19, 0.12 mV |
-| strap, a MOS source to VSS | Metal2, 0.6 x 91.7 um | 13.4 ohm | xmtn1/2 10 uA a strap | 0.13 mV |
+| feed, label to the bottom band | Metal5, 3 x 145.6 um | 4.27 ohm | half the block's, at most 0.11 mA | at most 0.47 mV |
+| band rail, either end to the middle | Metal4, 2 x 139 um | 3.06 ohm (two halves in parallel) | xbl's 80 uA in band 0 | 0.24 mV |
+| feed, label to band 1 | Metal5, 3 x 102 um | 3.0 ohm | at most 0.11 mA | at most 0.33 mV |
 
-The current in the rail rows is the whole macro's supply current after calibration (0.386 mA
-at tt, `make demo` on commit a3fc84f), put at the middle of the rail, which bounds the drop
-from above at tt. Every copy of NB and PB in the block thus sits
-within 0.19 mV of its rail at the pin, and within 0.54 mV of the rail's ends in the bound. The
-budget of the mirrors (at most 0.3 mV between a diode in los_bias and its copies) is met by the
-straps; the rails meet it only when the block's current is spread along them, which the bound
-does not show. Before these rails, VDD and VSS were 0.3 um Metal3 tracks (about 460 and 300 ohm
-over the row). `make rail-run` puts the bound's drops into the netlist as 1.75 ohm in series with
-los_rect's VDD pin and 1.14 ohm with its VSS pin, which carry its 0.22 mA at tt (an .op of the
-schematic) with 0.39 and 0.25 mV. On commit 8db22a7 at ff_hot it read head_min_mv 57.98 mV
-against 58.84 mV without them, and thr at code 5 read assert_err_pct +1.52 % and hyst_db
-3.10 dB. The row of groups makes the area large against the devices (about 0.012 mm2 of
-bodies): a folded floorplan is listed in signoff/pending (folded_core). doc/los_rect_layout.png
-shows the cell (`make picture`).
+The worst PB copy, xbl in the bottom band, thus sits up to 0.71 mV below the labels, and the PMOS
+and NMOS tails in band 1 up to about 0.4 mV from theirs, against the mirrors' budget of 0.3 mV
+between a diode in los_bias and its copies. The budget is not met with the feeds taken at the
+top edge only (signoff/pending, mirror_budget). `make rail-run` puts these bounds into the
+netlist as 3.2 ohm in series with los_rect's VDD pin and 1.8 ohm with its VSS pin, which carry
+its 0.22 mA with 0.71 and 0.40 mV.
+
+doc/los_rect_layout.png shows the floorplan with its groups named (`make picture`).
 
 ![los_rect layout](los_rect_layout.png)
 

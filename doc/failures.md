@@ -475,7 +475,7 @@ from bench-side mirror diodes), on the layout branch's commits named.
 
 ## Folded floorplan of los_rect
 
-74. **A folded los_rect loses the 500 MHz mean (not taken).** Branch wip/fold (layout/los_rect.py
+74. **The folded los_rect lost the 500 MHz mean until its booster loop was redrawn.** Branch wip/fold (layout/los_rect.py
     redrawn in four bands of facing rows around channels, sizes read from cells/los_rect.spice,
     tight wells, Metal4 VDD and VSS pairs of 2 um along every band edge fed by 3 um Metal5 at
     both ends, Rls interdigitated with end dummies). Each fast net's capacitance below is the
@@ -491,6 +491,14 @@ from bench-side mirror diodes), on the layout branch's commits named.
     3. With the 80 uA booster (the merge of commit a3fc84f): +0.18 / -1.20 / -0.78 dB on the
        rect bench against the strip's +0.53 / -0.68 / -0.53 dB, and flat read -1.58 dB at
        ff_hot against the strip's -1.06 dB.
-    Cause: AO, AI, AOC and VGP still carry 2 to 3 fF more than in the strip (the xbl gates'
-    PB route and a 95 um AO track), and the booster loop is most sensitive at ff_hot. The
-    strip stays in the product, and the folded core is listed (signoff/pending, folded_core).
+    Cause: AO, AI, AOC and VGP still carried 2 to 3 fF more than in the strip (the xbl gates'
+    PB route and a 95 um AO track), and the AO-AI coupling (1.75 fF against the strip's 1.24),
+    which the booster's gain multiplies.
+    4. Fix (commit 9a4d67a): xbl as one column of four facing 20-finger rows above xba with its
+       drains on xrbo's side, xba's gate on xcc1's side, xrb with its AI end first so AI (23 um)
+       never shares AO's stretch of channel, xdn beside xdp, the xrgp/xrgn field reversed so
+       its VGP and VGN ends face the diodes, and R1/R1' moved into band 0 to narrow the widest
+       band. AO-AI coupling 0.27 fF, AO 22.9 fF, AI 11.5 fF (X 27.5, AOC 19.6, VGP 12.6 fF, a
+       little above the strip). The rect bench read +0.63 / -0.47 / -0.44 dB and flat -0.83 dB
+       at ff_hot, both better than the strip, in 279.0 x 145.6 um (40,621 um2, aspect 1.9).
+       The folded core was merged into the product (commit e06308d).
