@@ -84,13 +84,16 @@ signoff: all layout pex
 demo: all layout pex
 	signoff sim signoff/los.toml top --corner tt --samples 0 -j 1 --out $(BUILD)/demo
 
-# The thr mismatch samples at tt, codes 5 and 15, with a 0.25 ns largest step: the stand-in for
-# the runs that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
-# attempt's NaN). A recorded run outside CI, not a gate.
+# The runs that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
+# attempt's NaN) with a 0.25 ns largest step: thr's mismatch samples 1 to 5 at tt, codes 5 and
+# 15, and top at ss_cold (clean-clone sign-off of commit 5d51589). A recorded run outside CI, not
+# a gate.
 .PHONY: tool-reruns
 tool-reruns: all layout pex
-	signoff sim signoff/los.toml thr --corner tt --samples 8 --at code=5,15 --at tmax=0.25e-9 -j 8 \
-	  --out $(BUILD)/tool_reruns
+	signoff sim signoff/los.toml thr --corner tt --samples 5 --at code=5,15 --at tmax=0.25e-9 -j 8 \
+	  --out $(BUILD)/tool_reruns/thr
+	signoff sim signoff/los.toml top --corner ss_cold --samples 0 --at tmax=0.25e-9 -j 1 \
+	  --out $(BUILD)/tool_reruns/top
 
 # head and thr at code 5, ff_hot, with los_rect's supplies through the feed and rail resistances
 # worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 3.2 ohm

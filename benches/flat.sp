@@ -80,7 +80,7 @@ meas tran vout10 avg vd from=1.4u to=1.6u
 set v10s = "$&vout10"
 alterparam fin=500e6
 reset
-tran 20p 1.6u 0 20p
+tran 40p 1.6u 0 40p
 let vd = v(xana.outp) - v(xana.outn)
 meas tran vout500 avg vd from=1.4u to=1.6u
 set v500s = "$&vout500"

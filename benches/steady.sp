@@ -1,7 +1,7 @@
 * steady: a steady signal must keep LOS low (design review F1: a coupling path that blocked DC
 * would let the filtered mean decay and LOS assert with the signal present).
 * The analog half alone, at trim code 32, in normal operation (CAL = 0, THR_EN = HYST_EN = 1,
-* every control from a DC level through a kit buffer), threshold code 5 (40 uA): a 10 MHz sine
+* every control through a kit buffer), threshold code 5 (40 uA): a 10 MHz sine
 * of twice the threshold (80 uA peak) from 1 us, held for 21 us. The logic is left out here:
 * with the signal 6 dB above the threshold, LOS is !SIG, and the trim moves the levels by a few
 * percent at most. Prints:
@@ -30,7 +30,10 @@ vt3 t3s 0 {vdd*(floor(code/8)-2*floor(code/16))}
 xben EN hi VDD 0 sg13g2_buf_1
 xbcal CAL lo VDD 0 sg13g2_buf_1
 xbthr THR_EN hi VDD 0 sg13g2_buf_1
-xbhys HYST_EN hi VDD 0 sg13g2_buf_1
+* HYST_EN rises at 0.2 us, as the logic raises it at the release: held high at DC, the hysteresis
+* gate's loop through SIG leaves the operating point without a solution
+vhys hys 0 pwl(0 0 0.2u 0 0.2002u {vdd})
+xbhys HYST_EN hys VDD 0 sg13g2_buf_1
 xbt0 THR0 t0s VDD 0 sg13g2_buf_1
 xbt1 THR1 t1s VDD 0 sg13g2_buf_1
 xbt2 THR2 t2s VDD 0 sg13g2_buf_1
@@ -44,6 +47,7 @@ xbr5 TRIM5 hi VDD 0 sg13g2_buf_1
 xana VDD 0 IIN IREF EN CAL THR_EN HYST_EN THR0 THR1 THR2 THR3 TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIG los_analog
 * SIG's load in the macro: the logic's input buffer
 xlsig sigl SIG VDD 0 sg13g2_buf_1
+
 
 .save v(SIG)
 .tran 1n {tend} 0 2n

@@ -8,6 +8,8 @@
 .param fin=10e6
 * timeline (s): enable, burst on, burst off, end
 .param ten=0.3e-6 ton=10.8e-6 toff=14.8e-6 tend=17.8e-6
+* largest step
+.param tmax=1n
 
 .param ipk={2*(20+4*code)*1e-6}
 .include include/rig.sp
@@ -17,7 +19,7 @@ venv env 0 pwl(0 0 {ton} 0 {ton+1n} 1 {toff} 1 {toff+1n} 0)
 bin 0 IIN i={ipk*v(env)*sin(2*pi*fin*(time-ton))}
 
 .save v(LOS) v(RDY) v(EN) v(SIG) v(CAL) v(TRIM0) v(TRIM1) v(TRIM2) v(TRIM3) v(TRIM4) v(TRIM5) i(vsup)
-.tran 0.5n {tend} 0 1n
+.tran 0.5n {tend} 0 {tmax}
 
 * calibration: cycles from EN rising to RDY rising, and the trim code it ended on
 .meas tran t_en when v(EN)='vdd/2' rise=1

@@ -243,7 +243,8 @@ review of the third layout stage's plan (one reader):
        (18 to 21 um2 in the strip, 18.4 to 19.0 um2 in the folded core, 12.6 to 13.6 fF);
        the booster at 80 uA (doc/failures.md, items 72 to 74).
      - Locked row ``flatness_500`` and project row ``flatness_corners`` on that netlist (flat
-       +0.41 / -0.63 / -1.06 dB at tt / ss_cold / ff_hot, commit a3fc84f); row
+       +0.51 / -0.53 / -0.83 dB at tt / ss_cold / ff_hot, folded core, sign-off run of commit
+       5d51589); row
        ``rect_flatness`` in signoff/rect.toml on the same netlist; the well step's tests in
        tests/test_pex_reduce.py; the crossings' flat, listed in signoff/pending
        (crossing_flatness) where it misses.

@@ -37,40 +37,43 @@ doc/blocks.md the reference manual of the blocks and doc/model.md that of the re
 
 ## Results
 
-The figures below are from the sign-off run of commit 1ccb0ef (.ci/run on a clean clone with an
-empty HOME, 1548 s on 8 cores). It gave SIGNOFF PASS for signoff/rect.toml and SIGNOFF OPEN for
-signoff/los.toml, with 33 of 34 rows met and all four planted faults caught. The sign-off run
-of commit 14afe07 repeated them (doc/failures.md, item 71). The core los_rect is drawn and
-signed off alone in signoff/rect.toml (zero DRC errors, an LVS match and its extracted block's
-500 MHz row). The whole-circuit sign-off simulates that core as Magic extracts it (C only),
-with its parallel fingers merged into multiplied instances by layout/pex_reduce.py, and the
-other leaves as their hand-written schematics. The last column names the bench and whether it
-simulated the extracted core, the schematic or the model.
+The figures below are from the sign-off run of commit 5d51589 (.ci/run on a clean clone with
+an empty HOME, about 37 minutes on 8 cores), the folded core with its wells. It gave SIGNOFF
+PASS for signoff/rect.toml and failed signoff/los.toml on six rows: the steady deck's operating
+point (fixed since, doc/failures.md item 75) and five rows whose runs ngspice stopped (Known
+bench problem, below), which signoff/pending now lists with 'tool:' reasons. The core los_rect
+is drawn and signed off alone in signoff/rect.toml (zero DRC errors, an LVS match and its
+extracted block's 500 MHz row). The whole-circuit sign-off simulates that core as Magic
+extracts it (C only), with its parallel fingers merged into multiplied instances and each n-well
+not on VDD added as its junction capacitance by layout/pex_reduce.py, and the other leaves as
+their hand-written schematics. The last column names the bench and whether it simulated the
+extracted core, the schematic or the model.
 
 | figure (limit) | tt | ss_cold | ff_hot | bench (source) |
 |---|---|---|---|---|
-| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.54 / +0.21 / -0.30 % | -1.31 / -0.89 / -1.26 % | +0.91 / +1.51 / +0.82 % | thr (extracted) |
+| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.43 / +0.30 / -0.22 % | -1.21 / -0.82 / -1.21 % | +1.09 / +1.66 / +0.92 % | thr (extracted) |
 | hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr (extracted) |
-| whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top (extracted) |
-| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.193 / 0.152 us | 0.232 / 0.176 us | 0.182 / 0.127 us | top (extracted) |
-| supply current after calibration (1 mA at tt) | 0.365 mA | 0.320 mA | 0.420 mA | top (extracted) |
-| supply current with EN low (project 10 uA) | 0.92 uA | 0.36 uA | 5.09 uA | top (extracted) |
-| calibration: cycles, trim code | 186, 31 | 186, 30 | 186, 32 | top (extracted) |
+| whole circuit works (calibration, burst, loss) | 1 | stopped | 1 | top (extracted) |
+| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.189 / 0.148 us | stopped | 0.178 / 0.124 us | top (extracted) |
+| supply current after calibration (1 mA at tt) | 0.385 mA | stopped | 0.441 mA | top (extracted) |
+| supply current with EN low (project 10 uA) | 0.75 uA | stopped | 5.09 uA | top (extracted) |
+| calibration cycles (200) | 186 | 186 | 186 | cal (extracted) |
 | calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal (extracted) |
-| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.01 to +0.32 uA | +0.008 uA | -0.0005 uA | offset (extracted) |
-| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.63 dB | -0.17 dB | -0.76 dB | flat (extracted) |
-| booster loop: phase / gain margin (45 deg / 10 dB) | 57.7 / 39.7 | 54.2 / 35.4 | 62.4 / 42.6 | stab (extracted) |
-| least headroom, rest, balances and peaks (project 50 mV) | 85.3 mV | 86.3 mV | 59.3 mV | head (extracted) |
+| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.10 to +0.35 uA | +0.011 uA | -0.0009 uA | offset (extracted) |
+| offset before trim, 8 mismatch samples at tt (12 uA trim range) | -3.93 to +2.72 uA | | | offset (extracted) |
+| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.51 dB | -0.53 dB | -0.83 dB | flat (extracted, with the DACs) |
+| booster loop: phase / gain margin (45 deg / 10 dB) | 59.5 / 41.1 | 55.9 / 35.9 | 62.0 / 46.1 | stab (extracted) |
+| least headroom, rest, balances and peaks (project 50 mV) | 82.5 mV | 83.1 mV | 56.6 mV | head (extracted) |
 | threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac (schematic, no los_rect in it) |
-| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.77 dB | | | rect (extracted) |
-| model against transistors, assert at code 5 (5 %) | +0.90 % | +0.33 % | +0.01 % | model (extracted) |
-| model's assert error, worst of 16 codes (project 10 %) | +3.41 % | -1.70 % | +3.65 % | model (real-number model) |
+| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.63 dB | | | rect (extracted) |
+| model against transistors, assert at code 5 (5 %) | +0.94 % | +0.41 % | +0.06 % | model (extracted) |
+| model's assert error, worst of 16 codes (project 10 %) | +3.55 % | +1.79 % | +3.86 % | model (real-number model) |
 | logic bench: failed checks, code error, cycles, unknown outputs after reset (0, 1 LSB, 200, 0) | 0, 0, 186, 0 | | | logic (RTL in the real-number model) |
 | stock OpenROAD flow: route violations, setup slack (slow), hold slack (fast) (0, 0, 0) | 0, 38.61 ns, 0.129 ns | | | flow (RTL) |
 
-The unmet row is threshold_40_80_mismatch, which cannot be judged because three of its 16 thr
-mismatch samples at tt stop (below). `make test` prints every row, with every row's mismatch
-samples, in the sign-off tables.
+Four of the 16 thr mismatch samples at tt stopped too, so threshold_40_80_mismatch is not
+judged; the 12 that ran read -0.60 to +2.15 % at codes 5 and 15. `make test` prints every row,
+with every row's mismatch samples, in the sign-off tables.
 
 ### Known bench problem
 

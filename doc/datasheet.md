@@ -116,16 +116,16 @@ Code 5 at the tt process and 1.2 V (make records-temp, commit e270e59, extracted
 ### Threshold against frequency
 
 The rectified mean at 500 MHz against 10 MHz (40 uA peak, code 5, both DACs connected) is
-+0.41 dB at tt, -0.63 dB at ss_cold and -1.06 dB at ff_hot on the whole circuit (flat,
-extracted core with its wells, `signoff sim` on commit a3fc84f; limit 1.5 dB). The comparator
++0.51 dB at tt, -0.53 dB at ss_cold and -0.83 dB at ff_hot on the whole circuit (flat,
+the folded core extracted with its wells, sign-off run of commit 5d51589; limit 1.5 dB). The comparator
 trips at a fixed rectified mean, so a mean ratio r moves the assert threshold in peak current
 by 1/r - 1:
 
 | corner | 500 MHz against 10 MHz | assert threshold at 500 MHz against 10 MHz |
 |---|---|---|
-| tt | +0.41 dB | -4.6 % |
-| ss_cold | -0.63 dB | +7.5 % |
-| ff_hot | -1.06 dB | +13.0 % |
+| tt | +0.51 dB | -5.7 % |
+| ss_cold | -0.53 dB | +6.3 % |
+| ff_hot | -0.83 dB | +10.1 % |
 
 Code 5, assert error (model: model/sweep.py, the recipe of make records-freq-model, on the
 parameters of the model bench's run of commit 5f28580; transistors: make records-freq-spot,

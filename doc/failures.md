@@ -502,3 +502,10 @@ from bench-side mirror diodes), on the layout branch's commits named.
        little above the strip). The rect bench read +0.63 / -0.47 / -0.44 dB and flat -0.83 dB
        at ff_hot, both better than the strip, in 279.0 x 145.6 um (40,621 um2, aspect 1.9).
        The folded core was merged into the product (commit e06308d).
+75. **The steady deck's operating point had no solution.** Clean-clone .ci/run of commit 5d51589
+    (the folded core): 'Transient op failed, timestep too small', 'trouble with node "vdd"' at
+    the initial timepoint, and in the run of commit 4c68eb3 (the strip with the wells) at
+    0.70 us. Cause: with HYST_EN held high at DC, the hysteresis gate closes a loop through SIG,
+    and the whole analog half's operating point is searched with that loop closed. Fix:
+    HYST_EN rises at 0.2 us through its kit buffer, as the logic raises it at the release. At
+    tt the deck then read t_deassert_us 0.189 and steady_ok 1.
