@@ -1,5 +1,3 @@
-# LOS detector macro (IHP SG13G2): build and test targets.
-
 IVERILOG ?= iverilog
 PYTHON_EXE ?= python3
 BUILD    := build
@@ -63,7 +61,7 @@ rtl-test:
 clean:
 	rm -rf $(BUILD)
 
-# ---- tests: the project's own (bench scripts, RTL), then the sign-off, whole.
+# tests: the project's own (bench scripts, RTL), then the sign-off, whole.
 # The sign-off's last line is its verdict; only SIGNOFF PASS is signed off.
 .PHONY: test unit signoff
 test: all unit rtl-test rules signoff
@@ -110,7 +108,7 @@ rail-run: all layout pex
 	signoff sim signoff/los.toml thr --corner ff_hot --samples 0 --at code=5 -D pex=$(RAIL_NETLIST) -j 1 \
 	  --out $(BUILD)/rail_run/thr
 
-# ---- design review F3: the threshold's sensitivity to the IIN source's resistance. The thr
+# design review F3: the threshold's sensitivity to the IIN source's resistance. The thr
 # bench at code 5, tt, with a 200 kohm source in place of the 1 Mohm pin condition; compare
 # its assert_err_pct with the sign-off's code-5 row. A recorded run for the datasheet, not a
 # gate (the pin condition is >= 1 Mohm).
@@ -118,7 +116,7 @@ rail-run: all layout pex
 sens200k: all layout pex
 	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at rsrc=2e5 -j 1 --out $(BUILD)/sens200k
 
-# ---- records outside CI (results in the README with their run)
+# records outside CI (results in the README with their run)
 # Each block's shortest bench, and thr at code 5, at the crossings of the specification's ranges
 # (corners in benches/records.toml).
 CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
@@ -138,14 +136,14 @@ mismatch-corners: all layout pex | $(BUILD)
 	  --out $(BUILD)/mismatch_corners/offset >> $(BUILD)/mismatch_corners.log 2>&1 || st=1; \
 	cat $(BUILD)/mismatch_corners.log; exit $$st
 
-# ---- thr's ramp levels against a held-amplitude search (thrhold), code 5 at tt; the assert
+# thr's ramp levels against a held-amplitude search (thrhold), code 5 at tt; the assert
 # levels must agree within 0.5 %. A recorded run, not a gate.
 .PHONY: thr-check
 thr-check: all layout pex
 	signoff sim benches/records.toml thr thrhold --corner tt --samples 0 --at code=5 -j 2 --out $(BUILD)/thr_check
 	python3 benches/post/thrcheck.py $(BUILD)/thr_check/spec/thr/*/run.log $(BUILD)/thr_check/spec/thrhold/*/run.log
 
-# ---- The whole-circuit decks at tt with EN moved by four sub-cycle delays and CLK stopped
+# the whole-circuit decks at tt with EN moved by four sub-cycle delays and CLK stopped
 # after RDY (200 clock pulses); fails if any run stops. A recorded run, not a gate.
 PHASES_TEN := 0.3037e-6,0.3171e-6,0.3289e-6,0.3413e-6
 .PHONY: phases
@@ -154,7 +152,7 @@ phases: all layout pex
 	-signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at ten=$(PHASES_TEN) --at nclk=200 -j 3 --out $(BUILD)/phases_thr
 	python3 benches/post/phases.py $(BUILD)/phases $(BUILD)/phases_thr
 
-# ---- long records on transistors at tt (doc/records/*.csv, each headed by the run that made
+# long records on transistors at tt (doc/records/*.csv, each headed by the run that made
 # it); every run that stops is a row with its message. The commit is read before the runs and,
 # as with git describe --dirty, untracked files do not mark it changed.
 RECORDS := doc/records
