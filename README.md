@@ -37,11 +37,14 @@ doc/blocks.md the reference manual of the blocks and doc/model.md that of the re
 
 ## Results
 
-The figures below are from the sign-off run of commit 5d51589 (.ci/run on a clean clone with
-an empty HOME, about 37 minutes on 8 cores), the folded core with its wells. It gave SIGNOFF
-PASS for signoff/rect.toml and failed signoff/los.toml on six rows: the steady deck's operating
-point (fixed since, doc/failures.md item 75) and five rows whose runs ngspice stopped (Known
-bench problem, below), which signoff/pending now lists with 'tool:' reasons. The core los_rect
+The figures below are from the sign-off run of commit bfd286e (.ci/run on a clean clone with
+an empty HOME, 2170 s on 8 cores while a three-job rerun outside CI shared the machine), the
+folded core with its wells. It gave SIGNOFF PASS for signoff/rect.toml and SIGNOFF OPEN for
+signoff/los.toml: every row not met is one whose runs ngspice stopped (Known bench problem,
+below), listed in signoff/pending with a 'tool:' reason. The sign-off run of commit 5d51589
+gave the same figures but for flat's (20 ps largest step at 500 MHz there, 40 ps since: +0.51 /
+-0.53 / -0.83 dB) and for the steady deck, whose operating point failed there (doc/failures.md,
+item 75). The core los_rect
 is drawn and signed off alone in signoff/rect.toml (zero DRC errors, an LVS match and its
 extracted block's 500 MHz row). The whole-circuit sign-off simulates that core as Magic
 extracts it (C only), with its parallel fingers merged into multiplied instances and each n-well
@@ -61,7 +64,7 @@ extracted core, the schematic or the model.
 | calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal (extracted) |
 | offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.10 to +0.35 uA | +0.011 uA | -0.0009 uA | offset (extracted) |
 | offset before trim, 8 mismatch samples at tt (12 uA trim range) | -3.93 to +2.72 uA | | | offset (extracted) |
-| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.51 dB | -0.53 dB | -0.83 dB | flat (extracted, with the DACs) |
+| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.50 dB | -0.55 dB | -0.87 dB | flat (extracted, with the DACs) |
 | booster loop: phase / gain margin (45 deg / 10 dB) | 59.5 / 41.1 | 55.9 / 35.9 | 62.0 / 46.1 | stab (extracted) |
 | least headroom, rest, balances and peaks (project 50 mV) | 82.5 mV | 83.1 mV | 56.6 mV | head (extracted) |
 | threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac (schematic, no los_rect in it) |
@@ -80,18 +83,30 @@ with every row's mismatch samples, in the sign-off tables.
 Whole-circuit runs that stop with 'timestep too small' and 'cause unrecorded' are stopped by a
 defect of ngspice 45 with OSDI devices (the kit's PSP MOS), which starts each smaller retried
 step from the NaN of a failed Newton attempt at SIG's flip instead of from the last accepted
-solution, so every retry fails (doc/failures.md, item 31). Outside CI, `make tool-reruns` reruns
-the thr mismatch samples at tt with a 0.25 ns largest step, and its figures stand in for the
-runs that stop (signoff/pending, rows threshold_40_80_mismatch and mismatch_stops).
+solution, so every retry fails (doc/failures.md, item 31). Every change of the netlist moves
+which runs stop: on the folded core, top at ss_cold and four thr mismatch samples at tt stop.
+Outside CI, `make tool-reruns` reruns them with a 0.25 ns largest step, and its figures stand in
+for theirs (signoff/pending, the 'tool:' rows).
 
-| `make tool-reruns` on commit 2077bff (extracted core with its wells) | code 5 | code 15 |
+| `make tool-reruns`, top at ss_cold, commit bfd286e | figure |
+|---|---|
+| whole circuit works | 1 |
+| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.230 / 0.172 us |
+| supply current after calibration / with EN low | 0.339 mA / 0.35 uA |
+| calibration cycles, trim code | 186, 30 |
+
+| `make tool-reruns`, thr at tt, the same netlist as commit bfd286e | code 5 | code 15 |
 |---|---|---|
-| assert error without mismatch (10 %) | +0.14 % | -0.42 % |
-| assert error, 8 mismatch samples (10 %; stretch 5 %) | -0.81 to +2.62 % | -1.45 to +1.34 % (7 ran) |
-| hysteresis, 8 mismatch samples (2 to 4 dB) | 3.03 to 3.09 dB | 2.97 to 3.00 dB (7 ran) |
+| assert error without mismatch (10 %) | +0.19 % | -0.42 % |
+| the samples that stopped in the sign-off run: assert error, hysteresis | sample 4: +0.41 %, 3.11 dB; sample 5: stopped at 14.27 us | sample 2: +0.46 %, 2.96 dB; sample 5: not finished when recorded |
+| the other samples that ran (1 to 3 at code 5, 1 at code 15) | +0.24 to +1.93 %, 3.06 to 3.07 dB | -0.51 %, 2.96 dB |
 
-Sample 1 at code 15 stopped at 11.61 us with the 0.25 ns step too, so the smaller step lowers
-the chance of a failed Newton attempt at the flip and does not remove it.
+Code 5 sample 5 stops with the 0.25 ns step too, so its row has no figure from either run.
+
+On the one-row strip (commit 2077bff) the same rerun of thr's 8 samples read -1.45 to +2.62 %
+and 2.97 to 3.09 dB in the 15 of 16 that ran: sample 1 at code 15 stopped at 11.61 us with the
+0.25 ns step too, so the smaller step lowers the chance of a failed Newton attempt at the flip
+and does not remove it.
 
 ## Requirements
 
