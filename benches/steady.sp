@@ -48,7 +48,6 @@ xana VDD 0 IIN IREF EN CAL THR_EN HYST_EN THR0 THR1 THR2 THR3 TRIM0 TRIM1 TRIM2 
 * SIG's load in the macro: the logic's input buffer
 xlsig sigl SIG VDD 0 sg13g2_buf_1
 
-
 .save v(SIG)
 .tran 1n {tend} 0 2n
 .meas tran t_up when v(SIG)='vdd/2' rise=1 td='ton'
