@@ -79,7 +79,9 @@ TRACK_GAP = 2.0           # end to end on one track
 BAND_GAP = 2.0            # outer ring to outer ring across a rail pair
 RAIL = 2.0                # VDD and VSS on Metal4 along every band edge
 RAIL_GAP = 0.8            # M4.e with margin
-EDGE_STRAP = 3.0          # Metal5 feeds at both block ends
+EDGE_STRAP = 5.0          # Metal5 feeds at both block ends
+STITCH = 2.0              # Via3 arrays joining a rail's Metal3 and Metal4
+STITCH_PITCH = 10.0
 EDGE_GAP = 0.8
 GRID = 0.005              # the kit's drawing grid
 STRAP_MIN = 0.75          # Metal2 straps at least this long (M2.d)
@@ -604,13 +606,13 @@ BANDS = [
     ],
     [
         ("res", interleaved("xrlsp1", "xrlsp2", "VSS"), ["xclsp1", "xclsp2"]),
-        ("rows", [("mos", ratioed("xmrtp", "xmrm"))], [("mos", [["xmrp", "xmrd", "xmrk"]])]),
+        ("rows", [("mos", ratioed("xmrtp", "xmrm"))], [("mos", [["xmrp", "xmrd", "xmrk"]]), ("mos", [["xmib"]])]),
         ("res", series("xrcp1") + series("xrcp2"), ["xcvgpb"]),
     ],
     [
         ("res", R2_FIELD),
         ("res", interleaved("xrlsn1", "xrlsn2", "VSS"), ["xclsn1", "xclsn2"]),
-        ("rows", [("mos", [["xmrtn"], ["xmrtn"]]), ("mos", [["xmnb", "xmib"]])],
+        ("rows", [("mos", [["xmrtn"], ["xmrtn"]]), ("mos", [["xmnb"]])],
                  [("mos", [["xmrn"]]), ("mos", [["xmiq", "xmiqp"]]), ("well", "xmpb")]),
         ("res", series("xrcn1") + series("xrcn2"), ["xcvgnr"]),
     ],
@@ -895,10 +897,12 @@ def rail_y(centre, net):
 def supplies(d):
     half = VIA / 2
     centres = rail_centres(d)
+    # each Metal4 rail doubled by a Metal3 strip under it, stitched every STITCH_PITCH
     for centre in centres:
         for net in SUPPLIES:
             ry = rail_y(centre, net)
             d.box(METAL4, d.left, ry - RAIL / 2, d.width, ry + RAIL / 2)
+            d.box(METAL3, d.left, ry - RAIL / 2, d.width, ry + RAIL / 2)
 
     # every supply pin straight out to its rail
     straps = []
@@ -958,6 +962,17 @@ def supplies(d):
         d.box(METAL3, x - VIA_PAD / 2, ry - VIA_PAD / 2, x + VIA_PAD / 2, ry + VIA_PAD / 2)
         d.box(VIA3, x - half, ry - half, x + half, ry + half)
 
+    # the stitches stand clear of the straps' own Via3
+    for ry in (rail_y(centre, net) for centre in centres for net in SUPPLIES):
+        pads = landed.get(ry, [])
+        x = d.left
+        while x + STITCH <= d.width:
+            if all(px < x - 0.6 or px > x + STITCH + 0.6 for px, _, _ in pads):
+                via_array(d, VIA3, x, ry - RAIL / 2, x + STITCH, ry + RAIL / 2)
+                x += STITCH_PITCH
+            else:
+                x += 0.5
+
     # Metal5 feeds at both ends, joined to every rail of their net
     bottom, top = centres[0] - RAIL_GAP / 2 - RAIL, centres[-1] + RAIL_GAP / 2 + RAIL
     feeds = {"VSS": [d.left, d.width - EDGE_STRAP],
@@ -968,8 +983,10 @@ def supplies(d):
             for centre in centres:
                 ry = rail_y(centre, net)
                 via_array(d, VIA4, x0, ry - RAIL / 2, x0 + EDGE_STRAP, ry + RAIL / 2)
-            text = db.DText(net, db.DTrans(db.DVector(x0 + EDGE_STRAP / 2, top - 1.0)))
-            d.top.shapes(d.layer(METAL5_TEXT)).insert(text)
+            # labelled at both edges: the macro's ring feeds each end
+            for y in (top - 1.0, bottom + 1.0):
+                text = db.DText(net, db.DTrans(db.DVector(x0 + EDGE_STRAP / 2, y)))
+                d.top.shapes(d.layer(METAL5_TEXT)).insert(text)
 
 
 def via_array(d, spec, x0, y0, x1, y1, margin=0.25, pitch=0.5):
