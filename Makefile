@@ -71,9 +71,13 @@ test: all unit rtl-test rules signoff
 unit:
 	python3 -m pytest -q tests
 
-signoff: all layout pex
-	signoff run signoff/rect.toml
-	signoff run signoff/los.toml
+# rect.toml beside los.toml: its runs and faults use a few cores for a few minutes, while
+# los.toml keeps all of them busy; rect's output follows los's
+signoff: all layout pex | $(BUILD)
+	signoff run signoff/rect.toml > $(BUILD)/signoff_rect.log 2>&1 & rect=$$!; \
+	signoff run signoff/los.toml; los=$$?; wait $$rect; st=$$?; \
+	echo "---- signoff run signoff/rect.toml"; cat $(BUILD)/signoff_rect.log; \
+	test $$los -eq 0 && test $$st -eq 0
 
 # The macro's main job at tt: calibration by the RTL, a 10 MHz burst at twice the code-5
 # threshold, then loss; prints works, the LOS times, the supply currents, the trim code and the
@@ -82,26 +86,24 @@ signoff: all layout pex
 demo: all layout pex
 	signoff sim signoff/los.toml top --corner tt --samples 0 -j 1 --out $(BUILD)/demo
 
-# The runs that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
-# attempt's NaN) with a 0.25 ns largest step: thr's mismatch samples 1 to 5 at tt, codes 5 and
-# 15, and top at ss_cold (clean-clone sign-off of commit 5d51589). A recorded run outside CI, not
-# a gate.
+# The thr runs that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
+# attempt's NaN), with a 0.25 ns largest step: the 8 mismatch samples at tt, codes 5 and 15. A
+# recorded run outside CI, not a gate.
 .PHONY: tool-reruns
 tool-reruns: all layout pex
-	signoff sim signoff/los.toml thr --corner tt --samples 5 --at code=5,15 --at tmax=0.25e-9 -j 8 \
+	signoff sim signoff/los.toml thr --corner tt --samples 8 --at code=5,15 --at tmax=0.25e-9 -j 8 \
 	  --out $(BUILD)/tool_reruns/thr
-	signoff sim signoff/los.toml top --corner ss_cold --samples 0 --at tmax=0.25e-9 -j 1 \
-	  --out $(BUILD)/tool_reruns/top
 
 # head and thr at code 5, ff_hot, with los_rect's supplies through the feed and rail resistances
-# worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 3.2 ohm
-# and VSS 1.8 ohm carry its 0.22 mA with the bound's 0.71 and 0.40 mV. A recorded run, not a gate.
+# worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 1.3 ohm
+# and VSS 1.0 ohm carry its 0.22 mA with the bounds' 0.28 and 0.22 mV at 103 mohm/sq. A recorded
+# run, not a gate.
 RAIL_NETLIST := $(BUILD)/pex/los_rect_rails.spice
 .PHONY: rail-run
 rail-run: all layout pex
 	awk '/^\.ends/ { body = 0 } body { for (i = 1; i <= NF; i++) { if ($$i == "VDD") $$i = "vddrail"; \
 	  if ($$i == "VSS") $$i = "vssrail" } } { print } /^\.subckt los_rect / { body = 1; \
-	  print "Rrailvdd VDD vddrail 3.2"; print "Rrailvss VSS vssrail 1.8" }' \
+	  print "Rrailvdd VDD vddrail 1.3"; print "Rrailvss VSS vssrail 1.0" }' \
 	  $(BUILD)/pex/los_rect.spice > $(RAIL_NETLIST)
 	signoff sim signoff/los.toml head --corner ff_hot --samples 0 -D pex=$(RAIL_NETLIST) -j 1 \
 	  --out $(BUILD)/rail_run/head

@@ -8,8 +8,9 @@
 .param fin=10e6
 * timeline (s): enable, burst on, burst off, end
 .param ten=0.3e-6 ton=10.8e-6 toff=14.8e-6 tend=17.8e-6
-* largest step
-.param tmax=1n
+* largest step: with 1 ns, ngspice 45 stopped the run at ss_cold at SIG's flip (doc/failures.md,
+* item 31); with 0.25 ns it runs at all three corners
+.param tmax=0.25n
 
 .param ipk={2*(20+4*code)*1e-6}
 .include include/rig.sp

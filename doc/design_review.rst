@@ -252,10 +252,10 @@ review of the third layout stage's plan (one reader):
      - VDD and VSS are single 0.3 um Metal3 tracks over the 1.57 mm row, labelled at one end;
        split into a ladder, head_min is -61 mV at tt.
      - serious
-     - The folded core (commit e06308d): a pair of 2 um Metal4 rails along every band edge,
-       every supply pin straight out to its rail, two 3 um Metal5 feeds at each end, worked
-       out in doc/blocks.md (los_rect, Supplies): at most 0.71 mV from the labels to the worst
-       copy at tt.
+     - The folded core (commits e06308d, 8c575b2): a pair of 2 um Metal4 rails along every
+       band edge, each doubled by Metal3, every supply pin straight out to its rail, two 5 um
+       Metal5 feeds at each end labelled at both edges, worked out in doc/blocks.md (los_rect,
+       Supplies): at most 0.24 mV from the labels to the worst copy at tt.
      - The drop table in doc/blocks.md; row ``headroom`` on the folded core; ``make rail-run``
        (head and thr at ff_hot with the bounds in series with the block's pins).
    * - W3
@@ -280,9 +280,10 @@ review of the third layout stage's plan (one reader):
      - The NB/PB units are weakly inverted (about 3 % of current per mV), so a 5 mV rail drop
        between a mirror's diode and its copies moves every threshold code by 16 %.
      - serious
-     - Open: the copies sit up to 0.71 mV (xbl) and about 0.4 mV (the tails) from the feeds'
-       labels at the block's top edge, against a budget of 0.3 mV (doc/blocks.md, los_rect,
-       Supplies; signoff/pending, mirror_budget).
+     - Copies on rails fed at both ends (commit 8c575b2): Metal3 under every Metal4 rail, 5 um
+       Metal5 feeds labelled at the top and bottom edges. The worst copy, xbl, sits at most
+       0.24 mV from the labels at 88 mohm/sq and 0.28 mV at 103, inside the 0.3 mV budget
+       (doc/blocks.md, los_rect, Supplies; doc/failures.md, item 74).
      - The drop table in doc/blocks.md; ``make rail-run`` (W2).
    * - L4
      - The kit's well diode cannot go into a netlist that signoff simulates (only added R and

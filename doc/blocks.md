@@ -135,7 +135,7 @@ SN1, SN2) and the nets of the wells (XD, U, Y) carry a label on Metal3 in the to
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
-| area (279.0 x 145.6 um, aspect 1.9) | 40,621 um2 |
+| area (271.3 x 145.6 um, aspect 1.9) | 39,507 um2 |
 | wiring capacitance (Magic) | 2,838 fF |
 | rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.63 dB |
 
@@ -174,25 +174,42 @@ ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml simulate this ne
 
 #### Supplies
 
-VDD and VSS run as a pair of 2 um Metal4 rails along every band edge (five pairs, 278 um long),
-and every supply pin of a group goes straight out to its rail. Two 3 um Metal5 feeds at each
-end of the block (VSS outermost) tie every rail of their net together, and each feed carries
-its net's label at the block's top edge. The drops follow from the drawn widths with the kit's
-typical sheet resistances (Magic's IHP rules: Metal4 and Metal5 88 mohm/sq, 103 at the high
-corner) and the block's supply current, 0.22 mA at tt (an .op of the schematic):
+VDD and VSS run as a pair of 2 um Metal4 rails along every band edge (five pairs), each doubled
+by a 2 um Metal3 strip under it and stitched to it by a Via3 array every 10 um, and every
+supply pin of a group goes straight out to its rail. Two 5 um Metal5 feeds at each end of the
+block (VSS outermost) tie every rail of their net together, and each feed carries its net's
+label at both the top and the bottom edge, where the macro's ring meets it. The drops follow
+from the drawn widths with the kit's sheet resistance for Metal3 to Metal5 in Magic's IHP
+rules (88 mohm/sq typical, 103 at the high corner) and the currents that the schematic sets
+(the block draws 0.22 mA at tt). A line fed at both ends (length L, r per um) drops
+r a (L - a) / L at a point a from one end, at most r L / 4 in the middle:
 
-| path | drawn | resistance | current | drop |
-|---|---|---|---|---|
-| feed, label to the bottom band | Metal5, 3 x 145.6 um | 4.27 ohm | half the block's, at most 0.11 mA | at most 0.47 mV |
-| band rail, either end to the middle | Metal4, 2 x 139 um | 3.06 ohm (two halves in parallel) | xbl's 80 uA in band 0 | 0.24 mV |
-| feed, label to band 1 | Metal5, 3 x 102 um | 3.0 ohm | at most 0.11 mA | at most 0.33 mV |
+| path | drawn | r | worst point | current taken there | drop, 88 / 103 mohm/sq |
+|---|---|---|---|---|---|
+| feed, either label to a rail | Metal5, 5 um x 146 um | 17.6 mohm/um | the middle: 0.64 ohm | half the block's, 0.11 mA | 0.07 / 0.08 mV |
+| rail, feed to feed (VDD, band 0 to band 1) | Metal4 and Metal3, 2 um each, 260 um | 22 mohm/um | the middle: 1.43 ohm | xbl's 80 uA and the PMOS tails' 40 uA | 0.17 / 0.20 mV |
+| rail, feed to feed (VSS, bottom) | the same | 22 mohm/um | the middle: 1.43 ohm | xba's and xbar's 85 uA | 0.12 / 0.14 mV |
 
-The worst PB copy, xbl in the bottom band, thus sits up to 0.71 mV below the labels, and the PMOS
-and NMOS tails in band 1 up to about 0.4 mV from theirs, against the mirrors' budget of 0.3 mV
-between a diode in los_bias and its copies. The budget is not met with the feeds taken at the
-top edge only (signoff/pending, mirror_budget). `make rail-run` puts these bounds into the
-netlist as 3.2 ohm in series with los_rect's VDD pin and 1.8 ohm with its VSS pin, which carry
-its 0.22 mA with 0.71 and 0.40 mV.
+Each bound lumps all of a rail's current at its worst point. The worst copy, xbl, thus sits at
+most 0.24 mV (0.28 mV at 103 mohm/sq) from the labels, inside the mirrors' budget of 0.3 mV
+between a diode in los_bias and its copies; every other rail carries less. With each group's
+drawn position and its design current (superposed on the rails, not lumped) the copies read:
+
+| copy (mirror) | rail | current | drop at 88 mohm/sq |
+|---|---|---|---|
+| xbl (PB) | VDD, band 0 to band 1 | 80 uA | 0.16 mV |
+| xmtp1, xmtp2 (PB) | VDD, band 0 to band 1 | 20 uA each | 0.10 mV |
+| xmlsp1, xmlsp2 (tp) | VDD, band 1 to band 2 | 10 uA each | 0.05 mV |
+| xmrk, xmrd (PB, tp) | VDD, band 2 to band 3 | 2 and 10 uA | 0.03 mV |
+| xmiq, xmiqp (PB) | VDD, top | 3 uA each | 0.01 mV |
+| xmtn1, xmtn2 (NB) | VSS, band 0 to band 1 | 20 uA each | 0.07 mV |
+| xmlsn1, xmlsn2 (tn) | VSS, band 1 to band 2 | 10 uA each | 0.07 mV |
+| xmiqn, xmib (NB) | VSS, band 1 to band 2 and band 2 to band 3 | 3 uA each | 0.04 and 0.03 mV |
+| xba, xbar (the booster and its 1/16 replica, one group) | VSS, bottom | 80 and 5 uA | 0.12 mV |
+
+`make rail-run` puts the bounds at 103 mohm/sq into the netlist as 1.3 ohm in series with
+los_rect's VDD pin and 1.0 ohm with its VSS pin, which carry its 0.22 mA with 0.28 and
+0.22 mV.
 
 doc/los_rect_layout.png shows the floorplan with its groups named (`make picture`).
 

@@ -195,7 +195,7 @@ the noise that the signal's large swing adds in the diodes.
 
 | block | area | source |
 |---|---|---|
-| los_rect, drawn (folded in four bands) | 40,621 um2 (279.0 x 145.6 um) | layout/los_rect.py, `signoff run signoff/rect.toml` on commit 5d51589 |
+| los_rect, drawn (folded in four bands) | 39,507 um2 (271.3 x 145.6 um) | layout/los_rect.py, `signoff run signoff/rect.toml --only drawn` on commit 8c575b2 |
 | los_cal, placed and routed | 2,453 um2 of cells, 156 cells (25 flops), on a 131 x 131 um die | the stock OpenROAD flow (bench flow) on commit fdf03f6 |
 
 The other analog blocks are not drawn yet.

@@ -502,6 +502,12 @@ from bench-side mirror diodes), on the layout branch's commits named.
        little above the strip). The rect bench read +0.63 / -0.47 / -0.44 dB and flat -0.83 dB
        at ff_hot, both better than the strip, in 279.0 x 145.6 um (40,621 um2, aspect 1.9).
        The folded core was merged into the product (commit e06308d).
+    5. It was 1.6 % over the 0.04 mm2 of the plan, and its copies sat up to 0.71 mV from the
+       feeds' labels at the top edge against the 0.3 mV budget. Fix (commit 8c575b2): xmib,
+       the one NB copy of the gate-level chain, moved from band 3 into band 2 beside the
+       replica's PMOS, which narrowed the widest band to 271.3 um (39,507 um2); each Metal4
+       rail doubled by a Metal3 strip and 5 um Metal5 feeds labelled at both edges bring xbl
+       to at most 0.24 mV (doc/blocks.md, los_rect, Supplies).
 75. **The steady deck's operating point had no solution.** Clean-clone .ci/run of commit 5d51589
     (the folded core): 'Transient op failed, timestep too small', 'trouble with node "vdd"' at
     the initial timepoint, and in the run of commit 4c68eb3 (the strip with the wells) at
