@@ -86,12 +86,13 @@ signoff: all layout pex | $(BUILD)
 demo: all layout pex
 	signoff sim signoff/los.toml top --corner tt --samples 0 -j 1 --out $(BUILD)/demo
 
-# The thr runs that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
-# attempt's NaN), with a 0.25 ns largest step: the 8 mismatch samples at tt, codes 5 and 15. A
-# recorded run outside CI, not a gate.
+# The run that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
+# attempt's NaN), with a 0.25 ns largest step: thr at tt, code 15, mismatch sample 2 (clean-clone
+# sign-off of commit 3cd397e), with sample 1 and the nominal run that signoff adds. A recorded run
+# outside CI, not a gate.
 .PHONY: tool-reruns
 tool-reruns: all layout pex
-	signoff sim signoff/los.toml thr --corner tt --samples 8 --at code=5,15 --at tmax=0.25e-9 -j 8 \
+	signoff sim signoff/los.toml thr --corner tt --samples 2 --at code=15 --at tmax=0.25e-9 -j 3 \
 	  --out $(BUILD)/tool_reruns/thr
 
 # head and thr at code 5, ff_hot, with los_rect's supplies through the feed and rail resistances

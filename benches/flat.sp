@@ -1,5 +1,5 @@
-* flat: the analog half with both DACs (code 5, trim 32), 40 uA peak at 10 and 500 MHz, and the rectified means
-* prints drop_db, mean_c{0,5,15}_f{10,50,500}_ua, ratio_c{0,5,15}_f{10,50,500}
+* flat: the analog half with both DACs (code 5, trim 32), 40 uA peak at 10 and 500 MHz
+* prints drop_db
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -50,20 +50,8 @@ xana VDD 0 IIN IREF EN CAL THR_EN HYST_EN THR0 THR1 THR2 THR3
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 SIG los_analog
 csig SIG 0 5f
 
-* a ruler: a copy of R1 (rppd w=4u l=31u) fed 10 uA, to read R at this corner
-iruler 0 RUL 10u
-xruler RUL 0 0 rppd w=4u l=31u b=0
-
 .control
-* -- rest point: R and the zero-input pair inputs
-op
-let rr = v(rul)/10e-6
-let vzero = v(xana.rp) - v(xana.rpr) + v(xana.rnr) - v(xana.rn)
 * measures land in each analysis' own plot, so results travel as strings between runs
-set rrs = "$&rr"
-set vzs = "$&vzero"
-print rr
-
 * -- averaged filter output: zero input, 10 MHz and 500 MHz at 40 uA peak
 alterparam amp=0
 reset
@@ -87,38 +75,5 @@ set v500s = "$&vout500"
 let drop_db = 20*log10(($v500s - $v0s)/($v10s - $v0s))
 print drop_db
 
-* -- rectified means at codes 0, 5, 15 and 10, 50, 500 MHz (short runs: 4 periods, then 2)
-foreach c 0 5 15
-  foreach f 10 50 500
-    let ampv = (20+4*$c)*1e-6
-    let fv = $f*1e6
-    set amps = "$&ampv"
-    set fs = "$&fv"
-    let per = 1/fv
-    let t0 = 4*per
-    let t1 = 6*per
-    let tstep = per/200
-    set t0s = "$&t0"
-    set t1s = "$&t1"
-    set tss = "$&tstep"
-    if $f = 500
-      set t0s = 40e-9
-      set t1s = 60e-9
-    end
-    alterparam amp=$amps
-    alterparam fin=$fs
-    reset
-    tran $tss $t1s 0 $tss
-    let vrr = v(xana.rp) - v(xana.rpr)
-    let vnn = v(xana.rnr) - v(xana.rn)
-    meas tran vr avg vrr from=$t0s to=$t1s
-    meas tran vn avg vnn from=$t0s to=$t1s
-    let mean = (vr + vn - $vzs)/$rrs
-    let mua = mean*1e6
-    let rat = mean/(2/pi*$amps)
-    echo mean_c{$c}_f{$f}_ua = $&mua
-    echo ratio_c{$c}_f{$f} = $&rat
-  end
-end
 .endc
 .end

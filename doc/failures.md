@@ -164,7 +164,10 @@ Each entry gives what failed, the run that showed it, the cause and the fix. Run
     Earlier sign-off runs (the first with xtrtol 7, then commits 936a12c, 44c17f5, ee45f45 and
     469f92a), `make mismatch-corners` (commits 7d1feb4 and 9a3e7df), `make phases` (commit
     3c49601) and `make records-freq-spot` (commit 9259e7c) stopped one to five runs each, among
-    them thr, top, offset and calsig.
+    them thr, top, offset and calsig. On the folded core, the sign-off runs of commits 5d51589
+    and bfd286e stopped thr at tt in code 5 samples 4 and 5 and code 15 samples 2 and 5, and
+    top at ss_cold (11.03 us); that of commit 3cd397e (top at a 0.25 ns step, the core's rails
+    doubled) stopped only thr at tt code 15 sample 2 (9.12 us).
 
     Cause: a defect of ngspice 45 with OSDI devices, and the kit's PSP MOS are OSDI. It was
     traced on the three thr samples with a build of the same release that prints every Newton
@@ -200,8 +203,12 @@ Each entry gives what failed, the run that showed it, the cause and the fix. Run
     Fix: none is possible in the project, because the machine's ngspice cannot be changed. The
     decks keep the settings under which the fewest runs stop and none at a nominal corner (the
     logic's output delay of 100 ps, 100 ps DAC bridge edges, xtrtol 7 of item 70, rshunt = 1e12,
-    1 fF of estimated wire on each inner net of los_comp, and a 0.5 ns largest step in thr).
-    `make tool-reruns` reruns the stopped runs outside CI with a 0.25 ns largest step, which
+    1 fF of estimated wire on each inner net of los_comp, a 0.5 ns largest step in thr, and a
+    0.25 ns largest step in top). top had a 1 ns step until the sign-off runs of commits 5d51589
+    and bfd286e stopped it at ss_cold (11.03 us), a nominal corner; with 0.25 ns it ran at all
+    three corners on the core of commit 8c575b2 (`signoff sim`, tt, ss_cold and ff_hot) at about
+    2.4 times the CPU, which costs no time in the sign-off because top's runs start first.
+    `make tool-reruns` reruns the stopped thr runs outside CI with a 0.25 ns largest step, which
     resolves the flip. That step ran the three decks of the trace at 1.3 to 1.7 times the CPU,
     within 0.2 points of the restarting build's figures. The rows whose runs stop carry a
     pending reason that starts with 'tool:' (threshold_40_80_mismatch, mismatch_stops).
