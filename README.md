@@ -83,25 +83,18 @@ with every row's mismatch samples, in the sign-off tables.
 Whole-circuit runs that stop with 'timestep too small' and 'cause unrecorded' are stopped by a
 defect of ngspice 45 with OSDI devices (the kit's PSP MOS), which starts each smaller retried
 step from the NaN of a failed Newton attempt at SIG's flip instead of from the last accepted
-solution, so every retry fails (doc/failures.md, item 31). Every change of the netlist moves
-which runs stop: on the folded core, top at ss_cold and four thr mismatch samples at tt stop.
-Outside CI, `make tool-reruns` reruns them with a 0.25 ns largest step, and its figures stand in
-for theirs (signoff/pending, the 'tool:' rows).
+solution, so every retry fails (doc/failures.md, item 31). Every change of the netlist or of a
+deck's step moves which runs stop. The decks keep the settings under which the fewest runs stop
+and none at a nominal corner (top takes a 0.25 ns largest step since it stopped at ss_cold with
+1 ns). In the sign-off run of commit 3cd397e one run stopped: thr at tt, code 15, mismatch
+sample 2. Outside CI, `make tool-reruns` reruns it with a 0.25 ns largest step, and its figures
+stand in for its own (signoff/pending, the 'tool:' row):
 
-| `make tool-reruns`, top at ss_cold, commit bfd286e | figure |
-|---|---|
-| whole circuit works | 1 |
-| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.230 / 0.172 us |
-| supply current after calibration / with EN low | 0.339 mA / 0.35 uA |
-| calibration cycles, trim code | 186, 30 |
-
-| `make tool-reruns`, thr at tt, the same netlist as commit bfd286e | code 5 | code 15 |
+| `make tool-reruns`, thr at tt, code 15, the netlist of commit 3cd397e | assert error (10 %) | hysteresis (2 to 4 dB) |
 |---|---|---|
-| assert error without mismatch (10 %) | +0.19 % | -0.42 % |
-| the samples that stopped in the sign-off run: assert error, hysteresis | sample 4: +0.41 %, 3.11 dB; sample 5: stopped at 14.27 us | sample 2: +0.46 %, 2.96 dB; sample 5: not finished when recorded |
-| the other samples that ran (1 to 3 at code 5, 1 at code 15) | +0.24 to +1.93 %, 3.06 to 3.07 dB | -0.51 %, 2.96 dB |
-
-Code 5 sample 5 stops with the 0.25 ns step too, so its row has no figure from either run.
+| sample 2, which stopped in the sign-off run | +0.26 % | 2.97 dB |
+| sample 1 (-0.56 % in the sign-off run) | -0.71 % | 2.96 dB |
+| without mismatch (-0.22 % in the sign-off run) | -0.42 % | 2.99 dB |
 
 On the one-row strip (commit 2077bff) the same rerun of thr's 8 samples read -1.45 to +2.62 %
 and 2.97 to 3.09 dB in the 15 of 16 that ran: sample 1 at code 15 stopped at 11.61 us with the
@@ -174,48 +167,34 @@ datasheet's tables and plots. `make records` remakes them (about an hour on four
 `make plots` the plots.
 
 `make crossings` runs each block's shortest bench and thr at code 5 at the crossings of the
-specification's ranges (benches/records.toml). The table below predates the wells in the
-netlist. It is on the extracted core, except comp and dac, which hold no los_rect and are
-schematic. The blocks ran on commit 4da630e and thr on
-commit 010bff5 (the same circuit, with rshunt in every bench). The comparator's figure at
-ff_hot with wcs passives is from commit 8b7dc24, whose run A takes a 1 ns largest step
-(doc/failures.md, item 68). The two headroom misses are listed in signoff/pending
-(crossing_headroom).
+specification's ranges (benches/records.toml). The table is from commit 3cd397e (the folded core
+with its wells and doubled rails, extracted; comp and dac hold no los_rect and are schematic).
+The hot low-supply crossings miss the 1.5 dB of flat at ss and the 50 mV of headroom at both;
+they are listed in signoff/pending (crossing_flatness, crossing_headroom).
 
 | crossing | flat drop | stab PM / GM | head least | comp hysteresis on / off | dac error | thr code 5: assert, hysteresis |
 |---|---|---|---|---|---|---|
-| ss, 1.08 V, 100 C | -1.43 dB | 58.2 deg / 39.1 dB | 18.2 mV, missed | 12.4 / 0.24 mV | 0.09 % | +0.72 %, 3.11 dB |
-| ff, 1.08 V, -20 C | +0.87 dB | 57.9 deg / 39.4 dB | 76.9 mV | 9.79 / 0.21 mV | 0.22 % | +0.70 %, 3.04 dB |
-| ff, 1.08 V, 100 C | -1.24 dB | 62.6 deg / 42.4 dB | 24.7 mV, missed | 10.2 / 0.22 mV | 0.84 % | +0.87 %, 3.12 dB |
-| ss_cold with bcs passives | -0.35 dB | 56.9 deg / 37.1 dB | 73.3 mV | 9.91 / 0.23 mV | 0.46 % | -2.54 %, 3.12 dB |
-| ff_hot with wcs passives | -0.16 dB | 59.8 deg / 40.2 dB | 57.2 mV | 12.18 / 0.24 mV | 1.28 % | +1.54 %, 3.09 dB |
-
-With the wells' junctions in the netlist the 500 MHz mean moved at the crossings
-(`signoff sim benches/records.toml flat`, extracted core with its wells). The two hot
-low-supply crossings miss and are listed in signoff/pending (crossing_flatness,
-doc/failures.md item 73):
-
-| crossing | flat drop, 60 uA booster (commit 0eff271) | flat drop, 80 uA booster (commit a3fc84f) |
-|---|---|---|
-| ss, 1.08 V, 100 C | -2.44 dB, missed | -2.11 dB, missed |
-| ff, 1.08 V, -20 C | +0.86 dB | |
-| ff, 1.08 V, 100 C | -2.05 dB, missed | -1.66 dB, missed |
-| ss_cold with bcs passives | -0.73 dB | |
-| ff_hot with wcs passives | -0.70 dB | |
+| ss, 1.08 V, 100 C | -1.88 dB, missed | 59.8 deg / 40.3 dB | 18.8 mV, missed | 12.40 / 0.24 mV | 0.09 % | +0.82 %, 3.10 dB |
+| ff, 1.08 V, -20 C | +0.73 dB | 60.1 deg / 40.9 dB | 75.0 mV | 9.80 / 0.21 mV | 0.22 % | +0.76 %, 3.04 dB |
+| ff, 1.08 V, 100 C | -1.47 dB | 63.2 deg / 45.0 dB | 21.9 mV, missed | 10.20 / 0.22 mV | 0.84 % | +1.01 %, 3.12 dB |
+| ss_cold with bcs passives | -0.76 dB | 59.0 deg / 37.8 dB | 72.7 mV | 9.91 / 0.23 mV | 0.46 % | -2.44 %, 3.12 dB |
+| ff_hot with wcs passives | -0.30 dB | 60.0 deg / 43.0 dB | 57.9 mV | 12.18 / 0.24 mV | 1.28 % | +1.66 %, 3.08 dB |
 
 `make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch
-samples at ss_cold and ff_hot. The table is from commit 9a3e7df (the circuit of 60efa56,
-extracted core). Every sample that ran is inside the specification's limits. Two of the 48
-runs stopped with 'timestep too small' and gave no figure (thr at ss_cold code 15 sample 7,
-offset at ff_hot sample 5) and are listed in signoff/pending (mismatch_stops).
+samples at ss_cold and ff_hot. The table is from commit 3cd397e. Every sample that ran is inside
+the specification's limits. Two of the 48 runs gave no figure: thr at ff_hot code 15 sample 2
+stopped at 11.64 us with 'timestep too small' (the defect of the Known bench problem; with a
+0.25 ns step it read +1.55 % and 2.97 dB), and thr at ss_cold code 5 sample 3 found no operating
+point ('Transient op failed', 'cause unrecorded', with the 0.25 ns step too; not traced). Both
+are listed in signoff/pending (mismatch_stops).
 
 | run | ss_cold, 8 samples | ff_hot, 8 samples |
 |---|---|---|
-| assert error, code 5 (10 %) | -1.84 to +0.84 % | -0.36 to +3.51 % |
-| assert error, code 15 (10 %) | -1.91 to -0.04 % (7 ran) | -0.28 to +2.14 % |
-| hysteresis, codes 5 and 15 (2 to 4 dB) | 2.97 to 3.09 dB | 2.97 to 3.14 dB |
-| offset after calibration (2 uA) | -0.12 to +0.07 uA | -0.30 to +0.08 uA (7 ran) |
-| offset before trim (12 uA trim range) | -3.94 to +2.03 uA | -4.33 to +2.88 uA (7 ran) |
+| assert error, code 5 (10 %) | -4.93 to +1.33 % (7 ran) | -0.43 to +3.40 % |
+| assert error, code 15 (10 %) | -4.09 to -0.08 % | -0.24 to +2.25 % (7 ran) |
+| hysteresis, codes 5 and 15 (2 to 4 dB) | 2.95 to 3.13 dB | 2.97 to 3.15 dB |
+| offset after calibration (2 uA) | +0.05 to +0.34 uA | -0.17 to +0.19 uA |
+| offset before trim (12 uA trim range) | -4.53 to +2.16 uA | -4.90 to +3.60 uA |
 
 `make phases` runs top, offset, cal and calsig, and thr at code 5, at tt with EN moved by four
 sub-cycle delays and CLK stopped after RDY. On commit 60efa56 (extracted core) all 20 runs ran
@@ -245,8 +224,8 @@ doc/design_review.rst (F3).
   `make records` (`records-codes`, `records-temp`, `records-cal`, `records-freq-spot`,
   `records-freq-model`) and `make plots` make the records outside CI. The plots take
   matplotlib from a venv under build/.
-- `make tool-reruns` reruns the thr mismatch samples at tt with a 0.25 ns largest step (Known
-  bench problem). `make rail-run` runs head and thr at ff_hot with los_rect's rail and strap
+- `make tool-reruns` reruns the thr run that stopped in the last sign-off run with a 0.25 ns
+  largest step (Known bench problem). `make rail-run` runs head and thr at ff_hot with los_rect's rail and strap
   resistances in its netlist. `make demo` runs the macro's main job at tt (Quick start).
 
 ## Pins

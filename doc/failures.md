@@ -478,7 +478,8 @@ from bench-side mirror diodes), on the layout branch's commits named.
     3. Both: the 80 uA booster with the 2 um switch: -1.68 dB at ss_cold.
     Taken: the 80 uA booster, drawn (commit a3fc84f). flat then read -1.06 dB at ff_hot, -2.11 dB
     at ss, 1.08 V, 100 C and -1.66 dB at ff, 1.08 V, 100 C. The two crossings stay listed
-    (signoff/pending, crossing_flatness).
+    (signoff/pending, crossing_flatness). On the folded core (make crossings, commit 3cd397e)
+    they read -1.88 and -1.47 dB, so only ss, 1.08 V, 100 C stays listed.
 
 ## Folded floorplan of los_rect
 
