@@ -209,7 +209,9 @@ drawn position and its design current (superposed on the rails, not lumped) the 
 
 `make rail-run` puts the bounds at 103 mohm/sq into the netlist as 1.3 ohm in series with
 los_rect's VDD pin and 1.0 ohm with its VSS pin, which carry its 0.22 mA with 0.28 and
-0.22 mV.
+0.22 mV. On the core of commit 3cd397e it read, at ff_hot, a least headroom of 56.3 mV and a
+code-5 assert error of +1.59 % with 3.10 dB of hysteresis, against 56.5 mV, +1.66 % and
+3.10 dB in that commit's sign-off run without them.
 
 doc/los_rect_layout.png shows the floorplan with its groups named (`make picture`).
 
