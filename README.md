@@ -37,46 +37,45 @@ doc/blocks.md the reference manual of the blocks and doc/model.md that of the re
 
 ## Results
 
-The figures below are from the sign-off run of commit bfd286e (.ci/run on a clean clone with
-an empty HOME, 2170 s on 8 cores while a three-job rerun outside CI shared the machine), the
-folded core with its wells. It gave SIGNOFF PASS for signoff/rect.toml and SIGNOFF OPEN for
-signoff/los.toml: every row not met is one whose runs ngspice stopped (Known bench problem,
-below), listed in signoff/pending with a 'tool:' reason. The sign-off run of commit 5d51589
-gave the same figures but for flat's (20 ps largest step at 500 MHz there, 40 ps since: +0.51 /
--0.53 / -0.83 dB) and for the steady deck, whose operating point failed there (doc/failures.md,
-item 75). The core los_rect
-is drawn and signed off alone in signoff/rect.toml (zero DRC errors, an LVS match and its
-extracted block's 500 MHz row). The whole-circuit sign-off simulates that core as Magic
-extracts it (C only), with its parallel fingers merged into multiplied instances and each n-well
-not on VDD added as its junction capacitance by layout/pex_reduce.py, and the other leaves as
-their hand-written schematics. The last column names the bench and whether it simulated the
-extracted core, the schematic or the model.
+The figures below are from the sign-off run of commit d0483dc (.ci/run on a clean clone with
+an empty HOME, 1896 s on 8 cores), the folded core with its wells and doubled rails. The run of
+commit 3cd397e (1867 s) gave the same figures. It gave SIGNOFF PASS for signoff/rect.toml and
+SIGNOFF OPEN for signoff/los.toml: the one row not met, threshold_40_80_mismatch, is not judged
+because ngspice stopped one of its 16 runs (Known bench problem, below); it is listed in
+signoff/pending with a 'tool:' reason. The core los_rect is drawn and signed off alone in
+signoff/rect.toml (zero DRC errors, an LVS match and its extracted block's 500 MHz row). The
+whole-circuit sign-off simulates that core as Magic extracts it (C only), with its parallel
+fingers merged into multiplied instances and each n-well not on VDD added as its junction
+capacitance by layout/pex_reduce.py, and the other leaves as their hand-written schematics. The
+last column names the bench and whether it simulated the extracted core, the schematic or the
+model.
 
 | figure (limit) | tt | ss_cold | ff_hot | bench (source) |
 |---|---|---|---|---|
 | assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.43 / +0.30 / -0.22 % | -1.21 / -0.82 / -1.21 % | +1.09 / +1.66 / +0.92 % | thr (extracted) |
 | hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr (extracted) |
-| whole circuit works (calibration, burst, loss) | 1 | stopped | 1 | top (extracted) |
-| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.189 / 0.148 us | stopped | 0.178 / 0.124 us | top (extracted) |
-| supply current after calibration (1 mA at tt) | 0.385 mA | stopped | 0.441 mA | top (extracted) |
-| supply current with EN low (project 10 uA) | 0.75 uA | stopped | 5.09 uA | top (extracted) |
+| whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top (extracted) |
+| LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.189 / 0.148 us | 0.230 / 0.172 us | 0.178 / 0.124 us | top (extracted) |
+| supply current after calibration (1 mA at tt) | 0.385 mA | 0.339 mA | 0.441 mA | top (extracted) |
+| supply current with EN low (project 10 uA) | 0.75 uA | 0.35 uA | 5.09 uA | top (extracted) |
 | calibration cycles (200) | 186 | 186 | 186 | cal (extracted) |
 | calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal (extracted) |
-| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.10 to +0.35 uA | +0.011 uA | -0.0009 uA | offset (extracted) |
-| offset before trim, 8 mismatch samples at tt (12 uA trim range) | -3.93 to +2.72 uA | | | offset (extracted) |
-| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.50 dB | -0.55 dB | -0.87 dB | flat (extracted, with the DACs) |
+| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.10 to +0.24 uA | +0.011 uA | -0.0009 uA | offset (extracted) |
+| offset before trim, 8 mismatch samples at tt (12 uA trim range) | -4.58 to +3.25 uA | | | offset (extracted) |
+| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.49 dB | -0.56 dB | -0.89 dB | flat (extracted, with the DACs) |
 | booster loop: phase / gain margin (45 deg / 10 dB) | 59.5 / 41.1 | 55.9 / 35.9 | 62.0 / 46.1 | stab (extracted) |
-| least headroom, rest, balances and peaks (project 50 mV) | 82.5 mV | 83.1 mV | 56.6 mV | head (extracted) |
+| least headroom, rest, balances and peaks (project 50 mV) | 82.4 mV | 82.2 mV | 56.5 mV | head (extracted) |
 | threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac (schematic, no los_rect in it) |
 | extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.63 dB | | | rect (extracted) |
-| model against transistors, assert at code 5 (5 %) | +0.94 % | +0.41 % | +0.06 % | model (extracted) |
-| model's assert error, worst of 16 codes (project 10 %) | +3.55 % | +1.79 % | +3.86 % | model (real-number model) |
+| model against transistors, assert at code 5 (5 %) | +0.92 % | +0.42 % | +0.03 % | model (extracted) |
+| model's assert error, worst of 16 codes (project 10 %) | +3.52 % | +1.79 % | +3.83 % | model (real-number model) |
 | logic bench: failed checks, code error, cycles, unknown outputs after reset (0, 1 LSB, 200, 0) | 0, 0, 186, 0 | | | logic (RTL in the real-number model) |
 | stock OpenROAD flow: route violations, setup slack (slow), hold slack (fast) (0, 0, 0) | 0, 38.61 ns, 0.129 ns | | | flow (RTL) |
 
-Four of the 16 thr mismatch samples at tt stopped too, so threshold_40_80_mismatch is not
-judged; the 12 that ran read -0.60 to +2.15 % at codes 5 and 15. `make test` prints every row,
-with every row's mismatch samples, in the sign-off tables.
+One of the 16 thr mismatch runs at tt stopped (code 15 sample 2), so
+threshold_40_80_mismatch is not judged; the 15 that ran read -1.75 to +1.87 % at codes 5 and 15,
+and the stand-in rerun of the stopped one read +0.26 %. `make test` prints every row, with every
+row's mismatch samples, in the sign-off tables.
 
 ### Known bench problem
 

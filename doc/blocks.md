@@ -124,19 +124,19 @@ with one tap on one side, 18.4 to 19.0 um2 and 17.2 to 17.7 um of edge, so each 
 other net, the caps' plates are raised above the tracks that pass under them, and AI and AO
 never share the channel, because the booster's gain multiplies the coupling between them.
 
-| fast net (Magic's extraction, every capacitor on the net) | X | AI | AO | AOC | VGP | VGN | IIN |
+| fast net (Magic's extraction of commit d0483dc, every capacitor on the net) | X | AI | AO | AOC | VGP | VGN | IIN |
 |---|---|---|---|---|---|---|---|
-| capacitance (fF) | 27.5 | 11.5 | 22.9 | 19.6 | 12.6 | 13.7 | 10.6 |
+| capacitance (fF) | 27.8 | 11.5 | 23.0 | 19.6 | 12.7 | 13.8 | 10.7 |
 
 Every port, the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
 SN1, SN2) and the nets of the wells (XD, U, Y) carry a label on Metal3 in the top cell.
 
-| figure (`signoff run signoff/rect.toml` on commit 5d51589) | value |
+| figure (`signoff run signoff/rect.toml` in the clean-clone .ci/run of commit d0483dc) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
 | area (271.3 x 145.6 um, aspect 1.9) | 39,507 um2 |
-| wiring capacitance (Magic) | 2,838 fF |
+| wiring capacitance (Magic) | 2,997 fF |
 | rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.63 dB |
 
 The whole-circuit benches (signoff/los.toml) simulate this core as Magic extracts it (C only),

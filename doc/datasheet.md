@@ -76,11 +76,11 @@ the RTL.
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| assert error, codes 0 / 5 / 15 | 10 % | -0.54 / +0.21 / -0.30 % | -1.31 / -0.89 / -1.26 % | +0.91 / +1.51 / +0.82 % | thr, extracted, sign-off run of commit 1ccb0ef |
-| assert error, codes 5 and 15, 8 mismatch samples each | 10 % | -1.44 to +1.86 % (13 of 16 ran) | -1.91 to +0.84 % (15 of 16 ran) | -0.36 to +3.51 % | thr, extracted; tt: sign-off run of commit 1ccb0ef; ss_cold, ff_hot: make mismatch-corners on commit 9a3e7df |
-| hysteresis, codes 0 / 5 / 15 | 2 to 4 dB | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr, extracted, sign-off run of commit 1ccb0ef |
-| model's assert error, worst of 16 codes | 10 % (project) | +3.41 % (code 3) | -1.70 % | +3.65 % | model, sign-off run of commit 1ccb0ef |
-| model against transistors, assert level at code 5 | 5 % | +0.90 % | +0.33 % | +0.01 % | model, sign-off run of commit 1ccb0ef, extracted |
+| assert error, codes 0 / 5 / 15 | 10 % | -0.43 / +0.30 / -0.22 % | -1.21 / -0.82 / -1.21 % | +1.09 / +1.66 / +0.92 % | thr, extracted, sign-off run of commit d0483dc |
+| assert error, codes 5 and 15, 8 mismatch samples each | 10 % | -1.75 to +1.87 % (15 of 16 ran; the stopped one +0.26 % with a 0.25 ns step) | -4.93 to +1.33 % (15 of 16 ran) | -0.43 to +3.40 % (15 of 16 ran; the stopped one +1.55 % with a 0.25 ns step) | thr, extracted; tt: sign-off run of commit d0483dc; ss_cold, ff_hot: make mismatch-corners on commit 3cd397e |
+| hysteresis, codes 0 / 5 / 15 | 2 to 4 dB | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr, extracted, sign-off run of commit d0483dc |
+| model's assert error, worst of 16 codes | 10 % (project) | +3.52 % | +1.79 % | +3.83 % | model, sign-off run of commit d0483dc |
+| model against transistors, assert level at code 5 | 5 % | +0.92 % | +0.42 % | +0.03 % | model, sign-off run of commit d0483dc, extracted |
 
 ### Threshold against code
 
@@ -116,16 +116,16 @@ Code 5 at the tt process and 1.2 V (make records-temp, commit e270e59, extracted
 ### Threshold against frequency
 
 The rectified mean at 500 MHz against 10 MHz (40 uA peak, code 5, both DACs connected) is
-+0.51 dB at tt, -0.53 dB at ss_cold and -0.83 dB at ff_hot on the whole circuit (flat,
-the folded core extracted with its wells, sign-off run of commit 5d51589; limit 1.5 dB). The comparator
++0.49 dB at tt, -0.56 dB at ss_cold and -0.89 dB at ff_hot on the whole circuit (flat,
+the folded core extracted with its wells, sign-off run of commit d0483dc; limit 1.5 dB). The comparator
 trips at a fixed rectified mean, so a mean ratio r moves the assert threshold in peak current
 by 1/r - 1:
 
 | corner | 500 MHz against 10 MHz | assert threshold at 500 MHz against 10 MHz |
 |---|---|---|
-| tt | +0.51 dB | -5.7 % |
-| ss_cold | -0.53 dB | +6.3 % |
-| ff_hot | -0.83 dB | +10.1 % |
+| tt | +0.49 dB | -5.5 % |
+| ss_cold | -0.56 dB | +6.6 % |
+| ff_hot | -0.89 dB | +10.8 % |
 
 Code 5, assert error (model: model/sweep.py, the recipe of make records-freq-model, on the
 parameters of the model bench's run of commit 5f28580; transistors: make records-freq-spot,
@@ -153,18 +153,18 @@ With a 10 MHz burst 6 dB above the code-5 threshold:
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| LOS falls after the burst's onset | 1 us | 0.193 us | 0.232 us | 0.182 us | top, extracted, sign-off run of commit 1ccb0ef |
-| LOS rises after the burst's end | 2 us | 0.152 us | 0.176 us | 0.127 us | top, extracted, sign-off run of commit 1ccb0ef |
+| LOS falls after the burst's onset | 1 us | 0.189 us | 0.230 us | 0.178 us | top, extracted, sign-off run of commit d0483dc |
+| LOS rises after the burst's end | 2 us | 0.148 us | 0.172 us | 0.124 us | top, extracted, sign-off run of commit d0483dc |
 
 ### Offset and calibration
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| offset after calibration | 2 uA | +0.18 uA | +0.008 uA | -0.0005 uA | offset, extracted, sign-off run of commit 1ccb0ef |
-| offset after calibration, 8 mismatch samples | 2 uA | -0.01 to +0.32 uA | -0.12 to +0.07 uA | -0.30 to +0.08 uA (7 ran) | offset, extracted; tt: sign-off run of commit 1ccb0ef; ss_cold, ff_hot: make mismatch-corners on commit 9a3e7df |
-| offset before trim, 8 mismatch samples | trim range -12.8 to +12.4 uA | -3.97 to +2.72 uA | -3.94 to +2.03 uA | -4.33 to +2.88 uA (7 ran) | same runs |
-| calibration code against the best code of a sweep | 1 LSB | 0 | +1 | 0 | cal, extracted, sign-off run of commit 1ccb0ef |
-| calibration time | 200 cycles | 186 cycles | 186 cycles | 186 cycles | top, extracted, sign-off run of commit 1ccb0ef |
+| offset after calibration | 2 uA | +0.18 uA | +0.011 uA | -0.0009 uA | offset, extracted, sign-off run of commit d0483dc |
+| offset after calibration, 8 mismatch samples | 2 uA | -0.10 to +0.24 uA | +0.05 to +0.34 uA | -0.17 to +0.19 uA | offset, extracted; tt: sign-off run of commit d0483dc; ss_cold, ff_hot: make mismatch-corners on commit 3cd397e |
+| offset before trim, 8 mismatch samples | trim range -12.8 to +12.4 uA | -4.58 to +3.25 uA | -4.53 to +2.16 uA | -4.90 to +3.60 uA | same runs |
+| calibration code against the best code of a sweep | 1 LSB | 0 | +1 | 0 | cal, extracted, sign-off run of commit d0483dc |
+| calibration time | 200 cycles | 186 cycles | 186 cycles | 186 cycles | top, extracted, sign-off run of commit d0483dc |
 | trim step, input-referred | | 0.404 uA | | | model bench run of commit 5f28580 |
 
 Over 16 mismatch samples at tt (make records-cal, commit 02e982b, extracted; 17 of 17 ended)
@@ -178,8 +178,8 @@ code every time, in 186 cycles, on codes 22 to 38.
 
 | figure | limit | tt | ss_cold | ff_hot | source and run |
 |---|---|---|---|---|---|
-| VDD current after calibration, no input | 1 mA at tt | 0.365 mA | 0.320 mA | 0.420 mA | top, extracted, sign-off run of commit 1ccb0ef |
-| VDD current with EN low | | 0.92 uA | 0.36 uA | 5.09 uA | top, extracted, sign-off run of commit 1ccb0ef |
+| VDD current after calibration, no input | 1 mA at tt | 0.385 mA | 0.339 mA | 0.441 mA | top, extracted, sign-off run of commit d0483dc |
+| VDD current with EN low | | 0.75 uA | 0.35 uA | 5.09 uA | top, extracted, sign-off run of commit d0483dc |
 
 ### Noise
 
@@ -195,7 +195,7 @@ the noise that the signal's large swing adds in the diodes.
 
 | block | area | source |
 |---|---|---|
-| los_rect, drawn (folded in four bands) | 39,507 um2 (271.3 x 145.6 um) | layout/los_rect.py, `signoff run signoff/rect.toml --only drawn` on commit 8c575b2 |
+| los_rect, drawn (folded in four bands) | 39,507 um2 (271.3 x 145.6 um) | layout/los_rect.py, `signoff run signoff/rect.toml` in the clean-clone .ci/run of commit d0483dc |
 | los_cal, placed and routed | 2,453 um2 of cells, 156 cells (25 flops), on a 131 x 131 um die | the stock OpenROAD flow (bench flow) on commit fdf03f6 |
 
 The other analog blocks are not drawn yet.
@@ -217,13 +217,13 @@ power-up with every input unknown, no output bit is unknown once EN is low.
 
 | figure | limit | value | source and run |
 |---|---|---|---|
-| failed checks | 0 | 0 | logic, sign-off run of commit 1ccb0ef |
-| worst code error | 1 LSB | 0 | logic, sign-off run of commit 1ccb0ef |
-| most cycles from EN to RDY | 200 | 186 | logic, sign-off run of commit 1ccb0ef |
-| output bits unknown after reset | 0 | 0 | logic, sign-off run of commit 1ccb0ef |
-| routing violations | 0 | 0 | flow, sign-off run of commit 1ccb0ef |
-| worst setup slack, slow corner, 5 % derate | 0 | 38.61 ns | flow, sign-off run of commit 1ccb0ef |
-| worst hold slack, fast corner, 5 % derate | 0 | 0.129 ns | flow, sign-off run of commit 1ccb0ef |
+| failed checks | 0 | 0 | logic, sign-off run of commit d0483dc |
+| worst code error | 1 LSB | 0 | logic, sign-off run of commit d0483dc |
+| most cycles from EN to RDY | 200 | 186 | logic, sign-off run of commit d0483dc |
+| output bits unknown after reset | 0 | 0 | logic, sign-off run of commit d0483dc |
+| routing violations | 0 | 0 | flow, sign-off run of commit d0483dc |
+| worst setup slack, slow corner, 5 % derate | 0 | 38.61 ns | flow, sign-off run of commit d0483dc |
+| worst hold slack, fast corner, 5 % derate | 0 | 0.129 ns | flow, sign-off run of commit d0483dc |
 
 The logic is placed and routed by the kit's stock OpenROAD flow (flow/, `make flow`). The flow
 repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with a

@@ -429,9 +429,9 @@ from bench-side mirror diodes), on the layout branch's commits named.
     the benches in the order of the rows, so listing the longest first in signoff/los.toml
     changed nothing. A 1 ns largest step in thr was not taken, because it moved assert_err_pct
     by 0.29 points (to -0.15 %).
-71. **Sign-off runs of the current circuit.** The README's results are from the sign-off run of
-    commit 1ccb0ef. Its circuit is that of commit 60efa56, whose sign-off run gave the same
-    figures. Commit 2e204e8 put chgtol 1e-13 in the rig and 14afe07 took it out again (item 31).
+71. **Sign-off runs of the strip's circuit.** The README's results were from the sign-off run
+    of commit 1ccb0ef until the folded core (item 76). Its circuit is that of commit 60efa56,
+    whose sign-off run gave the same figures. Commit 2e204e8 put chgtol 1e-13 in the rig and 14afe07 took it out again (item 31).
     Commit 8b7dc24 gave the comparator bench's run A a 1 ns largest step (item 68). The sign-off
     run of commit 14afe07 gave the same figures in 1566 s, the comparator's hysteresis within
     0.002 mV, with SIGNOFF PASS for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml on
@@ -442,6 +442,22 @@ from bench-side mirror diodes), on the layout branch's commits named.
     +1.20 dB and headroom misses of 8.9, 20.6 and 47.6 mV at the first, third and last
     crossings, `make thr-check` on the same commit read +0.136 % and -0.046 %, and `make phases`
     on commit 220c2db ran all 20 runs.
+76. **The sign-off on the folded core runs just over 30 minutes.** Clean-clone .ci/run, 8 cores:
+    about 37 minutes on commit 5d51589, 1867 s on 3cd397e and 1896 s on d0483dc. The spec
+    rows' runs add up to about 13,000 s of CPU in both runs of the fold (thr's 28 runs
+    6,700 s, offset's 11 runs 1,700 s, top's 3 runs 1,500 to 1,600 s), so 8 cores need at
+    least 1,600 to 1,700 s for them, and a run that starts late sets the end. Taken, one
+    change at a time: flat at a 40 ps step in place of 20 ps at 500 MHz (commit bfd286e,
+    within 0.04 dB), rect.toml run beside los.toml (commit 3cd397e), and flat without its nine
+    short rectifier runs, whose means nothing read (commit 3234b93; the same drop_db, about a
+    third less CPU). Listing the project's flat and head rows first among its own rows did not
+    start them sooner (flat at ss_cold 1349 s into the run on 3cd397e, 1432 s on d0483dc),
+    because signoff starts every locked row's runs first, as item 70 found. A 50 ps step for
+    flat (1/40 of the period, as thr's; `signoff sim` at the three corners on commit 3cd397e
+    with the step changed) moved drop_db by -0.01 to -0.03 dB and was not taken. top's 0.25 ns step (item 31) costs about 900 s of CPU but starts first. Most of
+    every whole-circuit run is the calibration at a 0.5 ns largest step with no input (9.6 of
+    14.9 us in thr); ngspice 45 has one largest step for the whole transient, so that part
+    cannot run coarser in the same run. Listed in signoff/pending (ci_time).
 
 ## Wells in the netlist
 
