@@ -196,14 +196,16 @@ are listed in signoff/pending (mismatch_stops).
 | offset before trim (12 uA trim range) | -4.53 to +2.16 uA | -4.90 to +3.60 uA |
 
 `make phases` runs top, offset, cal and calsig, and thr at code 5, at tt with EN moved by four
-sub-cycle delays and CLK stopped after RDY. On commit 60efa56 (extracted core) all 20 runs ran
-to the end, thr taking 194 to 213 s each with five runs sharing the machine.
+sub-cycle delays and CLK stopped after RDY. On commit c32721c (the folded core, extracted) all
+20 runs ran to the end, thr taking 222 to 238 s each with three to five runs sharing the
+machine (top 411 to 472 s at its 0.25 ns step).
 
 `make thr-check` compares thr's ramp levels at code 5 and tt with a bisection by held
-amplitudes (thrhold). On commit 60efa56 (extracted core) it read assert 40.083 against
-40.080 uA (+0.008 %, limit 0.5 %) and deassert 57.153 against 57.120 uA (+0.058 %). One thr
-run took 223 s there with two runs sharing the machine (design review F11 asks for at most
-4 minutes).
+amplitudes (thrhold). On commit c32721c (the folded core, extracted) it read assert 40.119
+against 40.120 uA (-0.004 %, limit 0.5 %) and deassert 57.198 against 57.120 uA (+0.136 %). The
+thr run took 280 s there with four other runs sharing the machine, and 257 s of CPU in a
+`signoff sim` of thr at tt, code 5, beside three other runs (design review F11 asks for at most
+4 minutes; signoff/pending, thr_cpu).
 
 `make sens200k` runs thr at code 5 and tt from a 200 kohm source. Its result is in
 doc/design_review.rst (F3).
