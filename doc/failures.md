@@ -444,7 +444,7 @@ from bench-side mirror diodes), on the layout branch's commits named.
     on commit 220c2db ran all 20 runs.
 76. **The sign-off on the folded core runs just over 30 minutes.** Clean-clone .ci/run, 8 cores:
     about 37 minutes on commit 5d51589, 1867 s on 3cd397e and 1896 s on d0483dc. The spec
-    rows' runs add up to about 13,000 s of CPU in both runs of the fold (thr's 28 runs
+    rows' runs add up to about 13,000 s of CPU in both runs of the fold (thr's 25 runs
     6,700 s, offset's 11 runs 1,700 s, top's 3 runs 1,500 to 1,600 s), so 8 cores need at
     least 1,600 to 1,700 s for them, and a run that starts late sets the end. Taken, one
     change at a time: flat at a 40 ps step in place of 20 ps at 500 MHz (commit bfd286e,
