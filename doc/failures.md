@@ -453,12 +453,12 @@ from bench-side mirror diodes), on the layout branch's commits named.
     third less CPU). Listing the project's flat and head rows first among its own rows did not
     start them sooner (flat at ss_cold 1349 s into the run on 3cd397e, 1432 s on d0483dc),
     because signoff starts every locked row's runs first, as item 70 found, and the order was
-    taken out again. A 50 ps step for
-    flat (1/40 of the period, as thr's; `signoff sim` at the three corners on commit 3cd397e
-    with the step changed) moved drop_db by -0.01 to -0.03 dB and was not taken. top's 0.25 ns step (item 31) costs about 900 s of CPU but starts first. Most of
-    every whole-circuit run is the calibration at a 0.5 ns largest step with no input (9.6 of
-    14.9 us in thr); ngspice 45 has one largest step for the whole transient, so that part
-    cannot run coarser in the same run. Listed in signoff/pending (ci_time).
+    taken out again. A 50 ps step for flat (1/40 of the period, as thr's; `signoff sim` at the
+    three corners on commit 3cd397e with the step changed) moved drop_db by -0.01 to -0.03 dB
+    and was not taken. top's 0.25 ns step (item 31) costs about 900 s of CPU but starts first.
+    Most of every whole-circuit run is the calibration at a 0.5 ns largest step with no input
+    (9.6 of 14.9 us in thr); ngspice 45 has one largest step for the whole transient, so that
+    part cannot run coarser in the same run. Listed in signoff/pending (ci_time).
 
 ## Wells in the netlist
 
