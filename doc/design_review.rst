@@ -297,3 +297,25 @@ review of the third layout stage's plan (one reader):
      - Row ``rect_flatness`` and flat's rows with the wells in; tests/test_pex_reduce.py
        (capacitor value on a typed case, a missing well, an unlabelled well, a net with no
        level).
+   * - L2
+     - Five more leaf configurations run one after another would add 500 to 875 s to the
+       sign-off, past 30 minutes.
+     - serious
+     - Open: the other leaves are not drawn yet (issue 13). The plan is one kind-analog
+       configuration for all drawn leaves, a short row on each.
+     - None yet.
+   * - L3
+     - The macro's LVS as planned cannot pass: los_analog holds ideal capacitors and two kit
+       gates in no leaf, the flow's netlist has no supply ports, and listing los_macro in
+       los.toml would hide the leaves' extractions.
+     - serious
+     - Open: the macro is not assembled yet (issue 13). The plan is a hand-written
+       cells/los_macro.spice with no ideal elements, los_cal as CDL from write_cdl, and its
+       own configuration.
+     - None yet.
+   * - L5
+     - A 0.08 mm2 macro with a ring leaves about 40 % fill with los_cal at 25 % utilisation.
+     - minor
+     - Open: the macro is not assembled yet (issue 13). The plan targets 0.10 mm2, aiming at
+       0.08, with los_cal at a higher utilisation.
+     - None yet.
