@@ -159,7 +159,8 @@ foreach c 0 5 15
   alterparam b3=$s3
   reset
   save all @n.xsdp.nsg13_lv_pmos[vdss] @n.xsdn.nsg13_lv_nmos[vdss] @n.xsmp1.nsg13_lv_pmos[vdss] @n.xsmp2.nsg13_lv_pmos[vdss] @n.xsmn1.nsg13_lv_nmos[vdss] @n.xsmn2.nsg13_lv_nmos[vdss] @n.xsmtp1.nsg13_lv_pmos[vdss] @n.xsmtp2.nsg13_lv_pmos[vdss] @n.xsmtn1.nsg13_lv_nmos[vdss] @n.xsmtn2.nsg13_lv_nmos[vdss]
-  tran 0.1n 1.16u 0 0.1n
+  * 0.25 ns, 1/80 of the period: within 0.04 mV of a 0.1 ns step at the three corners
+  tran 0.25n 1.16u 0 0.25n
   linearize
   let h0 = v(xana.xrect.x) - v(xana.rp) - @n.xsdp.nsg13_lv_pmos[vdss]
   let h1 = v(xana.rn) - v(xana.xrect.x) - @n.xsdn.nsg13_lv_nmos[vdss]
@@ -171,7 +172,7 @@ foreach c 0 5 15
   let h7 = v(VDD) - v(xana.xrect.sp2) - @n.xsmtp2.nsg13_lv_pmos[vdss]
   let h8 = v(xana.xrect.sn1) - @n.xsmtn1.nsg13_lv_nmos[vdss]
   let h9 = v(xana.xrect.sn2) - @n.xsmtn2.nsg13_lv_nmos[vdss]
-  let i0 = length(time) - 1601
+  let i0 = length(time) - 641
   let i1 = length(time) - 1
   let hb = vector(10)
   let hp = vector(10)

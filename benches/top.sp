@@ -8,9 +8,10 @@
 .param fin=10e6
 * timeline (s): enable, burst on, burst off, end
 .param ten=0.3e-6 ton=10.8e-6 toff=14.8e-6 tend=17.8e-6
-* largest step: with 1 ns, ngspice 45 stopped the run at ss_cold at SIG's flip (doc/failures.md,
-* item 31); with 0.25 ns it runs at all three corners
-.param tmax=0.25n
+* largest step 0.5 ns, 1/200 of the burst's period: with 1 ns, ngspice 45 stopped the run at
+* ss_cold at SIG's flip (doc/failures.md, item 31); 0.5 ns runs at all three corners, within
+* 0.13 ns of 0.25 ns in each delay, at half its CPU (item 76)
+.param tmax=0.5n
 
 .param ipk={2*(20+4*code)*1e-6}
 .include include/rig.sp

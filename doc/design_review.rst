@@ -271,7 +271,7 @@ review of the third layout stage's plan (one reader):
        NaN (PSP as compiled has no limiting).
      - serious
      - None in the project can remove it. The settings under which the fewest runs stop and
-       none at a nominal corner are kept (``set xtrtol=7``, top at a 0.25 ns largest step
+       none at a nominal corner are kept (``set xtrtol=7``, top at a 0.5 ns largest step,
        since it stopped at ss_cold with 1 ns); the rows whose runs stop carry a pending reason
        that starts with 'tool:'; ``make tool-reruns`` reruns them with a 0.25 ns largest step
        (doc/failures.md, item 31). The sign-off runs of commits 3cd397e and d0483dc stopped one

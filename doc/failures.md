@@ -203,11 +203,12 @@ Each entry gives what failed, the run that showed it, the cause and the fix. Run
     Fix: none is possible in the project, because the machine's ngspice cannot be changed. The
     decks keep the settings under which the fewest runs stop and none at a nominal corner (the
     logic's output delay of 100 ps, 100 ps DAC bridge edges, xtrtol 7 of item 70, rshunt = 1e12,
-    1 fF of estimated wire on each inner net of los_comp, a 0.5 ns largest step in thr, and a
-    0.25 ns largest step in top). top had a 1 ns step until the sign-off runs of commits 5d51589
-    and bfd286e stopped it at ss_cold (11.03 us), a nominal corner; with 0.25 ns it ran at all
-    three corners on the core of commit 8c575b2 (`signoff sim`, tt, ss_cold and ff_hot) at about
-    2.4 times the CPU, which costs no time in the sign-off because top's runs start first.
+    1 fF of estimated wire on each inner net of los_comp, a 0.5 ns largest step in thr and in
+    top). top had a 1 ns step until the sign-off runs of commits 5d51589 and bfd286e stopped it
+    at ss_cold (11.03 us), a nominal corner; with 0.25 ns it ran at all three corners on the core
+    of commit 8c575b2 (`signoff sim`, tt, ss_cold and ff_hot) at about 2.4 times the CPU. That
+    CPU lengthened the sign-off, which is bound by its total CPU (item 76), and 0.5 ns also runs
+    at all three corners.
     `make tool-reruns` reruns the stopped thr runs outside CI with a 0.25 ns largest step, which
     resolves the flip. That step ran the three decks of the trace at 1.3 to 1.7 times the CPU,
     within 0.2 points of the restarting build's figures. The rows whose runs stop carry a
@@ -458,7 +459,27 @@ from bench-side mirror diodes), on the layout branch's commits named.
     and was not taken. top's 0.25 ns step (item 31) costs about 900 s of CPU but starts first.
     Most of every whole-circuit run is the calibration at a 0.5 ns largest step with no input
     (9.6 of 14.9 us in thr); ngspice 45 has one largest step for the whole transient, so that
-    part cannot run coarser in the same run. Listed in signoff/pending (ci_time).
+    part cannot run coarser in the same run.
+
+    A fourth attempt, from the schedule of a whole `make signoff` of commit ad00953 (1975 s, nothing
+    else on the machine; each run's start and end read from its folder): the sign-off is bound by
+    its total CPU, about 15,000 s with 8 to 10 runs sharing the cores, and its last 300 s are flat
+    at ss_cold and ff_hot, started 1583 s in. rect.toml's runs used Sparse 1.3 (241 s for its rect
+    run; KLU 12 s, drop_db the same to six digits), head a 0.1 ns step (0.25 ns: within 0.04 mV at
+    the three corners, 104 to 109 s in place of 167 to 250 s), top 0.25 ns (0.5 ns: runs at all
+    three corners, each delay within 0.13 ns, 274 to 303 s in place of 571 to 588 s). All three were
+    taken, and the same `make signoff` took 1724 s with the same figures to the README's digits and
+    the same one stopped run. flat keeps every node of its 40,000-point 500 MHz run in memory:
+    saving the filter's outputs alone gave the same drop_db (flat at tt: 289 s, against 316 to 323 s
+    before with six other runs on the machine). flatness_corners now comes first among the project's
+    rows, whose runs signoff starts after all the locked rows' runs, in the order of the rows. Not
+    taken: flat from three window means extrapolated as one exponential (at ff_hot the filter's mean
+    still drifts after 1 us: -0.58 to -0.74 dB from windows before 1.2 us against -0.89 dB at 1.6
+    us), and a step limit for thr's burst only, from an XSPICE square wave's temporary breakpoints
+    (after each one ngspice restarts at a tenth of the step; with a 2 ns step elsewhere the run took
+    225 s against 241 s with 0.5 ns throughout, and read +1.40 % against +0.30 % at tt code 5).
+    Splitting thr into a calibration run and a burst run in one ngspice fails: d_cosim's Icarus
+    cannot run again after `reset` ('This VVP simulation has already run and can not be reused').
 
 ## Wells in the netlist
 
