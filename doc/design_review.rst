@@ -95,8 +95,9 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - Decks <= 25 us simulated; thr reads each ramp's lag from the loaded filter in the same
        run and corrects for it. The whole-circuit decks keep ngspice's trtol of 7, which
        XSPICE would lower to 1 (doc/failures.md, item 70).
-     - .ci/run prints the whole run's time; ``make thr-check`` compares thr with held
-       amplitudes; one thr run alone takes 165 s at tt (doc/failures.md, item 42).
+     - .ci/run prints the whole run's time (1602 s on commit a31f0dc); ``make thr-check``
+       compares thr with held amplitudes; the README lists each bench's time at tt (thr at
+       code 5: 240 s; signoff/pending, thr_cpu).
    * - R1
      - CAL disconnected the diodes, so their quiescent-current error was never nulled (a
        15 mV mismatch moves Iq 24 %: 2.6 uA of offset).
@@ -274,8 +275,8 @@ review of the third layout stage's plan (one reader):
        none at a nominal corner are kept (``set xtrtol=7``, top at a 0.5 ns largest step,
        since it stopped at ss_cold with 1 ns); the rows whose runs stop carry a pending reason
        that starts with 'tool:'; ``make tool-reruns`` reruns them with a 0.25 ns largest step
-       (doc/failures.md, item 31). The sign-off runs of commits 3cd397e and d0483dc stopped one
-       run, thr at tt code 15 sample 2.
+       (doc/failures.md, item 31). The sign-off runs of commits 3cd397e, d0483dc and a31f0dc
+       stopped one run, thr at tt code 15 sample 2.
      - The sign-off's count of the runs that stop; ``make tool-reruns``, its figures in the
        README.
    * - L1

@@ -37,9 +37,11 @@ doc/blocks.md the reference manual of the blocks and doc/model.md that of the re
 
 ## Results
 
-The figures below are from the sign-off run of commit d0483dc (.ci/run on a clean clone with
-an empty HOME, 1896 s on 8 cores), the folded core with its wells and doubled rails. The run of
-commit 3cd397e (1867 s) gave the same figures. It gave SIGNOFF PASS for signoff/rect.toml and
+The figures below are from the sign-off run of commit a31f0dc (.ci/run on a clean clone with
+an empty HOME, 1602 s on 8 cores), the folded core with its wells and doubled rails. The runs of
+commits 3cd397e (1867 s) and d0483dc (1896 s) gave the same figures to these digits but for the
+supply current with EN low at tt (0.75 uA), before top's and head's steps were changed
+(doc/failures.md, item 76). It gave SIGNOFF PASS for signoff/rect.toml and
 SIGNOFF OPEN for signoff/los.toml: the one row not met, threshold_40_80_mismatch, is not judged
 because ngspice stopped one of its 16 runs (Known bench problem, below); it is listed in
 signoff/pending with a 'tool:' reason. The core los_rect is drawn and signed off alone in
@@ -57,7 +59,7 @@ model.
 | whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top (extracted) |
 | LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.189 / 0.148 us | 0.230 / 0.172 us | 0.178 / 0.124 us | top (extracted) |
 | supply current after calibration (1 mA at tt) | 0.385 mA | 0.339 mA | 0.441 mA | top (extracted) |
-| supply current with EN low (project 10 uA) | 0.75 uA | 0.35 uA | 5.09 uA | top (extracted) |
+| supply current with EN low (project 10 uA) | 0.74 uA | 0.35 uA | 5.09 uA | top (extracted) |
 | calibration cycles (200) | 186 | 186 | 186 | cal (extracted) |
 | calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal (extracted) |
 | offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.10 to +0.24 uA | +0.011 uA | -0.0009 uA | offset (extracted) |
@@ -84,7 +86,7 @@ defect of ngspice 45 with OSDI devices (the kit's PSP MOS), which starts each sm
 step from the NaN of a failed Newton attempt at SIG's flip instead of from the last accepted
 solution, so every retry fails (doc/failures.md, item 31). Every change of the netlist or of a
 deck's step moves which runs stop. The decks keep the settings under which the fewest runs stop
-and none at a nominal corner (top takes a 0.5 ns largest step: with 1 ns it stopped at ss_cold). In the sign-off run of commit 3cd397e one run stopped: thr at tt, code 15, mismatch
+and none at a nominal corner (top takes a 0.5 ns largest step: with 1 ns it stopped at ss_cold). In the sign-off runs of commits 3cd397e, d0483dc and a31f0dc one run stopped: thr at tt, code 15, mismatch
 sample 2. Outside CI, `make tool-reruns` reruns it with a 0.25 ns largest step, and its figures
 stand in for its own (signoff/pending, the 'tool:' row):
 
@@ -202,9 +204,16 @@ machine (top 411 to 472 s at its 0.25 ns step).
 `make thr-check` compares thr's ramp levels at code 5 and tt with a bisection by held
 amplitudes (thrhold). On commit c32721c (the folded core, extracted) it read assert 40.119
 against 40.120 uA (-0.004 %, limit 0.5 %) and deassert 57.198 against 57.120 uA (+0.136 %). The
-thr run took 280 s there with four other runs sharing the machine, and 257 s of CPU in a
-`signoff sim` of thr at tt, code 5, beside three other runs (design review F11 asks for at most
-4 minutes; signoff/pending, thr_cpu).
+thr run took 280 s there with four other runs sharing the machine.
+
+Each bench's time at tt in the sign-off run of commit a31f0dc, with up to eight runs sharing
+the 8 cores (from each run folder's first and last write; design review F11 asks for at most
+4 minutes of CPU for thr, signoff/pending, thr_cpu):
+
+| bench | thr code 0 / 5 / 15 | top | offset | cal | calsig | steady | flat | head | model | flow | stab, dac, comp, logic |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| runs in the sign-off | 25 | 3 | 11 | 3 | 1 | 1 | 3 | 3 | 3 | 1 | 3, 3, 3, 1 |
+| time at tt | 226 / 241 / 247 s | 264 s | 128 s | 177 s | 199 s | 95 s | 374 s | 103 s | 309 s | 112 s | 14, 19, 6, 4 s |
 
 `make sens200k` runs thr at code 5 and tt from a 200 kohm source. Its result is in
 doc/design_review.rst (F3).

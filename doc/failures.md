@@ -443,7 +443,7 @@ from bench-side mirror diodes), on the layout branch's commits named.
     +1.20 dB and headroom misses of 8.9, 20.6 and 47.6 mV at the first, third and last
     crossings, `make thr-check` on the same commit read +0.136 % and -0.046 %, and `make phases`
     on commit 220c2db ran all 20 runs.
-76. **The sign-off on the folded core runs just over 30 minutes.** Clean-clone .ci/run, 8 cores:
+76. **The sign-off on the folded core ran just over 30 minutes.** Clean-clone .ci/run, 8 cores:
     about 37 minutes on commit 5d51589, 1867 s on 3cd397e and 1896 s on d0483dc. The spec
     rows' runs add up to about 13,000 s of CPU in both runs of the fold (thr's 25 runs
     6,700 s, offset's 11 runs 1,700 s, top's 3 runs 1,500 to 1,600 s), so 8 cores need at
@@ -480,6 +480,9 @@ from bench-side mirror diodes), on the layout branch's commits named.
     225 s against 241 s with 0.5 ns throughout, and read +1.40 % against +0.30 % at tt code 5).
     Splitting thr into a calibration run and a burst run in one ngspice fails: d_cosim's Icarus
     cannot run again after `reset` ('This VVP simulation has already run and can not be reused').
+    The clean-clone .ci/run of commit a31f0dc took 1602 s, with flat at ss_cold started 1217 s into
+    the sign-off (1370 s in the `make signoff` before the rows' new order), and the same one stopped
+    run; ci_time left signoff/pending.
 
 ## Wells in the netlist
 
