@@ -51,7 +51,7 @@ xana VDD 0 IIN IREF EN CAL THR_EN HYST_EN THR0 THR1 THR2 THR3
 csig SIG 0 5f
 
 .control
-* only the filter's outputs are read: 40,000 points of every node slowed the 500 MHz run
+* only the filter's outputs are read, so only they are kept (40,000 points in the 500 MHz run)
 save v(xana.outp) v(xana.outn)
 * measures land in each analysis' own plot, so results travel as strings between runs
 * -- averaged filter output: zero input, 10 MHz and 500 MHz at 40 uA peak

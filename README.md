@@ -86,9 +86,10 @@ defect of ngspice 45 with OSDI devices (the kit's PSP MOS), which starts each sm
 step from the NaN of a failed Newton attempt at SIG's flip instead of from the last accepted
 solution, so every retry fails (doc/failures.md, item 31). Every change of the netlist or of a
 deck's step moves which runs stop. The decks keep the settings under which the fewest runs stop
-and none at a nominal corner (top takes a 0.5 ns largest step: with 1 ns it stopped at ss_cold). In the sign-off runs of commits 3cd397e, d0483dc and a31f0dc one run stopped: thr at tt, code 15, mismatch
-sample 2. Outside CI, `make tool-reruns` reruns it with a 0.25 ns largest step, and its figures
-stand in for its own (signoff/pending, the 'tool:' row):
+and none at a nominal corner (top takes a 0.5 ns largest step: with 1 ns it stopped at ss_cold).
+In the sign-off runs of commits 3cd397e, d0483dc and a31f0dc one run stopped: thr at tt, code
+15, mismatch sample 2. Outside CI, `make tool-reruns` reruns it with a 0.25 ns largest step, and
+its figures stand in for its own (signoff/pending, the 'tool:' row):
 
 | `make tool-reruns`, thr at tt, code 15, the netlist of commit 3cd397e | assert error (10 %) | hysteresis (2 to 4 dB) |
 |---|---|---|
