@@ -41,7 +41,7 @@ is higher while LOS is asserted than while the signal is present.
 | VDD, VSS | supply | 1.08 to 1.32 V | |
 | IIN | input, current | signal current | from a Norton source of at least 1 Mohm and 20 fF, no DC; 20 fF of route |
 | IREF | input, current | bias reference, 10 uA | from at least 20 Mohm and 50 fF; the pin sits at 0.44 to 0.75 V |
-| EN | input | enable; low resets the logic and turns the bias off | CMOS level |
+| EN | input | enable; low resets the logic and turns the bias off | CMOS level; low while VDD ramps up and until it is within 1.08 to 1.32 V; the logic has no power-on reset, so only a rising EN starts a calibration |
 | CLK | input | 20 MHz calibration clock; may stop after RDY | CMOS level |
 | THR[3:0] | input | threshold code; the assert level is 20 + 4 x code uA peak | static in operation |
 | LOS | output | 1 = loss of signal; 1 from EN low until RDY | up to one kit gate and 20 fF |
@@ -117,15 +117,11 @@ Code 5 at the tt process and 1.2 V (make records-temp, commit e270e59, extracted
 
 The rectified mean at 500 MHz against 10 MHz (40 uA peak, code 5, both DACs connected) is
 +0.49 dB at tt, -0.56 dB at ss_cold and -0.89 dB at ff_hot on the whole circuit (flat,
-the folded core extracted with its wells, sign-off run of commit d0483dc; limit 1.5 dB). The comparator
-trips at a fixed rectified mean, so a mean ratio r moves the assert threshold in peak current
-by 1/r - 1:
-
-| corner | 500 MHz against 10 MHz | assert threshold at 500 MHz against 10 MHz |
-|---|---|---|
-| tt | +0.49 dB | -5.5 % |
-| ss_cold | -0.56 dB | +6.6 % |
-| ff_hot | -0.89 dB | +10.8 % |
+the folded core extracted with its wells, sign-off run of commit d0483dc; limit 1.5 dB). The
+rectified mean is not proportional to the peak, because of the class-AB deficit and the
+threshold DAC's map, so the mean's ratio is not the shift of the assert threshold. On
+transistors the assert level at 500 MHz lies above the 10 % limit at ff_hot and at 1.08 V,
+100 C with slow and with fast devices.
 
 Code 5, assert error (model: model/sweep.py, the recipe of make records-freq-model, on the
 parameters of the model bench's run of commit 5f28580; transistors: make records-freq-spot,
