@@ -96,15 +96,15 @@ tool-reruns: all layout pex
 	  --out $(BUILD)/tool_reruns/thr
 
 # head and thr at code 5, ff_hot, with los_rect's supplies through the feed and rail resistances
-# worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 1.3 ohm
-# and VSS 1.0 ohm carry its 0.22 mA with the bounds' 0.28 and 0.22 mV at 103 mohm/sq. A recorded
+# worked out in doc/blocks.md (los_rect, Supplies), lumped in series with its pins: VDD 1.4 ohm
+# and VSS 1.2 ohm carry its 0.29 mA with the bounds' 0.40 and 0.36 mV at 103 mohm/sq. A recorded
 # run, not a gate.
 RAIL_NETLIST := $(BUILD)/pex/los_rect_rails.spice
 .PHONY: rail-run
 rail-run: all layout pex
 	awk '/^\.ends/ { body = 0 } body { for (i = 1; i <= NF; i++) { if ($$i == "VDD") $$i = "vddrail"; \
 	  if ($$i == "VSS") $$i = "vssrail" } } { print } /^\.subckt los_rect / { body = 1; \
-	  print "Rrailvdd VDD vddrail 1.3"; print "Rrailvss VSS vssrail 1.0" }' \
+	  print "Rrailvdd VDD vddrail 1.4"; print "Rrailvss VSS vssrail 1.2" }' \
 	  $(BUILD)/pex/los_rect.spice > $(RAIL_NETLIST)
 	signoff sim signoff/los.toml head --corner ff_hot --samples 0 -D pex=$(RAIL_NETLIST) -j 1 \
 	  --out $(BUILD)/rail_run/head
@@ -121,7 +121,9 @@ sens200k: all layout pex
 
 # records outside CI (results in the README with their run)
 # Each block's shortest bench, and thr at code 5, at the crossings of the specification's ranges
-# (corners in benches/records.toml).
+# (corners in benches/records.toml); thr's band runs (10 and 500 MHz) at codes 5 and 15 at the hot
+# low-supply crossings, at code 5 and 500 MHz at the others, and at code 15 at the three corners,
+# which CI leaves to this target.
 CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 .PHONY: crossings mismatch-corners
 crossings: all layout pex | $(BUILD)
@@ -129,6 +131,12 @@ crossings: all layout pex | $(BUILD)
 	  --out $(BUILD)/crossings/blocks > $(BUILD)/crossings.log 2>&1; st=$$?; \
 	signoff sim benches/records.toml thr --corner $(CROSSINGS) --samples 0 --at code=5 -j 5 \
 	  --out $(BUILD)/crossings/thr >> $(BUILD)/crossings.log 2>&1 || st=1; \
+	signoff sim benches/records.toml thr --corner ss_hot_low,ff_hot_low --samples 0 --at code=5,15 \
+	  --at fin=10e6,500e6 -j 8 --out $(BUILD)/crossings/band_hot_low >> $(BUILD)/crossings.log 2>&1 || st=1; \
+	signoff sim benches/records.toml thr --corner ff_cold_low,ss_cold_bcs,ff_hot_wcs --samples 0 --at code=5 \
+	  --at fin=500e6 -j 3 --out $(BUILD)/crossings/band_others >> $(BUILD)/crossings.log 2>&1 || st=1; \
+	signoff sim signoff/los.toml thr --corner tt,ss_cold,ff_hot --samples 0 --at code=15 --at fin=10e6,500e6 \
+	  -j 6 --out $(BUILD)/crossings/band_code15 >> $(BUILD)/crossings.log 2>&1 || st=1; \
 	cat $(BUILD)/crossings.log; exit $$st
 
 # thr at codes 5 and 15 and offset, 8 fixed-seed mismatch samples at ss_cold and ff_hot.
@@ -164,7 +172,7 @@ COLLECT := python3 benches/post/records.py
 STAMP := git rev-parse --short HEAD | tr -d '\n'; test -z "$$(git status --porcelain --untracked-files=no)" || printf '+changes'
 CODES := 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 TEMPS := -20,27,60,100
-SPOT_FREQS := 10e6,20e6,100e6
+SPOT_FREQS := 10e6,20e6,100e6,200e6,500e6
 .PHONY: records records-codes records-temp records-cal records-freq-spot records-freq-model plots
 records: records-codes records-temp records-cal records-freq-spot records-freq-model
 
@@ -194,9 +202,10 @@ records-cal: all layout pex | $(BUILD)
 	$(COLLECT) offset $(RECORD_RUNS)/offset $(RECORDS)/offset.csv --stamp "$$stamp" \
 	  --target records-cal --expect sample=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15,16
 
+# band=0: the full envelope above 50 MHz too, so every run prints its deassert level
 records-freq-spot: all layout pex | $(BUILD)
 	mkdir -p $(RECORD_RUNS); stamp=$$($(STAMP)); \
-	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at fin=$(SPOT_FREQS) -j 4 \
+	signoff sim signoff/los.toml thr --corner tt --samples 0 --at code=5 --at fin=$(SPOT_FREQS) --at band=0 -j 5 \
 	  --out $(RECORD_RUNS)/freq_spot > $(RECORD_RUNS)/freq_spot.log 2>&1; cat $(RECORD_RUNS)/freq_spot.log; \
 	$(COLLECT) freq $(RECORD_RUNS)/freq_spot $(RECORDS)/freq_spot.csv --stamp "$$stamp" \
 	  --target records-freq-spot --expect fin_hz=$(SPOT_FREQS)

@@ -6,12 +6,12 @@ xmein enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u
 xmeip enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * input steering
-* its capacitance costs more at 500 MHz than its resistance, so it is sized for about 1.6 kohm
-* at ss_cold (X near 0.53 V, 5.7 kohm at rest) and no wider
-xmsn1 IIN calb X VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     $ L = 0.5 um: the lowest Vth, carries the switch at ss_cold
-xmsp1 IIN CAL X IIN sg13_lv_pmos w=12u l=0.13u ng=3 ad=4.08p as=4.08p pd=24.68u ps=24.68u     $ well on IIN: no body effect; carries it at ff_hot
-xmsn2 IIN CAL XD VSS sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmsp2 IIN calb XD VDD sg13_lv_pmos w=8u l=0.13u ng=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+* The gate's resistance against the 40 fF at IIN costs the 500 MHz mean at 1.08 V, where X sits
+* near 0.5 V and both devices are close to threshold; its capacitance costs it at every corner.
+xmsn1 IIN calb X VSS sg13_lv_nmos w=6u l=0.25u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u     $ L = 0.25 um: the resistance of 0.5 um at 1.08 V for half the gate area
+xmsp1 IIN CAL X IIN sg13_lv_pmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ well on IIN: no body effect; carries it at the high supply
+xmsn2 IIN CAL XD VSS sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     $ dummy side: on only in CAL, least junction on IIN
+xmsp2 IIN calb XD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * the two MOS diodes
 * Dp stays at 0.13 um: the booster drives its gate against X, so its gate capacitance loads X
@@ -48,9 +48,12 @@ xrgn VGNR VGN VSS rhigh w=0.5u l=154u b=0
 * high-frequency booster
 * the replica biases xba's gate through xrb, not a resistor from AO: a feedback resistor would
 * look A times smaller at AI and move the coupling's corner up toward 10 MHz
-xba AO AI VSS VSS sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=32.68u ps=32.68u     $ wide for gm/I at 80 uA
-xbl AO PB VDD VDD sg13_lv_pmos w=80u l=1u ng=80 ad=27.2p as=27.2p pd=160.68u ps=160.68u     $ 80 uA: flat 500 MHz at the hot corners with the wells; 1 um fingers keep AO light
-xbar AIR AIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ xba x 1/16: the density of xba
+xba AO AI VSS VSS sg13_lv_nmos w=20u l=0.13u ng=10 ad=6.8p as=6.8p pd=40.68u ps=40.68u     $ wide for gm/I at 140 uA
+* xbl's gate takes AO's mean through xrf, so the load carries the mean current that xba draws
+* with the signal on AI, and AO's mean stays at VDD less xbl's Vsg, clear of xba's triode
+xbl AO AOG VDD VDD sg13_lv_pmos w=96u l=1u ng=48 ad=32.64p as=32.64p pd=192.68u ps=192.68u     $ its Vsg at 140 uA puts AO mid-supply; its gates hold AOG
+xrf AO AOG VSS rhigh w=0.5u l=308u b=0     $ 1 Mohm against about 1 pF of xbl's gate: below 0.2 MHz
+xbar AIR AIR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     $ xba x 1/20: the density of xba
 xblr AIR PB VDD VDD sg13_lv_pmos w=5u l=1u ng=5 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 xrb AIR AI VSS rhigh w=0.5u l=924u b=0     $ 3 Mohm: corner near 0.18 MHz
 xcc1 AI X cap_cmim w=14u l=14u     $ 290 fF: keeps AI's swing against its drawn route and xba's gate

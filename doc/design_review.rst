@@ -136,8 +136,9 @@ The six cases of the review of the first cut (one reader, with the landed netlis
    * - C1
      - ss_cold, 500 MHz: the self-biased booster and a 2.7 kohm CAL switch gave -8.7 dB.
      - serious
-     - The booster is an NMOS common-source stage on a PB current-source load; the CAL gate's
-       NMOS is 4/0.5 um and its PMOS has its well on IIN (1.6 kohm at ss_cold).
+     - The booster is an NMOS common-source stage whose current a PB-fed replica sets (its
+       load follows its output's mean); the CAL gate is 6/0.25 and 16/0.13 um, its PMOS well
+       on IIN (1.1 kohm at ss_cold).
      - Locked rows ``flatness_500``, ``stability_phase_margin`` and
        ``stability_gain_margin`` (bench stab); project row ``flatness_corners`` (ss_cold and
        ff_hot); ``make crossings``.
@@ -256,7 +257,7 @@ review of the third layout stage's plan (one reader):
      - The folded core (commits e06308d, 8c575b2): a pair of 2 um Metal4 rails along every
        band edge, each doubled by Metal3, every supply pin straight out to its rail, two 5 um
        Metal5 feeds at each end labelled at both edges, worked out in doc/blocks.md (los_rect,
-       Supplies): at most 0.24 mV from the labels to the worst copy at tt.
+       Supplies): at most 0.13 mV from the labels to the worst copy at tt.
      - The drop table in doc/blocks.md; row ``headroom`` on the folded core; ``make rail-run``
        (head and thr at ff_hot with the bounds in series with the block's pins).
    * - W3
@@ -284,9 +285,9 @@ review of the third layout stage's plan (one reader):
        between a mirror's diode and its copies moves every threshold code by 16 %.
      - serious
      - Copies on rails fed at both ends (commit 8c575b2): Metal3 under every Metal4 rail, 5 um
-       Metal5 feeds labelled at the top and bottom edges. The worst copy, xbl, sits at most
-       0.24 mV from the labels at 88 mohm/sq and 0.28 mV at 103, inside the 0.3 mV budget
-       (doc/blocks.md, los_rect, Supplies; doc/failures.md, item 74).
+       Metal5 feeds labelled at the top and bottom edges. The worst copy, the PMOS tails,
+       sits 0.13 mV from the labels at tt and 88 mohm/sq (0.15 mV at 103), inside the 0.3 mV
+       budget (doc/blocks.md, los_rect, Supplies; doc/failures.md, item 74).
      - The drop table in doc/blocks.md; ``make rail-run`` (W2).
    * - L4
      - The kit's well diode cannot go into a netlist that signoff simulates (only added R and

@@ -111,7 +111,7 @@ MOS = {
     "xmpb": "VGPB VGPB U U",
     "xmib": "VGPB NB VSS VSS",
     "xba": "AO AI VSS VSS",
-    "xbl": "AO PB VDD VDD",
+    "xbl": "AO AOG VDD VDD",
     "xbar": "AIR AIR VSS VSS",
     "xblr": "AIR PB VDD VDD",
     "xmiqp": "RPR PB VDD VDD",
@@ -146,6 +146,7 @@ RES = {
     "xrgn": "VGNR VGN",
     "xrb": "AIR AI",
     "xrbo": "AO AOC",
+    "xrf": "AO AOG",
     "xr1": "RP VSS",
     "xr1r": "RPR VSS",
     "xr2": "VDD RN",
@@ -541,7 +542,7 @@ WELL_BOXES = {}
 
 # segments of the long resistors, so that each fits the band it stands in
 SEGMENTS = {
-    "xrdrop": 6, "xrgp": 6, "xrgn": 6, "xrb": 32, "xrbo": 1,
+    "xrdrop": 6, "xrgp": 6, "xrgn": 6, "xrb": 26, "xrbo": 1, "xrf": 10,
     "xr1": 2, "xr1r": 2, "xr2": 2, "xr2r": 2,
     "xrcn1": 14, "xrcn2": 5, "xrcp1": 14, "xrcp2": 6,
     "xrlsp1": 14, "xrlsp2": 14, "xrlsn1": 14, "xrlsn2": 14,
@@ -575,8 +576,9 @@ R2_FIELD = ["VSS", ("xr2", 0), ("xr2r", 0), ("xr2r", 1), ("xr2", 1), "VSS"]
 # band-high resistor field (with MIMs above it) or MIM, or a lower and an upper row of groups; the
 # upper row is mirrored so that both rows face the band's channel. The input, the diodes and the
 # booster loop take the bottom band in loop order, so that no trunk runs across their channel.
-# xbl stands in one column of four rows above xba, so that X's return to xcc1 stays short, and
-# xrb follows xcc1 with its AI end first, so that AI shares no stretch of the channel with AO.
+# xbl stands in one column of three rows above xba, with xrf beside it, so that X's return to
+# xcc1 stays short, and xrb follows xcc1 with its AI end first, so that AI shares no stretch of
+# the channel with AO.
 BANDS = [
     [
         ("res", R1_FIELD),
@@ -588,10 +590,11 @@ BANDS = [
                  ("xrgp", 2), ("xrgp", 1), ("xrgn", 1), ("xrgn", 0), ("xrgp", 0)]),
         ("cap", "xcc3"),
         ("res", series("xrbo")),
-        ("rows", [("mos", [["xblr"]]), ("mos", [["xbar", "xba"]])], [("mos", [["xbl"], ["xbl"], ["xbl"], ["xbl"]])]),
+        ("res", series("xrf")),
+        ("rows", [("mos", [["xblr"]]), ("mos", [["xbar", "xba"]])], [("mos", [["xbl"], ["xbl"], ["xbl"]])]),
         ("cap", "xcc1"),
         ("res", list(reversed(series("xrb")))),
-        ("rows", [("mos", [["xmeip", "xmsen", "xmsep"]]), ("mos", [["xmein"]])], []),
+        ("rows", [("mos", [["xmeip", "xmsen", "xmsep"]])], [("mos", [["xmein"]])]),
     ],
     [
         ("rows", [("mos", matched("xmtp1", "xmtp2", P_DUMMY, 2, 4))],
@@ -621,7 +624,7 @@ BANDS = [
 
 # units each split device is drawn in
 UNITS = {
-    "xmtp1": 4, "xmtp2": 4, "xmtn1": 4, "xmtn2": 4, "xbl": 4,
+    "xmtp1": 4, "xmtp2": 4, "xmtn1": 4, "xmtn2": 4, "xbl": 3,
     "xmp1": 2, "xmp2": 2, "xmn1": 2, "xmn2": 2,
     "xmlsp1": 2, "xmlsp2": 2, "xmlsn1": 2, "xmlsn2": 2,
     "xmrtp": 2, "xmrm": 2, "xmrtn": 2,

@@ -96,7 +96,8 @@ while c < 8
   let c = c + 1
 end
 
-* 40 uA from the start at 10, 200 and 500 MHz
+* 40 uA from the start at 10, 200 and 500 MHz, each read 0.4 to 0.6 us in, once the booster's
+* bias has settled; steps of 1/50 of the period at 200 and 500 MHz
 alterparam afix = 40
 alterparam tst = 1
 alterparam fin = 10e6
@@ -106,14 +107,14 @@ let vr = v(xana.rp) - v(xana.rn)
 meas tran vr_f10 avg vr from=400n to=600n
 alterparam fin = 200e6
 reset
-tran 25p 60n 0 25p
+tran 100p 600n 0 100p
 let vr = v(xana.rp) - v(xana.rn)
-meas tran vr_f200 avg vr from=40n to=60n
+meas tran vr_f200 avg vr from=400n to=600n
 alterparam fin = 500e6
 reset
-tran 20p 60n 0 20p
+tran 40p 600n 0 40p
 let vr = v(xana.rp) - v(xana.rn)
-meas tran vr_f500 avg vr from=40n to=60n
+meas tran vr_f500 avg vr from=400n to=600n
 alterparam afix = 0
 alterparam fin = 50e6
 reset

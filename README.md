@@ -24,7 +24,7 @@ doc/blocks.md the reference manual of the blocks and doc/model.md that of the re
 ```
  IIN ─┬─TG─ X ─┬─ Dp (PMOS) ──► RP ─R1─► VSS          positive half-wave
       │        └─ Dn (NMOS) ◄── RN ◄─R2─ VDD          negative half-wave
-      │        booster: NMOS common source on a PB load, AC-coupled from X to both diode gates
+      │        booster: NMOS common source, self-biased load, AC-coupled from X to both diode gates
       └─TG─ XD  dummy rectifier (CAL = 1: the input is steered here; Dp, Dn stay at rest)
  RP  vs RPR (R1' + threshold, trim, replica Iq) ─► PMOS pair ┐ shared drains
  RNR vs RN  (R2' + threshold, replica Iq)       ─► NMOS pair ┘ OUTP / OUTN

@@ -44,11 +44,17 @@ the signal's, so R, the pairs' gain and the comparator's gain cancel to first or
 IIN reaches X through a transmission gate while CAL is low. With CAL high a second gate steers
 the current into the dummy rectifier XD, whose diodes take the same gate levels as Dp and Dn and
 dump into the rails, so the pin keeps its load and level while Dp and Dn stay at rest on R1 and
-R2. The calibration then nulls their quiescent-current error too. The NMOS of the gate is
-4/0.5 um, where the kit's NMOS threshold is lowest, so it conducts at ss_cold, where X sits
-near 0.53 V. The PMOS has its well on IIN, so it has no body effect, and it conducts at the
-high-supply corners. The gate is about 1.6 kohm at ss_cold against 5.7 kohm at X, and no wider,
-because its capacitance at IIN and X costs more at 500 MHz than its resistance.
+R2. The calibration then nulls their quiescent-current error too.
+
+At 1.08 V, X sits near 0.5 V, so both devices of the gate run close to their thresholds and the
+NMOS carries 0.5 V of body bias. The gate's resistance against the 40 fF of source and route at
+IIN then costs the 500 MHz mean at the low supply, while its capacitance costs it at every
+corner. The NMOS is 6/0.25 um: at 1.08 V a 0.25 um device conducts as well as a 0.5 um one of
+the same width, with half the gate area. The PMOS (16/0.13 um) has its well on IIN, so it has
+no body effect, and it carries the gate at the high supply. The gate is 1.13 kohm at ss_cold,
+0.67 kohm at ss, 1.08 V, 100 C, 0.31 kohm at tt and 0.16 kohm at ff_hot, at the rest level of
+X (an .op of the two devices). The dummy's gate carries the input only in CAL, so it is the
+least that does (2 and 4 um), which keeps its junctions off IIN.
 
 ### Diodes and replica
 
@@ -69,17 +75,24 @@ los_tdac).
 
 ### Booster
 
-An NMOS common-source stage with a 60 uA PB current-source load senses X through 290 fF and
-drives both diode gates in antiphase through 380 fF, so the diodes, not the input node, carry
-the crossing at 500 MHz. A 1/12 replica biases its gate through 3 Mohm, and both diode gates
+An NMOS common-source stage (xba, 20/0.13 um) senses X through 290 fF and drives both diode
+gates in antiphase through 380 fF, so the diodes, not the input node, carry the crossing at
+500 MHz. A 1/20 replica fed 5 uA from PB biases its gate through 3 Mohm, and both diode gates
 take their DC through 0.5 Mohm from the replica levels. The two high-pass corners (0.18 and
 0.8 MHz) lie 4.6 times apart, which keeps the phase margin at the loop's low-frequency
-unity-gain crossing. The current and the coupling caps are sized for the drawn core: each node
-of the loop carries 10 to 24 fF of route, which divides the coupled swing and slows the stage,
-and with 40 uA, 150 fF and 216 fF the extracted core's 500 MHz mean fell 2.1 dB at ff_hot
-(doc/failures.md, item 53). The stage
-takes its current from PB only, so it is off with EN low. The stab bench breaks the loop across
-xrbo, a 200 ohm rppd between the stage's output (AO) and the coupling caps (AOC).
+unity-gain crossing. The coupling caps are sized for the drawn core: each node of the loop
+carries 10 to 24 fF of route, which divides the coupled swing and slows the stage.
+
+The load xbl (96/1 um) takes its gate from AO through 1 Mohm (xrf) against about 1 pF of its
+own gate, so it is a current source above 0.2 MHz and carries, at DC, whatever mean current
+xba draws. A signal on AI raises that mean current with the square of its swing, and the
+self-biased load absorbs it with a few mV more Vsg, so AO's mean stays at VDD less xbl's Vsg
+(0.51 to 0.85 V over the corners and crossings) with a signal as at rest, clear of xba's triode
+on the low swing. The replica sets only the current: xba's drain sits above the replica's, so
+the stage draws 140 uA at tt (114 to 175 uA over the corners and crossings, an .op of the
+schematic). The stage takes its current from PB only, so it is off with EN low. The stab bench
+breaks the booster loop across xrbo, a 200 ohm rppd between the stage's output (AO) and the
+coupling caps (AOC), and the load's own loop across xrf.
 
 ### Level shifts and pairs
 
@@ -109,7 +122,7 @@ straps from every pin and Metal5 trunks for the nets that cross bands:
 
 | band | contents |
 |---|---|
-| 0 (bottom) | R1/R1', the input (CAL switches, Dp, Dn, their replicas, the dummy rectifier) and the booster loop in loop order: xcc2, xrgp/xrgn, xcc3, xrbo, the booster column (xba under xbl in four facing rows), xcc1, xrb, then the EN and CAL inverters |
+| 0 (bottom) | R1/R1', the input (CAL switches, Dp, Dn, their replicas, the dummy rectifier) and the booster loop in loop order: xcc2, xrgp/xrgn, xcc3, xrbo, the load's xrf, the booster column (xba under xbl in three facing rows), xcc1, xrb, then the EN and CAL inverters |
 | 1 | PMOS tails under the PMOS pair (ABBA), the PMOS level-shift sources, xrdp and xrdn, NMOS tails under the NMOS pair, the NMOS level-shift sinks, xmiqn, xrdrop |
 | 2 | the PMOS level-shift resistors Rls with their caps above them, the PMOS replica chain and its resistors with xcvgpb |
 | 3 (top) | R2/R2', the NMOS Rls with their caps, the NMOS replica chain, xmiq/xmiqp, the gate-level diode, the NMOS chain's resistors with xcvgnr |
@@ -181,31 +194,31 @@ block (VSS outermost) tie every rail of their net together, and each feed carrie
 label at both the top and the bottom edge, where the macro's ring meets it. The drops follow
 from the drawn widths with the kit's sheet resistance for Metal3 to Metal5 in Magic's IHP
 rules (88 mohm/sq typical, 103 at the high corner) and the currents that the schematic sets
-(the block draws 0.22 mA at tt). A line fed at both ends (length L, r per um) drops
+(the block draws 0.29 mA at tt). A line fed at both ends (length L, r per um) drops
 r a (L - a) / L at a point a from one end, at most r L / 4 in the middle:
 
 | path | drawn | r | worst point | current taken there | drop, 88 / 103 mohm/sq |
 |---|---|---|---|---|---|
-| feed, either label to a rail | Metal5, 5 um x 146 um | 17.6 mohm/um | the middle: 0.64 ohm | half the block's, 0.11 mA | 0.07 / 0.08 mV |
-| rail, feed to feed (VDD, band 0 to band 1) | Metal4 and Metal3, 2 um each, 260 um | 22 mohm/um | the middle: 1.43 ohm | xbl's 80 uA and the PMOS tails' 40 uA | 0.17 / 0.20 mV |
-| rail, feed to feed (VSS, bottom) | the same | 22 mohm/um | the middle: 1.43 ohm | xba's and xbar's 85 uA | 0.12 / 0.14 mV |
+| feed, either label to a rail | Metal5, 5 um x 148 um | 17.6 mohm/um | the middle: 0.65 ohm | half the block's, 0.145 mA | 0.09 / 0.11 mV |
+| rail, feed to feed (VDD, band 0 to band 1) | Metal4 and Metal3, 2 um each, 251 um | 22 mohm/um | the middle: 1.38 ohm | xbl's 140 uA and the PMOS tails' 40 uA | 0.25 / 0.29 mV |
+| rail, feed to feed (VSS, bottom) | the same, 263 um | 22 mohm/um | the middle: 1.45 ohm | xba's and xbar's 145 uA | 0.21 / 0.25 mV |
 
-Each bound lumps all of a rail's current at its worst point. The worst copy, xbl, thus sits at
-most 0.24 mV (0.28 mV at 103 mohm/sq) from the labels, inside the mirrors' budget of 0.3 mV
-between a diode in los_bias and its copies; every other rail carries less. With each group's
-drawn position and its design current (superposed on the rails, not lumped) the copies read:
+Each bound lumps all of a rail's current at its worst point. With each group's drawn position
+and its current in an .op of the schematic at tt, superposed on the rails and the feeds (not
+lumped), the copies read as below, all inside the mirrors' budget of 0.3 mV between a diode in
+los_bias and its copies. xbl is not a copy (its gate follows AO), so its own drop of 0.25 mV
+moves only AO's level.
 
 | copy (mirror) | rail | current | drop at 88 mohm/sq |
 |---|---|---|---|
-| xbl (PB) | VDD, band 0 to band 1 | 80 uA | 0.16 mV |
-| xmtp1, xmtp2 (PB) | VDD, band 0 to band 1 | 20 uA each | 0.10 mV |
-| xmlsp1, xmlsp2 (tp) | VDD, band 1 to band 2 | 10 uA each | 0.05 mV |
-| xmrk, xmrd (PB, tp) | VDD, band 2 to band 3 | 2 and 10 uA | 0.03 mV |
+| xmtp1, xmtp2 (PB) | VDD, band 0 to band 1 | 20 uA each | 0.13 mV |
+| xmlsp1, xmlsp2 (tp) | VDD, band 1 to band 2 | 9 uA each | 0.07 mV |
+| xmrk, xmrd (PB, tp) | VDD, band 2 to band 3 | 2 and 9 uA | 0.04 mV |
 | xmiq, xmiqp (PB) | VDD, top | 3 uA each | 0.01 mV |
-| xmtn1, xmtn2 (NB) | VSS, band 0 to band 1 | 20 uA each | 0.07 mV |
-| xmlsn1, xmlsn2 (tn) | VSS, band 1 to band 2 | 10 uA each | 0.07 mV |
-| xmiqn, xmib (NB) | VSS, band 1 to band 2 and band 2 to band 3 | 3 uA each | 0.04 and 0.03 mV |
-| xba, xbar (the booster and its 1/16 replica, one group) | VSS, bottom | 80 and 5 uA | 0.12 mV |
+| xba, xbar (the booster and its 1/20 replica, one group) | VSS, bottom | 140 and 5 uA | 0.18 mV |
+| xmtn1, xmtn2 (NB) | VSS, band 0 to band 1 | 20 uA each | 0.08 mV |
+| xmlsn1, xmlsn2 (tn) | VSS, band 1 to band 2 | 13 uA each | 0.08 mV |
+| xmiqn (NB) | VSS, band 1 to band 2 | 4 uA | 0.05 mV |
 
 `make rail-run` puts the bounds at 103 mohm/sq into the netlist as 1.3 ohm in series with
 los_rect's VDD pin and 1.0 ohm with its VSS pin, which carry its 0.22 mA with 0.28 and

@@ -564,3 +564,60 @@ from bench-side mirror diodes), on the layout branch's commits named.
     and the whole analog half's operating point is searched with that loop closed. Fix:
     HYST_EN rises at 0.2 us through its kit buffer, as the logic raises it at the release. At
     tt the deck then read t_deassert_us 0.189 and steady_ok 1.
+
+## The assert level at 500 MHz
+
+77. **The assert level at 500 MHz missed the 10 % at the hot corners.** On the folded core of
+    commit 1f6193f a thr-like ramp at 500 MHz read +10.8 % at ff_hot, +14.7 % at ff, 1.08 V,
+    100 C and +22.1 % at ss, 1.08 V, 100 C (-2.5 % at tt); no row ran thr above 50 MHz, and
+    flat read its mean before it had settled. Cause, from probe runs of the rect bench with its
+    500 MHz run lengthened to 3 us (Magic's extraction of commit 1f6193f edited for each case,
+    40 uA peak, mean 2.8 to 3.0 us in against 10 MHz): -1.74 / -1.43 / +0.54 / -0.95 / -0.45 dB
+    at ss 1.08 V 100 C / ff 1.08 V 100 C / tt / ff_hot / ss_cold, for two reasons.
+    - The CAL gate. At 1.08 V, X sits near 0.5 V and both devices of the gate run near their
+      thresholds against the 40 fF at IIN. With the gate shorted in the netlist the mean rose
+      by 0.3 to 2.2 dB, most at the low supply; its capacitance costs the other way (the NMOS
+      at 8 um: -2.24 dB at ss, 1.08 V, 100 C; at L = 1 um: -5.2 dB).
+    - The booster's output. AO sat at 0.30 to 0.37 V at rest. With a 500 MHz signal, xba's
+      mean current rose with the swing while its PB load stayed fixed, so AO's mean fell a
+      further 0.06 V at the ff corners (0.14 V at 80 uA) as the 3 Mohm gate bias brought AI
+      back to rest, and xba left saturation on each low swing: the mean kept falling for
+      microseconds. AO raised by 0.2 V (an ideal source in the replica's drain) gave the ff
+      corners 0.6 to 0.7 dB.
+
+    Attempts (drop at 3 us over the eight corners and crossings, 40 uA):
+    1. The gate's NMOS at 4/0.25 um and AO raised 0.2 V by a replica drain above its gate (an
+       rhigh and an NB sink), with the booster at 100 uA and the gate's PMOS at 16 um: -0.41 to
+       +0.94 dB, but at 80 uA the mean still fell 0.4 dB at ff_hot between 0.5 and 2.9 us, with
+       AO's mean 0.14 V under rest.
+    2. The booster's gate bias at 1 Mohm, alone and with the diode gates' at 0.2 Mohm, to
+       settle sooner: the mean rang (ff_hot, 80 uA: +0.27, -0.13, +0.07 dB at 0.5, 1.5 and
+       2.9 us) from the loop's low-frequency crossing. Not taken.
+    3. The booster at 60 and 100 uA against 80 uA (AO raised by the ideal source, the gate's
+       NMOS at 4/0.25 um): +1.10 and +0.78 dB against +1.03 dB at tt, -0.99 and -0.69 dB
+       against -0.62 dB at ss, 1.08 V, 100 C; at 120 uA with the PMOS at 16 um and the small
+       dummy gate, +0.59 and -0.66 dB. The spread stayed near 1.3 dB.
+
+    Fix: xbl's gate follows AO's mean through 1 Mohm (xrf) against its own gate, so the load
+    carries whatever mean current xba draws and AO's mean stays at VDD less xbl's Vsg; the gate's
+    NMOS at 6/0.25 um and its PMOS at 16 um, the dummy's gate at 2 and 4 um, xba at 20 um (140 uA
+    at tt, set by the replica). On the probe: -0.44 to +0.56 dB at 40 uA and -0.15 to +0.44 dB
+    at 80 uA over the eight, each within 0.06 dB between 1.5 and 2.9 us. Drawn in the same four
+    bands (xbl in three rows of 2 um fingers, xrb in 26 segments, the EN inverter's NMOS in the
+    upper row: 268.5 x 148.1 um, 0.0398 mm2) and signed off alone (signoff/rect.toml: DRC clean,
+    LVS match, rect_flatness +0.34 dB). On the whole circuit with the drawn core (`signoff sim`
+    of thr, code 5, on the working tree of the commit of this item): at 500 MHz -1.46 / +2.32 /
+    +4.29 % at tt / ss_cold / ff_hot, +8.05 % at ss, 1.08 V, 100 C and +7.36 % at ff, 1.08 V,
+    100 C; code 15 -1.86 / +1.82 / +1.56 %; at 10 MHz +1.55 / +0.80 / +1.94 %, +1.20 and
+    +0.57 % at the two crossings. flat at ss, 1.08 V, 100 C read -0.85 dB, and -0.99 to
+    -0.79 dB over 8 mismatch samples (design review D1).
+
+    The bench. A 500 MHz thr run with its largest step at 1/40 of the period ran its whole
+    calibration at that step too, about 2,000 s. thr now keeps 0.5 ns and paces the input's
+    part with a capacitor driven at 4 x fin (within 0.03 dB of a fixed 40 ps step on the rect
+    probe), and above 50 MHz leaves out the deassert ramp, so a 500 MHz run holds 1.9 us of
+    input and takes about 600 s. The band envelope read +8.05 % at ss, 1.08 V, 100 C against
+    +8.25 % from the full envelope at 500 MHz, but at 10 MHz +3.84 % against +1.55 % at tt:
+    its lag step comes 0.25 us after the 2 x start ends, while the booster's and the diode gates'
+    bias still settle, and at 10 MHz the three means take that in. 10 MHz runs keep the full
+    envelope, and every mean covers whole periods of the ripple (20 ns had covered 0.4 of one).
