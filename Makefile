@@ -121,9 +121,9 @@ sens200k: all layout pex
 
 # records outside CI (results in the README with their run)
 # Each block's shortest bench, and thr at code 5, at the crossings of the specification's ranges
-# (corners in benches/records.toml); thr's band runs (10 and 500 MHz) at codes 5 and 15 at the hot
-# low-supply crossings, at code 5 and 500 MHz at the others, and at code 15 at the three corners,
-# which CI leaves to this target.
+# (corners in benches/records.toml): thr at code 5 runs at 50 MHz and, for row threshold_band, at
+# 10 and 500 MHz; code 15 at 10 and 500 MHz, which CI leaves to this target, runs at the hot
+# low-supply crossings and at the three corners.
 CROSSINGS := ss_hot_low,ff_cold_low,ff_hot_low,ss_cold_bcs,ff_hot_wcs
 .PHONY: crossings mismatch-corners
 crossings: all layout pex | $(BUILD)
@@ -131,10 +131,8 @@ crossings: all layout pex | $(BUILD)
 	  --out $(BUILD)/crossings/blocks > $(BUILD)/crossings.log 2>&1; st=$$?; \
 	signoff sim benches/records.toml thr --corner $(CROSSINGS) --samples 0 --at code=5 -j 5 \
 	  --out $(BUILD)/crossings/thr >> $(BUILD)/crossings.log 2>&1 || st=1; \
-	signoff sim benches/records.toml thr --corner ss_hot_low,ff_hot_low --samples 0 --at code=5,15 \
-	  --at fin=10e6,500e6 -j 8 --out $(BUILD)/crossings/band_hot_low >> $(BUILD)/crossings.log 2>&1 || st=1; \
-	signoff sim benches/records.toml thr --corner ff_cold_low,ss_cold_bcs,ff_hot_wcs --samples 0 --at code=5 \
-	  --at fin=500e6 -j 3 --out $(BUILD)/crossings/band_others >> $(BUILD)/crossings.log 2>&1 || st=1; \
+	signoff sim benches/records.toml thr --corner ss_hot_low,ff_hot_low --samples 0 --at code=15 \
+	  --at fin=10e6,500e6 -j 4 --out $(BUILD)/crossings/band_hot_low >> $(BUILD)/crossings.log 2>&1 || st=1; \
 	signoff sim signoff/los.toml thr --corner tt,ss_cold,ff_hot --samples 0 --at code=15 --at fin=10e6,500e6 \
 	  -j 6 --out $(BUILD)/crossings/band_code15 >> $(BUILD)/crossings.log 2>&1 || st=1; \
 	cat $(BUILD)/crossings.log; exit $$st

@@ -27,8 +27,9 @@ xlsig sigl SIG VDD 0 sg13g2_inv_1
 .control
 set num_threads=1
 
-* HYON high: both trip points on the comparator's own pins
-tran 1n 8.5u 0 5n
+* HYON high: both trip points on the comparator's own pins; a 1 ns largest step, as in
+* benches/comp.sp, because 5 ns ran into SIG's edge with Gear's second order at ff_hot
+tran 1n 8.5u 0 1n
 let vin = v(inp) - v(inn)
 meas tran t_up when v(sig)=0.5*v(vdd) rise=1
 meas tran t_dn when v(sig)=0.5*v(vdd) fall=1

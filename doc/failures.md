@@ -621,3 +621,10 @@ from bench-side mirror diodes), on the layout branch's commits named.
     its lag step comes 0.25 us after the 2 x start ends, while the booster's and the diode gates'
     bias still settle, and at 10 MHz the three means take that in. 10 MHz runs keep the full
     envelope, and every mean covers whole periods of the ripple (20 ns had covered 0.4 of one).
+
+78. **The model bench stopped at ff_hot in its comparator deck.** `make records-freq-model` on
+    commit 32f62a7: model/comp.sp stopped 3.1 us into its HYON-high ramps with 'timestep too
+    small', 'trouble with node "vdd"', once the new core moved the filter's common mode to
+    0.613 V there. Cause: its 5 ns largest step ran into SIG's edge with Gear's second order,
+    the stop of item 68 in benches/comp.sp. Fix: a 1 ns largest step in those ramps, as there;
+    the deck then ran at ff_hot (trip points +4.02 and -5.97 mV).
