@@ -55,10 +55,11 @@ module thr_case;
     end
     $display("code = %0d", code);
     $display("trim_code = %0d", trim);
-    $display("deassert_ua = %.4f",
-             anom_ua * (A1 + (A2 - A1) * (t_fall - (dut.tau_ns + TCOMP) - T2) / (T3 - T2)));
-    $display("assert_ua = %.4f",
-             anom_ua * (A3 + (A4 - A3) * (t_rise - (dut.tau_ns + TCOMP) - T4) / (T5 - T4)));
+    // each crossing taken back through the filter's response to a ramp from rest, as the deck does
+    $display("deassert_ua = %.4f", anom_ua * (A1 + (A2 - A1) / (T3 - T2) * (t_fall - (dut.tau_ns + TCOMP)
+             - T2 + dut.tau_ns * $exp(-(t_fall - TCOMP - T2) / dut.tau_ns))));
+    $display("assert_ua = %.4f", anom_ua * (A3 + (A4 - A3) / (T5 - T4) * (t_rise - (dut.tau_ns + TCOMP)
+             - T4 + dut.tau_ns * $exp(-(t_rise - TCOMP - T4) / dut.tau_ns))));
     $finish;
   end
 

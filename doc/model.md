@@ -46,7 +46,7 @@ extracted, the other cells as schematics):
 | threshold DAC codes 0 to 31 (bit 4 is HYST_EN), 30 ns each, reference-resistor voltages over a ruler copy of R1 | model/chain.sp | ithr_ua, ihys_ua |
 | a trim step of 4 codes, three 20 ns means 80 ns apart | model/chain.sp | tau_ns |
 | 50 MHz amplitude stair 10 to 113 uA, mean of V(RP) - V(RN) over the ruler's R | model/chain.sp | gain, iq_ua (least squares) |
-| 40 uA at 10, 200 and 500 MHz | model/chain.sp | fgain |
+| 40 uA at 10, 200 and 500 MHz, each mean read 0.4 to 0.6 us into its run, once the booster's bias has settled | model/chain.sp | fgain |
 | the comparator alone from the filter's Thevenin source: ramps with HYON high and low, 10 mV steps | model/comp.sp | trip points (divided by the filter's gain), delay_ns |
 
 The bench then runs the model's thr case (model/thr_case.sv, the thr deck's timeline and
