@@ -242,7 +242,7 @@ review of the third layout stage's plan (one reader):
      - serious
      - layout/pex_reduce.py adds each well not on VDD as a capacitor (the kit's well diode at
        the drawn area and perimeter, at the node's lowest level); the five wells drawn tight
-       (18 to 21 um2 in the strip, 18.4 to 19.0 um2 in the folded core, 12.6 to 13.6 fF);
+       (18 to 21 um2 in the strip, 19.0 to 20.7 um2 in the folded core, 12.6 to 14.2 fF);
        the booster at 80 uA (doc/failures.md, items 72 to 74).
      - Locked row ``flatness_500`` and project row ``flatness_corners`` on that netlist (flat
        +0.51 / -0.53 / -0.83 dB at tt / ss_cold / ff_hot, folded core, sign-off run of commit

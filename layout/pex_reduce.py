@@ -5,9 +5,10 @@ from collections import OrderedDict
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
 
-# lowest level of each well net (V): the wells bench at the crossing ss_hot_low, the lowest of the
-# three corners and five crossings, with an 80 uA peak and with the input steered in CAL
-WELL_LOW_V = {"x": 0.48, "iin": 0.24, "xd": 0.28, "u": 0.50, "y": 0.50}
+# lowest level of each well net (V), rounded down: the wells bench at the crossing ss_hot_low,
+# the lowest of the three corners and five crossings, with an 80 uA peak and with the input
+# steered in CAL
+WELL_LOW_V = {"x": 0.47, "iin": 0.20, "xd": 0.28, "u": 0.50, "y": 0.50}
 
 # the kit's n-well junction ddnwpsub at xd = 0, its area, edge and corner parts: zero-bias
 # capacitance (F per um2, per um, per well), built-in potential (V) and grading

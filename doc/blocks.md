@@ -132,8 +132,8 @@ and R1/R1', R2/R2' and both pairs of Rls are interdigitated (ABBA repeated) with
 Every long rppd and rhigh is drawn as equal series segments, which LVS merges into the
 schematic's single device. The five PMOS whose n-well is not on VDD (Dp on X, the CAL switch on
 IIN, the dummy Dp on XD, the gate-level diode on U and the replica Dp on Y) sit in tight wells
-with one tap on one side, 18.4 to 19.0 um2 and 17.2 to 17.7 um of edge, so each junction adds
-12.6 to 13.5 fF to its node. In the booster loop the fast nets keep two free tracks from any
+with one tap on one side, 19.0 to 20.7 um2 and 17.7 to 18.2 um of edge, so each junction adds
+12.6 to 14.2 fF to its node. In the booster loop the fast nets keep two free tracks from any
 other net, the caps' plates are raised above the tracks that pass under them, and AI and AO
 never share the channel, because the booster's gain multiplies the coupling between them.
 
@@ -174,15 +174,15 @@ C = 70.13 aF/um2 x A / (1 + V/0.336)^0.387 + 471.3 aF/um x P / (1 + V/0.637)^0.2
 
 | well net | device | lowest level (V) |
 |---|---|---|
-| X | Dp (xdp) | 0.48 |
-| IIN | CAL switch (xmsp1) | 0.24, with the input steered to the dummy in CAL |
+| X | Dp (xdp) | 0.47 |
+| IIN | CAL switch (xmsp1) | 0.20, with the input steered to the dummy in CAL |
 | XD | dummy Dp (xdpd) | 0.28, in CAL |
 | U | gate-level diode (xmpb) | 0.50 |
 | Y | replica Dp (xmpr) | 0.50 |
 
 The levels are the lowest that benches/wells.sp read over the three corners and five crossings
-with an 80 uA peak at 10 MHz (`signoff sim benches/records.toml wells`, schematic; the lowest at
-ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml simulate this netlist
+with an 80 uA peak at 10 MHz (`signoff sim benches/records.toml wells` on the extracted core of
+commit c071ee0; the lowest at ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml simulate this netlist
 (`extracted =`).
 
 #### Supplies
