@@ -87,12 +87,13 @@ demo: all layout pex
 	signoff sim signoff/los.toml top --corner tt --samples 0 -j 1 --out $(BUILD)/demo
 
 # The run that ngspice 45 stops in the sign-off (a retried step started from a failed Newton
-# attempt's NaN), with a 0.25 ns largest step: thr at tt, code 15, mismatch sample 2 (clean-clone
-# sign-off of commit 3cd397e), with sample 1 and the nominal run that signoff adds. A recorded run
-# outside CI, not a gate.
+# attempt's NaN), with a 0.25 ns largest step: thr at tt, code 15, mismatch sample 4 (clean-clone
+# sign-off of commit 3a2eb56), with samples 1 to 3 and the nominal run that signoff adds; fin=50e6
+# keeps out row threshold_band's 10 and 500 MHz runs, which --at code=15 would add. A recorded
+# run outside CI, not a gate.
 .PHONY: tool-reruns
 tool-reruns: all layout pex
-	signoff sim signoff/los.toml thr --corner tt --samples 2 --at code=15 --at tmax=0.25e-9 -j 3 \
+	signoff sim signoff/los.toml thr --corner tt --samples 4 --at code=15 --at fin=50e6 --at tmax=0.25e-9 -j 5 \
 	  --out $(BUILD)/tool_reruns/thr
 
 # head and thr at code 5, ff_hot, with los_rect's supplies through the feed and rail resistances
@@ -137,9 +138,10 @@ crossings: all layout pex | $(BUILD)
 	  -j 6 --out $(BUILD)/crossings/band_code15 >> $(BUILD)/crossings.log 2>&1 || st=1; \
 	cat $(BUILD)/crossings.log; exit $$st
 
-# thr at codes 5 and 15 and offset, 8 fixed-seed mismatch samples at ss_cold and ff_hot.
+# thr at codes 5 and 15 and offset, 8 fixed-seed mismatch samples at ss_cold and ff_hot; fin=50e6
+# keeps out row threshold_band's 10 and 500 MHz runs.
 mismatch-corners: all layout pex | $(BUILD)
-	signoff sim signoff/los.toml thr --corner ss_cold,ff_hot --samples 8 --at code=5,15 -j 8 \
+	signoff sim signoff/los.toml thr --corner ss_cold,ff_hot --samples 8 --at code=5,15 --at fin=50e6 -j 8 \
 	  --out $(BUILD)/mismatch_corners/thr > $(BUILD)/mismatch_corners.log 2>&1; st=$$?; \
 	signoff sim signoff/los.toml offset --corner ss_cold,ff_hot --samples 8 -j 8 \
 	  --out $(BUILD)/mismatch_corners/offset >> $(BUILD)/mismatch_corners.log 2>&1 || st=1; \

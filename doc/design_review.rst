@@ -95,7 +95,8 @@ of the plan, taken with the first transistor cut. "Row" means a row of ``signoff
      - Decks <= 25 us simulated; thr reads each ramp's lag from the loaded filter in the same
        run and corrects for it. The whole-circuit decks keep ngspice's trtol of 7, which
        XSPICE would lower to 1 (doc/failures.md, item 70).
-     - .ci/run prints the whole run's time (1602 s on commit a31f0dc); ``make thr-check``
+     - .ci/run prints the whole run's time (2638 s as commit 3a2eb56 landed, over the 30
+       minutes: signoff/pending, ci_time); ``make thr-check``
        compares thr with held amplitudes; the README lists each bench's time at tt (thr at
        code 5: 240 s; signoff/pending, thr_cpu).
    * - R1
@@ -194,11 +195,13 @@ operating points at tt and at ss, 1.08 V, 100 C.
        tt its output ran 0.10 to 0.64 V and two samples put the gain device in triode; a
        20 mV offset at ss, 1.08 V, 100 C moved the code-5 500 MHz ratio to -2.5 dB.
      - serious
-     - Open. A bias loop through an rhigh T-network held the headroom in every sample but
-       cost phase margin (47 degrees at ss_cold) and a 36 us settling after EN, and was not
-       taken (doc/failures.md, item 43); listed in signoff/pending (booster_bias). The
-       booster now runs at 60 uA from a 1/12 replica (item 53); its bias is still open loop.
-     - None yet: flat at ss, 1.08 V, 100 C with mismatch samples is the run that shows it.
+     - The booster's load follows its output's mean: xbl's gate is fed from AO through
+       1 Mohm (xrf), so the load carries whatever mean current xba draws (doc/failures.md,
+       items 43, 53 and 77).
+     - flat at ss, 1.08 V, 100 C over 8 mismatch samples (``signoff sim
+       benches/records.toml flat --corner ss_hot_low --samples 8``): -0.99 to -0.79 dB on the
+       working tree of commit 32f62a7 (doc/failures.md, item 77); -0.86 dB without mismatch in
+       ``make crossings`` on commit 3a2eb56.
    * - D2
      - ff, 1.08 V, 100 C, bcs: the NMOS pair keeps 26 mV of headroom at rest, because the
        NB tails carry 0.7 uA more than the PB tails and the outputs sit 35 mV under VDD/2.
@@ -245,11 +248,9 @@ review of the third layout stage's plan (one reader):
        (18 to 21 um2 in the strip, 19.0 to 20.7 um2 in the folded core, 12.6 to 14.2 fF);
        the booster at 80 uA (doc/failures.md, items 72 to 74).
      - Locked row ``flatness_500`` and project row ``flatness_corners`` on that netlist (flat
-       +0.51 / -0.53 / -0.83 dB at tt / ss_cold / ff_hot, folded core, sign-off run of commit
-       5d51589); row
-       ``rect_flatness`` in signoff/rect.toml on the same netlist; the well step's tests in
-       tests/test_pex_reduce.py; the crossings' flat, listed in signoff/pending
-       (crossing_flatness) where it misses.
+       +0.27 / -0.35 / -0.24 dB at tt / ss_cold / ff_hot, sign-off run of commit 3a2eb56);
+       row ``rect_flatness`` in signoff/rect.toml on the same netlist; the well step's tests
+       in tests/test_pex_reduce.py; the crossings' flat in ``make crossings``.
    * - W2
      - VDD and VSS are single 0.3 um Metal3 tracks over the 1.57 mm row, labelled at one end;
        split into a ladder, head_min is -61 mV at tt.
@@ -277,7 +278,7 @@ review of the third layout stage's plan (one reader):
        since it stopped at ss_cold with 1 ns); the rows whose runs stop carry a pending reason
        that starts with 'tool:'; ``make tool-reruns`` reruns them with a 0.25 ns largest step
        (doc/failures.md, item 31). The sign-off runs of commits 3cd397e, d0483dc and a31f0dc
-       stopped one run, thr at tt code 15 sample 2.
+       stopped one run, thr at tt code 15 sample 2; that of commit 3a2eb56, sample 4.
      - The sign-off's count of the runs that stop; ``make tool-reruns``, its figures in the
        README.
    * - L1
@@ -321,3 +322,21 @@ review of the third layout stage's plan (one reader):
      - Open: the macro is not assembled yet (issue 13). The plan targets 0.10 mm2, aiming at
        0.08, with los_cal at a higher utilisation.
      - None yet.
+
+The case found on the whole circuit after the drawn core was signed off:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - B1
+     - At 500 MHz the assert level read +10.8 % at ff_hot and +22.1 % at ss, 1.08 V, 100 C:
+       AO's mean fell with the swing against a fixed load.
+     - serious
+     - xbl's gate follows AO's mean through 1 Mohm.
+     - Project row ``threshold_band``; ``make crossings``.

@@ -37,47 +37,47 @@ doc/blocks.md the reference manual of the blocks and doc/model.md that of the re
 
 ## Results
 
-The figures below are from the sign-off run of commit a31f0dc (.ci/run on a clean clone with
-an empty HOME, 1602 s on 8 cores), the folded core with its wells and doubled rails. The runs of
-commits 3cd397e (1867 s) and d0483dc (1896 s) gave the same figures to these digits but for the
-supply current with EN low at tt (0.75 uA), before top's and head's steps were changed
-(doc/failures.md, item 76). It gave SIGNOFF PASS for signoff/rect.toml and
-SIGNOFF OPEN for signoff/los.toml: the one row not met, threshold_40_80_mismatch, is not judged
-because ngspice stopped one of its 16 runs (Known bench problem, below); it is listed in
-signoff/pending with a 'tool:' reason. The core los_rect is drawn and signed off alone in
-signoff/rect.toml (zero DRC errors, an LVS match and its extracted block's 500 MHz row). The
-whole-circuit sign-off simulates that core as Magic extracts it (C only), with its parallel
-fingers merged into multiplied instances and each n-well not on VDD added as its junction
-capacitance by layout/pex_reduce.py, and the other leaves as their hand-written schematics. The
-last column names the bench and whether it simulated the extracted core, the schematic or the
-model.
+The figures below are from the sign-off run of commit 3a2eb56 (.ci/run on a clean clone with an
+empty HOME, on 8 cores that other runs shared, so its time is not quoted; signoff/pending,
+ci_time), the folded core with its wells, doubled rails and the booster's self-biased load. It
+gave SIGNOFF PASS for signoff/rect.toml and SIGNOFF OPEN for signoff/los.toml: the one row not
+met, threshold_40_80_mismatch, is not judged because ngspice stopped one of its 16 runs (Known
+bench problem, below); it is listed in signoff/pending with a 'tool:' reason. The core los_rect
+is drawn and signed off alone in signoff/rect.toml (zero DRC errors, an LVS match and its
+extracted block's 500 MHz row). The whole-circuit sign-off simulates that core as Magic extracts
+it (C only), with its parallel fingers merged into multiplied instances and each n-well not on
+VDD added as its junction capacitance by layout/pex_reduce.py, and the other leaves as their
+hand-written schematics. The last column names the bench and whether it simulated the extracted
+core, the schematic or the model.
 
 | figure (limit) | tt | ss_cold | ff_hot | bench (source) |
 |---|---|---|---|---|
-| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.43 / +0.30 / -0.22 % | -1.21 / -0.82 / -1.21 % | +1.09 / +1.66 / +0.92 % | thr (extracted) |
-| hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 3.07 / 3.08 / 2.99 dB | 2.99 / 3.06 / 2.98 dB | 3.12 / 3.10 / 2.99 dB | thr (extracted) |
+| assert error, codes 0 / 5 / 15 (10 %; project 5 %) | -0.06 / +0.67 / +0.06 % | -1.10 / -0.66 / -1.04 % | +1.49 / +2.03 / +1.24 % | thr (extracted) |
+| assert error at code 5, 10 / 500 MHz (10 %) | +1.55 / -1.45 % | +0.80 / +2.36 % | +1.94 / +4.31 % | thr (extracted) |
+| hysteresis, codes 0 / 5 / 15 (2 to 4 dB) | 3.06 / 3.08 / 2.98 dB | 2.99 / 3.05 / 2.97 dB | 3.12 / 3.10 / 2.99 dB | thr (extracted) |
 | whole circuit works (calibration, burst, loss) | 1 | 1 | 1 | top (extracted) |
 | LOS falls / rises after the burst's onset / end (1 / 2 us) | 0.189 / 0.148 us | 0.230 / 0.172 us | 0.178 / 0.124 us | top (extracted) |
-| supply current after calibration (1 mA at tt) | 0.385 mA | 0.339 mA | 0.441 mA | top (extracted) |
-| supply current with EN low (project 10 uA) | 0.74 uA | 0.35 uA | 5.09 uA | top (extracted) |
+| supply current after calibration (1 mA at tt) | 0.441 mA | 0.371 mA | 0.530 mA | top (extracted) |
+| supply current with EN low (project 10 uA) | 0.74 uA | 0.35 uA | 5.60 uA | top (extracted) |
 | calibration cycles (200) | 186 | 186 | 186 | cal (extracted) |
-| calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.35 | +1; 29.94 | 0; 31.86 | cal (extracted) |
-| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.10 to +0.24 uA | +0.011 uA | -0.0009 uA | offset (extracted) |
-| offset before trim, 8 mismatch samples at tt (12 uA trim range) | -4.58 to +3.25 uA | | | offset (extracted) |
-| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.49 dB | -0.56 dB | -0.89 dB | flat (extracted, with the DACs) |
-| booster loop: phase / gain margin (45 deg / 10 dB) | 59.5 / 41.1 | 55.9 / 35.9 | 62.0 / 46.1 | stab (extracted) |
-| least headroom, rest, balances and peaks (project 50 mV) | 82.4 mV | 82.2 mV | 56.5 mV | head (extracted) |
+| calibration code against the sweep's best (1 LSB); where the null lies | 0; 31.36 | 0; 30.04 | 0; 31.86 | cal (extracted) |
+| offset after calibration (2 uA); 8 mismatch samples at tt | +0.18 uA; -0.03 to +0.24 uA | +0.045 uA | -0.0004 uA | offset (extracted) |
+| offset before trim, 8 mismatch samples at tt (12 uA trim range) | -5.00 to +6.02 uA | | | offset (extracted) |
+| 500 MHz against 10 MHz (1.5 dB; project at ss_cold and ff_hot) | +0.27 dB | -0.35 dB | -0.24 dB | flat (extracted, with the DACs) |
+| booster and load loops, least phase / gain margin (45 deg / 10 dB) | 53.3 / 26.9 | 53.3 / 27.1 | 52.3 / 26.8 | stab (extracted) |
+| least headroom, rest, balances and peaks (project 50 mV) | 80.1 mV | 73.7 mV | 54.7 mV | head (extracted) |
 | threshold DAC against its map (project 1.5 %) | 0.36 % | 0.45 % | 1.29 % | dac (schematic, no los_rect in it) |
-| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.63 dB | | | rect (extracted) |
-| model against transistors, assert at code 5 (5 %) | +0.92 % | +0.42 % | +0.03 % | model (extracted) |
-| model's assert error, worst of 16 codes (project 10 %) | +3.52 % | +1.79 % | +3.83 % | model (real-number model) |
+| extracted los_rect alone, 500 MHz against 10 MHz (1.5 dB) | +0.34 dB | | | rect (extracted) |
+| model against transistors, assert at code 5 (5 %) | +0.83 % | +0.35 % | -0.02 % | model (extracted) |
+| model's assert error, worst of 16 codes (project 10 %) | +3.83 % | +1.88 % | +4.19 % | model (real-number model) |
 | logic bench: failed checks, code error, cycles, unknown outputs after reset (0, 1 LSB, 200, 0) | 0, 0, 186, 0 | | | logic (RTL in the real-number model) |
 | stock OpenROAD flow: route violations, setup slack (slow), hold slack (fast) (0, 0, 0) | 0, 38.61 ns, 0.129 ns | | | flow (RTL) |
 
-One of the 16 thr mismatch runs at tt stopped (code 15 sample 2), so
-threshold_40_80_mismatch is not judged; the 15 that ran read -1.75 to +1.87 % at codes 5 and 15,
-and the stand-in rerun of the stopped one read +0.26 %. `make test` prints every row, with every
-row's mismatch samples, in the sign-off tables.
+One of the 16 thr mismatch runs at tt stopped (code 15 sample 4), so threshold_40_80_mismatch is
+not judged; the 15 that ran read -1.27 to +3.27 % at codes 5 and 15, and the stand-in rerun of
+the stopped one read +1.95 %. The sign-off prints each row that it could not judge;
+build/signoff/los/report.json holds every row's worst figure, and each run's folder under
+build/signoff/los/spec holds the measurements that its deck printed.
 
 ### Known bench problem
 
@@ -87,15 +87,18 @@ step from the NaN of a failed Newton attempt at SIG's flip instead of from the l
 solution, so every retry fails (doc/failures.md, item 31). Every change of the netlist or of a
 deck's step moves which runs stop. The decks keep the settings under which the fewest runs stop
 and none at a nominal corner (top takes a 0.5 ns largest step: with 1 ns it stopped at ss_cold).
-In the sign-off runs of commits 3cd397e, d0483dc and a31f0dc one run stopped: thr at tt, code
-15, mismatch sample 2. Outside CI, `make tool-reruns` reruns it with a 0.25 ns largest step, and
-its figures stand in for its own (signoff/pending, the 'tool:' row):
+In the sign-off run of commit 3a2eb56 one run stopped: thr at tt, code 15, mismatch sample 4, at
+9.12 us (on the earlier core, in the runs of commits 3cd397e, d0483dc and a31f0dc, it was sample
+2). Outside CI, `make tool-reruns` reruns it with a 0.25 ns largest step, and its figures stand
+in for its own (signoff/pending, the 'tool:' row):
 
-| `make tool-reruns`, thr at tt, code 15, the netlist of commit 3cd397e | assert error (10 %) | hysteresis (2 to 4 dB) |
+| `make tool-reruns`, thr at tt, code 15, the netlist of commit 3a2eb56 | assert error (10 %) | hysteresis (2 to 4 dB) |
 |---|---|---|
-| sample 2, which stopped in the sign-off run | +0.26 % | 2.97 dB |
-| sample 1 (-0.56 % in the sign-off run) | -0.71 % | 2.96 dB |
-| without mismatch (-0.22 % in the sign-off run) | -0.42 % | 2.99 dB |
+| sample 4, which stopped in the sign-off run | +1.95 % | 2.98 dB |
+| sample 1 (+0.92 % in the sign-off run) | +0.68 % | 2.96 dB |
+| sample 2 (-1.27 % in the sign-off run) | -1.49 % | 2.99 dB |
+| sample 3 (+1.89 % in the sign-off run) | +1.73 % | 2.97 dB |
+| without mismatch (+0.06 % in the sign-off run) | -0.12 % | 2.98 dB |
 
 On the one-row strip (commit 2077bff) the same rerun of thr's 8 samples read -1.45 to +2.62 %
 and 2.97 to 3.09 dB in the 15 of 16 that ran: sample 1 at code 15 stopped at 11.61 us with the
@@ -165,29 +168,37 @@ The long records on transistors (threshold against code, temperature and frequen
 calibration and offset over mismatch samples) and the model's threshold against frequency at
 each corner are in doc/records/*.csv, each headed by the run that made it, and in the
 datasheet's tables and plots. `make records` remakes them (about an hour on four cores) and
-`make plots` the plots.
+`make plots` the plots. Records on commits before 32f62a7 are of the earlier core, before the
+booster's load was made to follow its output and the CAL gate was resized (doc/failures.md,
+item 77).
 
-`make crossings` runs each block's shortest bench and thr at code 5 at the crossings of the
-specification's ranges (benches/records.toml). The table is from commit 3cd397e (the folded core
-with its wells and doubled rails, extracted; comp and dac hold no los_rect and are schematic).
-The hot low-supply crossings miss the 1.5 dB of flat at ss and the 50 mV of headroom at both;
-they are listed in signoff/pending (crossing_flatness, crossing_headroom).
+`make crossings` runs each block's shortest bench and thr at code 5 (10, 50 and 500 MHz) at the
+crossings of the specification's ranges (benches/records.toml), and thr at code 15 at 10 and
+500 MHz at the two 1.08 V, 100 C crossings and at tt, ss_cold and ff_hot. The table is from commit
+3a2eb56 (extracted; comp and dac hold no los_rect and are schematic); its 10 and 500 MHz figures
+are in the datasheet (Threshold against frequency). In that run flat at the four crossings other
+than ss, 1.08 V, 100 C did not end within signoff's 30 minutes, with a sign-off run sharing the
+machine, so their figures are from `signoff sim benches/records.toml flat` at those crossings on
+the same commit, run after it. Its last step, thr at code 15 at tt, ss_cold and ff_hot, was run
+as the same command on its own, beside the step before it. Headroom misses its 50 mV at both hot
+low-supply crossings (signoff/pending, crossing_headroom).
 
-| crossing | flat drop | stab PM / GM | head least | comp hysteresis on / off | dac error | thr code 5: assert, hysteresis |
+| crossing | flat drop | stab PM / GM, least of both loops | head least | comp hysteresis on / off | dac error | thr code 5, 50 MHz: assert, hysteresis |
 |---|---|---|---|---|---|---|
-| ss, 1.08 V, 100 C | -1.88 dB, missed | 59.8 deg / 40.3 dB | 18.8 mV, missed | 12.40 / 0.24 mV | 0.09 % | +0.82 %, 3.10 dB |
-| ff, 1.08 V, -20 C | +0.73 dB | 60.1 deg / 40.9 dB | 75.0 mV | 9.80 / 0.21 mV | 0.22 % | +0.76 %, 3.04 dB |
-| ff, 1.08 V, 100 C | -1.47 dB | 63.2 deg / 45.0 dB | 21.9 mV, missed | 10.20 / 0.22 mV | 0.84 % | +1.01 %, 3.12 dB |
-| ss_cold with bcs passives | -0.76 dB | 59.0 deg / 37.8 dB | 72.7 mV | 9.91 / 0.23 mV | 0.46 % | -2.44 %, 3.12 dB |
-| ff_hot with wcs passives | -0.30 dB | 60.0 deg / 43.0 dB | 57.9 mV | 12.18 / 0.24 mV | 1.28 % | +1.66 %, 3.08 dB |
+| ss, 1.08 V, 100 C | -0.86 dB | 57.1 deg / 27.0 dB | 22.2 mV, missed | 12.40 / 0.24 mV | 0.09 % | +1.14 %, 3.09 dB |
+| ff, 1.08 V, -20 C | +0.27 dB | 51.6 deg / 27.1 dB | 72.0 mV | 9.80 / 0.21 mV | 0.22 % | +1.12 %, 3.04 dB |
+| ff, 1.08 V, 100 C | -0.72 dB | 54.8 deg / 27.0 dB | 20.0 mV, missed | 10.20 / 0.22 mV | 0.84 % | +1.38 %, 3.12 dB |
+| ss_cold with bcs passives | -0.56 dB | 51.0 deg / 27.4 dB | 69.6 mV | 9.91 / 0.23 mV | 0.46 % | -2.26 %, 3.12 dB |
+| ff_hot with wcs passives | +0.08 dB | 54.0 deg / 26.6 dB | 61.2 mV | 12.18 / 0.24 mV | 1.28 % | +2.05 %, 3.07 dB |
 
-`make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch
-samples at ss_cold and ff_hot. The table is from commit 3cd397e. Every sample that ran is inside
-the specification's limits. Two of the 48 runs gave no figure: thr at ff_hot code 15 sample 2
-stopped at 11.64 us with 'timestep too small' (the defect of the Known bench problem; with a
-0.25 ns step it read +1.55 % and 2.97 dB), and thr at ss_cold code 5 sample 3 found no operating
-point ('Transient op failed', 'cause unrecorded', with the 0.25 ns step too; not traced). Both
-are listed in signoff/pending (mismatch_stops).
+`make mismatch-corners` runs thr at codes 5 and 15 and offset with 8 fixed-seed mismatch samples
+at ss_cold and ff_hot. The table is from commit 3cd397e, the earlier core; it has not been run
+on the core of commit 3a2eb56. Every sample that ran is inside the specification's limits. Two
+of the 48 runs gave no figure: thr at ff_hot code 15 sample 2 stopped at 11.64 us with 'timestep
+too small' (the defect of the Known bench problem; with a 0.25 ns step it read +1.55 % and
+2.97 dB), and thr at ss_cold code 5 sample 3 found no operating point ('Transient op failed', 'cause
+unrecorded', with the 0.25 ns step too; not traced). Both are listed in signoff/pending
+(mismatch_stops).
 
 | run | ss_cold, 8 samples | ff_hot, 8 samples |
 |---|---|---|
@@ -198,18 +209,18 @@ are listed in signoff/pending (mismatch_stops).
 | offset before trim (12 uA trim range) | -4.53 to +2.16 uA | -4.90 to +3.60 uA |
 
 `make phases` runs top, offset, cal and calsig, and thr at code 5, at tt with EN moved by four
-sub-cycle delays and CLK stopped after RDY. On commit c32721c (the folded core, extracted) all
+sub-cycle delays and CLK stopped after RDY. On commit c32721c (the earlier core, extracted) all
 20 runs ran to the end, thr taking 222 to 238 s each with three to five runs sharing the
 machine (top 411 to 472 s at its 0.25 ns step).
 
 `make thr-check` compares thr's ramp levels at code 5 and tt with a bisection by held
-amplitudes (thrhold). On commit c32721c (the folded core, extracted) it read assert 40.119
+amplitudes (thrhold). On commit c32721c (the earlier core, extracted) it read assert 40.119
 against 40.120 uA (-0.004 %, limit 0.5 %) and deassert 57.198 against 57.120 uA (+0.136 %). The
 thr run took 280 s there with four other runs sharing the machine.
 
-Each bench's time at tt in the sign-off run of commit a31f0dc, with up to eight runs sharing
-the 8 cores (from each run folder's first and last write; design review F11 asks for at most
-4 minutes of CPU for thr, signoff/pending, thr_cpu):
+Each bench's time at tt in the sign-off run of commit a31f0dc (earlier core), with up to eight
+runs sharing the 8 cores (from each run folder's first and last write; design review F11 asks
+for at most 4 minutes of CPU for thr, signoff/pending, thr_cpu):
 
 | bench | thr code 0 / 5 / 15 | top | offset | cal | calsig | steady | flat | head | model | flow | stab, dac, comp, logic |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -235,8 +246,9 @@ doc/design_review.rst (F3).
   `records-freq-model`) and `make plots` make the records outside CI. The plots take
   matplotlib from a venv under build/.
 - `make tool-reruns` reruns the thr run that stopped in the last sign-off run with a 0.25 ns
-  largest step (Known bench problem). `make rail-run` runs head and thr at ff_hot with los_rect's rail and strap
-  resistances in its netlist. `make demo` runs the macro's main job at tt (Quick start).
+  largest step (Known bench problem). `make rail-run` runs head and thr at ff_hot with
+  los_rect's rail and strap resistances in its netlist. `make demo` runs the macro's main job
+  at tt (Quick start).
 
 ## Pins
 

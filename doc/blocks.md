@@ -137,20 +137,20 @@ with one tap on one side, 19.0 to 20.7 um2 and 17.7 to 18.2 um of edge, so each 
 other net, the caps' plates are raised above the tracks that pass under them, and AI and AO
 never share the channel, because the booster's gain multiplies the coupling between them.
 
-| fast net (Magic's extraction of commit d0483dc, every capacitor on the net) | X | AI | AO | AOC | VGP | VGN | IIN |
+| fast net (Magic's extraction in the clean-clone .ci/run of commit 3a2eb56, every capacitor on the net) | X | AI | AO | AOC | VGP | VGN | IIN |
 |---|---|---|---|---|---|---|---|
-| capacitance (fF) | 27.8 | 11.5 | 23.0 | 19.6 | 12.7 | 13.8 | 10.7 |
+| capacitance (fF) | 30.5 | 12.0 | 24.1 | 20.0 | 12.9 | 14.2 | 11.3 |
 
 Every port, the inner nets that the benches probe (X, AO, AOC, GP1, GP2, GN1, GN2, SP1, SP2,
 SN1, SN2) and the nets of the wells (XD, U, Y) carry a label on Metal3 in the top cell.
 
-| figure (`signoff run signoff/rect.toml` in the clean-clone .ci/run of commit d0483dc) | value |
+| figure (`signoff run signoff/rect.toml` in the clean-clone .ci/run of commit 3a2eb56) | value |
 |---|---|
 | DRC (the kit's deck) | 0 errors |
 | LVS | match |
-| area (271.3 x 145.6 um, aspect 1.9) | 39,507 um2 |
-| wiring capacitance (Magic) | 2,997 fF |
-| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.63 dB |
+| area (268.5 x 148.1 um, aspect 1.8) | 39,763 um2 |
+| wiring capacitance (Magic) | 3,048 fF |
+| rectified mean at 500 MHz against 10 MHz, 40 uA peak, extracted with the wells, tt | +0.34 dB |
 
 The whole-circuit benches (signoff/los.toml) simulate this core as Magic extracts it (C only),
 with each group of parallel fingers (same drain and source either way round, gate, bulk, model,
@@ -182,8 +182,8 @@ C = 70.13 aF/um2 x A / (1 + V/0.336)^0.387 + 471.3 aF/um x P / (1 + V/0.637)^0.2
 
 The levels are the lowest that benches/wells.sp read over the three corners and five crossings
 with an 80 uA peak at 10 MHz (`signoff sim benches/records.toml wells` on the extracted core of
-commit c071ee0; the lowest at ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml simulate this netlist
-(`extracted =`).
+commit c071ee0; the lowest at ss, 1.08 V, 100 C). Both signoff/rect.toml and signoff/los.toml
+simulate this netlist (`extracted =`).
 
 #### Supplies
 
@@ -220,11 +220,12 @@ moves only AO's level.
 | xmlsn1, xmlsn2 (tn) | VSS, band 1 to band 2 | 13 uA each | 0.08 mV |
 | xmiqn (NB) | VSS, band 1 to band 2 | 4 uA | 0.05 mV |
 
-`make rail-run` puts the bounds at 103 mohm/sq into the netlist as 1.3 ohm in series with
-los_rect's VDD pin and 1.0 ohm with its VSS pin, which carry its 0.22 mA with 0.28 and
-0.22 mV. On the core of commit 3cd397e it read, at ff_hot, a least headroom of 56.3 mV and a
-code-5 assert error of +1.59 % with 3.10 dB of hysteresis, against 56.5 mV, +1.66 % and
-3.10 dB in that commit's sign-off run without them.
+`make rail-run` puts the bounds at 103 mohm/sq into the netlist as 1.4 ohm in series with
+los_rect's VDD pin and 1.2 ohm with its VSS pin, which carry its 0.29 mA with 0.40 and
+0.36 mV. On commit 3a2eb56 it read, at ff_hot, a least headroom of 54.9 mV and code-5 assert
+errors of +1.93 / +1.89 / +4.28 % at 10 / 50 / 500 MHz (3.10 dB of hysteresis at 50 MHz),
+against 54.7 mV, +1.94 / +2.03 / +4.31 % and 3.10 dB in that commit's sign-off run without
+them.
 
 doc/los_rect_layout.png shows the floorplan with its groups named (`make picture`).
 

@@ -628,3 +628,15 @@ from bench-side mirror diodes), on the layout branch's commits named.
     0.613 V there. Cause: its 5 ns largest step ran into SIG's edge with Gear's second order,
     the stop of item 68 in benches/comp.sp. Fix: a 1 ns largest step in those ramps, as there;
     the deck then ran at ff_hot (trip points +4.02 and -5.97 mV).
+
+79. **thr's lag at 10 and 20 MHz took in the difference of the two half-waves.**
+    `make records-freq-spot` on commit 7035615 read +11.41 % at 20 MHz with a lag of 782 ns
+    (+1.55 % at 10 MHz, +0.35 % at 100 MHz, -0.40 % at 200 MHz; its 500 MHz run did not end
+    within signoff's 30 minutes). Cause: each of the three means after the small step covers one
+    period of the ripple, which at 10 and 20 MHz is half an input period; 80 ns apart, the three
+    sit at different input phases, so the steps between them carry the half-waves' difference as
+    well as the filter's response. Fix, not yet in the deck: each mean over whole input periods,
+    spaced to stay inside the 0.26 us before the ramp (at 50 MHz and above the windows are
+    unchanged). `signoff sim` of thr at tt, code 5, 10 MHz on commit 3a2eb56 with that change
+    read +1.81 % and 2.84 dB against +1.55 % and 2.78 dB in the sign-off run
+    (signoff/pending, thr_low_frequency_means).
